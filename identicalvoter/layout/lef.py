@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------
+# lef.py    abstract view from the drawn geometry
+# ------------------------------------------------------------------
+
+from identicalvoter.layout import template
+from identicalvoter.layout.draw import DBU
+
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT"}
+
+
+def um(value):
+    return f"{value * DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def polygon_lines(region, indent):
+    lines = []
+    for polygon in region.each():
+        if polygon.is_box():
+            box = polygon.bbox()
+            lines.append(f"{indent}RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        else:
+            points = " ".join(f"{um(point.x)} {um(point.y)}" for point in polygon.each_point_hull())
+            lines.append(f"{indent}POLYGON {points} ;")
+    return lines
+
+
+def write_lef(drawing, directions, path):
+    width = drawing.width
+    lines = [
+        "# ------------------------------------------------------------------",
+        f"# {drawing.cell}.lef    written by identicalvoter.layout.lef",
+        "# ------------------------------------------------------------------",
+        "",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {drawing.cell}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {drawing.cell} 0 0 ;",
+        f"  SIZE {width:g} BY {template.HEIGHT:g} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.SITE_NAME} ;",
+    ]
+
+    # signal pins
+    for port, direction in directions.items():
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[direction]} ;", "    USE SIGNAL ;",
+                  "    PORT", "      LAYER Metal1 ;"]
+        lines += polygon_lines(drawing.pins[port], "        ")
+        lines += ["    END", f"  END {port}"]
+
+    # supply pins: the rails and every wire of their nets
+    half = template.RAIL_WIDTH / 2
+    for net, centre, use in (("VDD", template.HEIGHT, "POWER"), ("VSS", 0.0, "GROUND")):
+        region = drawing.nets.get(net)
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;",
+                  "    PORT", "      LAYER Metal1 ;"]
+        rail = [f"        RECT 0 {um(round((centre - half) / DBU))} {um(round(width / DBU))} {um(round((centre + half) / DBU))} ;"]
+        lines += rail
+        if region is not None:
+            lines += polygon_lines(region.merged(), "        ")
+        lines += ["    END", f"  END {net}"]
+
+    # obstructions: inner nets on Metal1, all of Metal2
+    inner = [region for net, region in sorted(drawing.nets.items()) if net not in directions and net not in ("VDD", "VSS")]
+    metal2 = drawing.shapes.get("Metal2.drawing")
+    if inner or metal2 is not None:
+        lines.append("  OBS")
+        if inner:
+            lines.append("    LAYER Metal1 ;")
+            for region in inner:
+                lines += polygon_lines(region.merged(), "      ")
+        if metal2 is not None:
+            lines.append("    LAYER Metal2 ;")
+            lines += polygon_lines(metal2.merged(), "      ")
+        lines.append("  END")
+
+    lines += [f"END {drawing.cell}", "", "END LIBRARY", ""]
+    path.write_text("\n".join(lines))

@@ -1,0 +1,382 @@
+# ------------------------------------------------------------------
+# route.py    track assignment on Metal1 with Metal2 straps
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import z3
+
+SEED         = 1
+RLIMIT       = 50_000_000
+IMPROVEMENTS = 8
+PIN_ROWS     = 3
+STRAP_ROWS   = 3
+SUPPLIES     = ("VDD", "VSS")
+
+SOLVES = (
+    ("poly_metal1",        False),
+    ("poly_metal1_metal2", True),
+)
+
+
+class RoutingError(Exception):
+    pass
+
+
+@dataclass
+class Terminal:
+    net:    str
+    column: int
+    rows:   list
+    kind:   str
+
+
+@dataclass
+class Problem:
+    cell:      str
+    columns:   int
+    rows:      int
+    terminals: list
+    ports:     list
+    slack:     int
+    steps:     dict = field(default_factory=dict)
+    spans:     dict = field(default_factory=dict)
+
+
+@dataclass
+class Branch:
+    net:      str
+    column:   int
+    access:   int
+    trunk:    int
+    kind:     str
+    strapped: bool
+    grown:    bool
+
+
+@dataclass
+class Routing:
+    solve:    str
+    rlimit:   int
+    trunks:   dict
+    branches: list
+    pins:     dict
+    metal1:   dict
+    metal2:   dict
+    vias:     set
+    cost:     int
+
+
+# ------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------
+
+class Model:
+
+    def __init__(self, problem, straps, seed, rlimit):
+        self.problem = problem
+        self.straps  = straps
+        self.solver  = z3.Solver()
+        self.solver.set("random_seed", seed)
+        self.solver.set("rlimit", rlimit)
+        self.top     = problem.rows - 1
+
+        self.trunk    = {}
+        self.access   = []
+        self.strapped = []
+        self.grown    = []
+        self.pin_column = {}
+        self.pin_row    = {}
+        self.pin_right  = {}
+        self.occupied   = {}
+        self.metal2     = {}
+
+    def add(self, *constraints):
+        self.solver.add(*constraints)
+
+    # ------------------------------------------------------------------
+    # Variables
+    # ------------------------------------------------------------------
+
+    def build(self):
+        problem = self.problem
+        routed  = [net for net, span in problem.spans.items()]
+
+        # two trunk rows joined by a jog column, fixed at the rail for supplies
+        for net in routed:
+            if net in SUPPLIES:
+                rail = z3.IntVal(0 if net == "VSS" else self.top)
+                self.trunk[net] = (rail, rail, z3.IntVal(0))
+                continue
+            left, right, jog = z3.Int(f"trunk_left_{net}"), z3.Int(f"trunk_right_{net}"), z3.Int(f"jog_{net}")
+            self.add(left >= 0, left <= self.top, right >= 0, right <= self.top)
+            self.trunk[net] = (left, right, jog)
+
+        # branches
+        for index, terminal in enumerate(problem.terminals):
+            access = z3.Int(f"access_{index}")
+            self.add(z3.Or(*[access == row for row in terminal.rows]))
+            self.access.append(access)
+            strapped = z3.Bool(f"strapped_{index}") if self.straps else z3.BoolVal(False)
+            self.strapped.append(strapped)
+            self.grown.append(z3.Bool(f"grown_{index}"))
+            if self.straps:
+                target   = self.target(index)
+                distance = z3.If(access > target, access - target, target - access)
+                self.add(z3.Implies(strapped, distance >= STRAP_ROWS))
+
+        # pins
+        for port in problem.ports:
+            low, high = problem.spans[port]
+            column = z3.Int(f"pin_column_{port}")
+            row    = z3.Int(f"pin_row_{port}")
+            self.add(column >= 0, column < problem.columns, row >= 0, row <= problem.rows - PIN_ROWS)
+            left, right, jog = self.trunk[port]
+            at_pin = z3.If(column <= jog, left, right)
+            self.add(at_pin >= row, at_pin <= row + PIN_ROWS - 1)
+            self.pin_column[port] = column
+            self.pin_row[port]    = row
+            self.pin_right[port]  = z3.Bool(f"pin_right_{port}")
+
+        # jogs lie within the stretched span
+        for net in routed:
+            if net in SUPPLIES:
+                continue
+            low, high = self.stretched(net)
+            self.add(self.trunk[net][2] >= low, self.trunk[net][2] <= high)
+
+        self.occupancy()
+        self.spacing()
+
+    # ------------------------------------------------------------------
+    # Occupancy
+    # ------------------------------------------------------------------
+
+    def stretched(self, net):
+        low, high = self.problem.spans[net]
+        if net not in self.pin_column:
+            return z3.IntVal(low), z3.IntVal(high)
+        pin = self.pin_column[net]
+        return z3.If(pin < low, pin, low), z3.If(pin > high, pin, high)
+
+    def target(self, index):
+        terminal = self.problem.terminals[index]
+        left, right, jog = self.trunk[terminal.net]
+        return z3.If(terminal.column <= jog, left, right)
+
+    @staticmethod
+    def between(row, first, second):
+        return z3.And(row >= z3.If(first < second, first, second), row <= z3.If(first < second, second, first))
+
+    def metal1_terms(self, net, column, row):
+        problem = self.problem
+        terms = []
+
+        # trunks and their jog, stretched to reach the pin column
+        if net not in SUPPLIES:
+            left, right, jog = self.trunk[net]
+            low, high = self.stretched(net)
+            terms.append(z3.And(left == row, column >= low, column <= jog))
+            terms.append(z3.And(right == row, column >= jog, column <= high))
+            terms.append(z3.And(column == jog, self.between(row, left, right)))
+
+        # branches
+        for index, terminal in enumerate(problem.terminals):
+            if terminal.net != net or terminal.column != column:
+                continue
+            access, strapped = self.access[index], self.strapped[index]
+            trunk = self.target(index)
+            plain = z3.And(z3.Not(strapped), self.between(row, access, trunk))
+            if not self.straps:
+                terms.append(plain)
+                continue
+            terms.append(z3.Or(plain, z3.And(strapped, z3.Or(row == access, row == trunk))))
+
+        # pin
+        if net in self.pin_column:
+            terms.append(z3.And(self.pin_column[net] == column, row >= self.pin_row[net],
+                                row <= self.pin_row[net] + PIN_ROWS - 1))
+        return terms
+
+    def occupancy(self):
+        problem = self.problem
+        for column in range(problem.columns):
+            for row in range(problem.rows):
+                nets = {}
+                for net in problem.spans:
+                    terms = self.metal1_terms(net, column, row)
+                    if terms:
+                        nets[net] = z3.Or(*terms)
+                self.occupied[(column, row)] = nets
+                if len(nets) > 1:
+                    self.add(z3.AtMost(*nets.values(), 1))
+
+                # metal2 straps
+                if self.straps:
+                    strap = {}
+                    for index, terminal in enumerate(problem.terminals):
+                        if terminal.column != column:
+                            continue
+                        condition = z3.And(self.strapped[index], self.between(row, self.access[index], self.target(index)))
+                        strap.setdefault(terminal.net, []).append(condition)
+                    self.metal2[(column, row)] = {net: z3.Or(*conditions) for net, conditions in strap.items()}
+                    if len(strap) > 1:
+                        self.add(z3.AtMost(*self.metal2[(column, row)].values(), 1))
+
+    def used(self, node):
+        nets = self.occupied.get(node, {})
+        return z3.Or(*nets.values()) if nets else z3.BoolVal(False)
+
+    def net_at(self, node, net):
+        return self.occupied.get(node, {}).get(net, z3.BoolVal(False))
+
+    def same(self, first, second):
+        shared = [z3.And(self.net_at(first, net), self.net_at(second, net))
+                  for net in self.occupied.get(first, {}) if net in self.occupied.get(second, {})]
+        return z3.Or(*shared) if shared else z3.BoolVal(False)
+
+    # ------------------------------------------------------------------
+    # Spacing
+    # ------------------------------------------------------------------
+
+    def clear_or_same(self, node, net):
+        column, row = node
+        if row < 0:
+            return z3.BoolVal(net == "VSS")
+        if row > self.top:
+            return z3.BoolVal(net == "VDD")
+        return z3.Or(z3.Not(self.used(node)), self.net_at(node, net))
+
+    def extension(self, node, side):
+        column, row = node
+        steps = []
+        for index, terminal in enumerate(self.problem.terminals):
+            if terminal.column != column:
+                continue
+            steps.append(z3.If(z3.And(self.access[index] == row, self.grown[index]), self.problem.steps['grown'], 0))
+            if self.straps:
+                at_end = z3.Or(self.access[index] == row, self.target(index) == row)
+                steps.append(z3.If(z3.And(self.strapped[index], at_end), self.problem.steps['via'], 0))
+        for port, pin_column in self.pin_column.items():
+            facing = self.pin_right[port] if side == "right" else z3.Not(self.pin_right[port])
+            on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
+            steps.append(z3.If(z3.And(on_pin, facing), self.problem.steps['pin'], 0))
+        return z3.Sum(*steps) if steps else z3.IntVal(0)
+
+    def spacing(self):
+        problem = self.problem
+
+        # contact landings grow across, or along a clear column
+        for index, terminal in enumerate(problem.terminals):
+            access = self.access[index]
+            for row in terminal.rows:
+                clear = z3.And(self.clear_or_same((terminal.column, row - 1), terminal.net),
+                               self.clear_or_same((terminal.column, row + 1), terminal.net))
+                self.add(z3.Implies(access == row, z3.Or(self.grown[index], clear)))
+
+        # via landings are tall
+        if self.straps:
+            for index, terminal in enumerate(problem.terminals):
+                trunk = self.target(index)
+                for row in range(problem.rows):
+                    at_end = z3.Or(self.access[index] == row, trunk == row)
+                    clear  = z3.And(self.clear_or_same((terminal.column, row - 1), terminal.net),
+                                    self.clear_or_same((terminal.column, row + 1), terminal.net))
+                    self.add(z3.Implies(z3.And(self.strapped[index], at_end), clear))
+
+        # facing extensions of different nets
+        for column in range(problem.columns - 1):
+            for row in range(problem.rows):
+                left, right = (column, row), (column + 1, row)
+                differ = z3.And(self.used(left), self.used(right), z3.Not(self.same(left, right)))
+                total  = self.extension(left, "right") + self.extension(right, "left")
+                self.add(z3.Implies(differ, total <= problem.slack))
+
+        # a widened pin needs a clear side
+        for port, pin_column in self.pin_column.items():
+            for column in range(problem.columns):
+                for row in range(problem.rows):
+                    on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
+                    for side, other in ((True, column + 1), (False, column - 1)):
+                        if 0 <= other < problem.columns:
+                            clear = self.clear_or_same((other, row), port)
+                        else:
+                            clear = z3.BoolVal(True)
+                        self.add(z3.Implies(z3.And(on_pin, self.pin_right[port] == side), clear))
+
+        # metal2 straps keep their pitch
+        for (column, row), nets in self.metal2.items():
+            used = z3.Or(*nets.values()) if nets else z3.BoolVal(False)
+            right = self.metal2.get((column + 1, row), {})
+            if right:
+                self.add(z3.Not(z3.And(used, z3.Or(*right.values()))))
+            above = self.metal2.get((column, row + 1), {})
+            for net, choice in nets.items():
+                for other, other_choice in above.items():
+                    if other != net:
+                        self.add(z3.Not(z3.And(choice, other_choice)))
+
+    # ------------------------------------------------------------------
+    # Solve
+    # ------------------------------------------------------------------
+
+    def cost(self):
+        terms = [z3.If(choice, 1, 0) for nets in self.occupied.values() for choice in nets.values()]
+        terms += [z3.If(strapped, 20, 0) for strapped in self.strapped if not z3.is_false(strapped)]
+        return z3.Sum(*terms)
+
+    def solve(self, improvements):
+        result = self.solver.check()
+        if result != z3.sat:
+            return result, None
+        best  = self.solver.model()
+        cost  = self.cost()
+        for _ in range(improvements):
+            bound = best.eval(cost, model_completion=True).as_long()
+            self.add(cost < bound)
+            if self.solver.check() != z3.sat:
+                break
+            best = self.solver.model()
+        return z3.sat, best
+
+    def extract(self, model, solve, rlimit):
+        def value(expression):
+            result = model.eval(expression, model_completion=True)
+            return result.as_long() if z3.is_int_value(result) else z3.is_true(result)
+
+        trunks   = {net: tuple(value(part) for part in trunk) for net, trunk in self.trunk.items()}
+        branches = [Branch(net=terminal.net, column=terminal.column, access=value(self.access[index]),
+                           trunk=value(self.target(index)), kind=terminal.kind,
+                           strapped=bool(value(self.strapped[index])), grown=bool(value(self.grown[index])))
+                    for index, terminal in enumerate(self.problem.terminals)]
+        pins = {port: (value(self.pin_column[port]), value(self.pin_row[port]),
+                       value(self.pin_row[port]) + PIN_ROWS - 1, bool(value(self.pin_right[port])))
+                for port in self.pin_column}
+        metal1 = {node: net for node, nets in self.occupied.items() for net, choice in nets.items() if value(choice)}
+        metal2 = {node: net for node, nets in self.metal2.items() for net, choice in nets.items() if value(choice)}
+        vias = set()
+        for branch in branches:
+            if branch.strapped:
+                vias.add((branch.column, branch.access))
+                vias.add((branch.column, branch.trunk))
+        return Routing(solve=solve, rlimit=rlimit, trunks=trunks, branches=branches, pins=pins,
+                       metal1=metal1, metal2=metal2, vias=vias, cost=value(self.cost()))
+
+
+# ------------------------------------------------------------------
+# Solve sequence
+# ------------------------------------------------------------------
+
+def route(problem, solves=SOLVES, seed=SEED, rlimit=RLIMIT, improvements=IMPROVEMENTS):
+    attempts = []
+    for name, straps in solves:
+        model = Model(problem, straps, seed, rlimit)
+        model.build()
+        result, best = model.solve(improvements)
+        if result == z3.sat:
+            return model.extract(best, name, rlimit), attempts
+        reason = "unsat" if result == z3.unsat else model.solver.reason_unknown()
+        attempts.append(f"{name} {reason} at rlimit {rlimit}")
+
+    # Only the last solve's failure fails the cell, and nothing is drawn.
+    raise RoutingError(f"{problem.cell}: routing failed ({'; '.join(attempts)})")

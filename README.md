@@ -1,0 +1,34 @@
+# identicalvoter
+
+## 1. Design
+
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process. Its cells fit the rows of the kit's sg13g2_stdcell library and abut the kit's own cells. Each cell is generated in Python from its transistor netlist. OR-Tools CP-SAT orders the transistors, z3 assigns the routing tracks under the kit's rule values, and klayout.db writes the GDS and the LEF. The cells, their row template and their figures are described in the identicalvoter datasheet.
+
+## 2. Set-up
+
+A fresh machine needs two commands, run from the root of the clone.
+
+```
+make
+make test
+```
+
+The first builds the library, the GDS and the LEF of every cell, under build/. It creates the virtual environment .venv and installs the pinned Python packages of pyproject.toml on its first run. The second is the test command that continuous integration calls. It runs the unit tests, rebuilds every cell and runs the sign-off. It then prints the open items and the wall time and core count of every step. The kit is taken from PDK_ROOT, which defaults to /opt/pdk.
+
+## 3. Tools
+
+The tools below are used where they are installed and are not installed by the project. They are installed on the project's machines.
+
+| tool | use |
+|---|---|
+| signoff | sign-off of the library: layout checks, models, specification and goals |
+| ngspice | simulation of the extracted cells |
+| Magic | extraction for LVS and parasitics |
+| Netgen | LVS |
+| KLayout | DRC with the kit's deck |
+
+The Python packages (ortools, z3-solver, klayout, liberty-parser and pytest) are pinned in pyproject.toml and need Python 3.11 or newer.
+
+## 4. Sign-off
+
+The library is signed off only when the last line of signoff's output is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in signoff/pending as open. `make test` accepts it while the first release is being built, but the library is not signed off. SIGNOFF FAIL and SIGNOFF ERROR fail `make test`.
