@@ -18,7 +18,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.67 1.46 0.67 2.3 0.9 2.3 0.9 1.96 1.53 1.96 1.53 2.01 1.69 2.01 1.69 1.75 1.53 1.75 1.53 1.8 1.295 1.8 1.295 1.46 ;
+        POLYGON 1.89 0.78 1.89 1.8 1.69 1.8 1.69 1.75 1.53 1.75 1.53 1.8 0.9 1.8 0.9 1.75 0.74 1.75 0.74 2.01 0.9 2.01 0.9 1.96 1.53 1.96 1.53 2.01 1.69 2.01 1.69 1.96 2.12 1.96 2.12 0.78 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 2.32 1.75 2.32 2.98 3.27 2.98 3.27 2.64 4.13 2.64 4.13 1.8 3.85 1.8 3.85 1.96 3.9 1.96 3.9 2.48 3.11 2.48 3.11 2.82 2.48 2.82 2.48 1.75 ;
+        POLYGON 2.32 0.78 2.32 2.01 2.48 2.01 2.48 0.94 3.11 0.94 3.11 1.28 3.9 1.28 3.9 2.01 4.06 2.01 4.06 1.96 4.26 1.96 4.26 2.3 4.49 2.3 4.49 1.12 3.27 1.12 3.27 0.78 ;
     END
   END B
   PIN C
@@ -34,7 +34,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.435 1.46 3.435 1.8 3.06 1.8 3.06 1.96 3.435 1.96 3.435 2.3 3.665 2.3 3.665 1.46 ;
+        POLYGON 3.11 1.46 3.11 2.01 3.27 2.01 3.27 1.96 3.47 1.96 3.47 2.64 3.7 2.64 3.7 1.46 ;
     END
   END C
   PIN Y
@@ -42,7 +42,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 2.715 0.78 2.715 1.12 2.665 1.12 2.665 1.28 2.715 1.28 2.715 2.48 2.665 2.48 2.665 2.64 2.925 2.64 2.925 2.48 2.875 2.48 2.875 1.62 2.945 1.62 2.945 0.78 ;
+        POLYGON 2.665 1.12 2.665 1.28 2.68 1.28 2.68 2.48 2.665 2.48 2.665 2.64 2.925 2.64 2.925 2.48 2.91 2.48 2.91 1.28 2.925 1.28 2.925 1.12 ;
     END
   END Y
   PIN VDD
@@ -64,13 +64,13 @@ MACRO idv_mai3_1
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
         POLYGON 1.135 0 1.135 0.78 1.085 0.78 1.085 0.94 1.345 0.94 1.345 0.78 1.295 0.78 1.295 0 ;
-        RECT 4.295 0 4.455 0.99 ;
+        POLYGON 4.295 0 4.295 0.78 4.245 0.78 4.245 0.94 4.505 0.94 4.505 0.78 4.455 0.78 4.455 0 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 2.32 0.44 2.32 1.12 0.505 1.12 0.505 1.07 0.345 1.07 0.345 1.33 0.505 1.33 0.505 1.28 2.48 1.28 2.48 0.6 3.505 0.6 3.505 0.99 3.665 0.99 3.665 0.44 ;
-      POLYGON 0.345 2.43 0.345 2.69 0.505 2.69 0.505 2.64 1.925 2.64 1.925 3.32 3.665 3.32 3.665 2.98 3.715 2.98 3.715 2.82 3.455 2.82 3.455 3.16 2.085 3.16 2.085 2.48 0.505 2.48 0.505 2.43 ;
+      POLYGON 1.53 0.44 1.53 1.12 0.505 1.12 0.505 1.07 0.345 1.07 0.345 1.33 0.505 1.33 0.505 1.28 1.69 1.28 1.69 0.6 3.455 0.6 3.455 0.94 3.715 0.94 3.715 0.78 3.665 0.78 3.665 0.44 ;
+      POLYGON 0.345 2.43 0.345 2.69 0.505 2.69 0.505 2.64 1.925 2.64 1.925 2.98 3.715 2.98 3.715 2.82 2.085 2.82 2.085 2.48 0.505 2.48 0.505 2.43 ;
   END
 END idv_mai3_1
 

@@ -18,7 +18,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.28 0.78 3.28 1.62 3.35 1.62 3.35 1.96 4.745 1.96 4.745 1.8 3.51 1.8 3.51 0.78 ;
+        POLYGON 3.315 1.12 3.315 2.3 3.545 2.3 3.545 1.96 3.745 1.96 3.745 2.01 3.905 2.01 3.905 1.96 4.535 1.96 4.535 2.01 4.695 2.01 4.695 1.75 4.535 1.75 4.535 1.8 3.905 1.8 3.905 1.75 3.745 1.75 3.745 1.8 3.545 1.8 3.545 1.12 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.375 1.75 1.375 1.8 1.305 1.8 1.305 2.64 2.165 2.64 2.165 2.98 3.115 2.98 3.115 1.75 2.955 1.75 2.955 2.82 2.325 2.82 2.325 2.48 1.535 2.48 1.535 1.75 ;
+        POLYGON 2.955 1.75 2.955 2.82 2.325 2.82 2.325 2.14 1.585 2.14 1.585 1.8 1.325 1.8 1.325 1.96 1.34 1.96 1.34 3.32 1.57 3.32 1.57 2.3 2.165 2.3 2.165 2.98 3.115 2.98 3.115 1.75 ;
     END
   END B
   PIN C
@@ -34,7 +34,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.095 1.46 2.325 2.3 ;
+        POLYGON 0.98 1.46 0.98 2.14 0.55 2.14 0.55 3.32 0.78 3.32 0.78 2.3 1.14 2.3 1.14 1.62 2.115 1.62 2.115 1.96 2.375 1.96 2.375 1.8 2.325 1.8 2.325 1.46 ;
     END
   END C
   PIN Y
@@ -42,7 +42,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.12 0.78 0.12 1.62 0.19 1.62 0.19 2.69 0.35 2.69 0.35 1.28 0.4 1.28 0.4 1.12 0.35 1.12 0.35 0.78 ;
+        POLYGON 0.155 0.44 0.155 1.62 0.19 1.62 0.19 2.69 0.35 2.69 0.35 1.62 0.385 1.62 0.385 0.44 ;
     END
   END Y
   PIN VDD
@@ -64,14 +64,14 @@ MACRO idv_maj3_1
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
         POLYGON 0.98 0 0.98 0.78 0.93 0.78 0.93 0.94 1.19 0.94 1.19 0.78 1.14 0.78 1.14 0 ;
-        POLYGON 4.14 0 4.14 1.12 4.09 1.12 4.09 1.28 4.35 1.28 4.35 1.12 4.3 1.12 4.3 0 ;
+        POLYGON 4.14 0 4.14 0.78 4.09 0.78 4.09 0.94 4.35 0.94 4.35 0.78 4.3 0.78 4.3 0 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 1.77 0.44 1.77 0.78 1.72 0.78 1.72 0.94 1.98 0.94 1.98 0.6 3.745 0.6 3.745 1.62 5.09 1.62 5.09 1.07 4.93 1.07 4.93 1.46 3.905 1.46 3.905 0.44 ;
-      POLYGON 4.93 2.43 4.93 2.48 3.745 2.48 3.745 3.16 1.98 3.16 1.98 2.82 1.72 2.82 1.72 2.98 1.77 2.98 1.77 3.32 3.905 3.32 3.905 2.64 4.93 2.64 4.93 2.69 5.09 2.69 5.09 2.43 ;
-      POLYGON 2.56 1.07 2.56 1.12 0.585 1.12 0.585 2.01 0.745 2.01 0.745 1.28 2.56 1.28 2.56 2.48 2.51 2.48 2.51 2.64 2.77 2.64 2.77 2.48 2.72 2.48 2.72 1.07 ;
+      POLYGON 1.72 0.78 1.72 0.94 3.745 0.94 3.745 1.28 4.93 1.28 4.93 1.33 5.09 1.33 5.09 1.07 4.93 1.07 4.93 1.12 3.905 1.12 3.905 0.78 ;
+      POLYGON 4.93 2.43 4.93 2.48 3.35 2.48 3.35 3.16 1.93 3.16 1.93 2.77 1.77 2.77 1.77 3.32 3.51 3.32 3.51 2.64 4.93 2.64 4.93 2.69 5.09 2.69 5.09 2.43 ;
+      POLYGON 0.585 1.12 0.585 1.8 0.535 1.8 0.535 1.96 0.795 1.96 0.795 1.8 0.745 1.8 0.745 1.28 2.56 1.28 2.56 2.48 2.51 2.48 2.51 2.64 2.77 2.64 2.77 2.48 2.72 2.48 2.72 1.28 2.77 1.28 2.77 1.12 ;
   END
 END idv_maj3_1
 

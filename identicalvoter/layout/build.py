@@ -53,7 +53,7 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
     failures = []
     for candidate in range(candidates):
         try:
-            placement = place(cell, devices, excluded=tried)
+            placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried)
         except PlacementError as error:
             failures.append(str(error))
             break

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+import math
 
 import klayout.db as db
 
@@ -149,13 +150,11 @@ def draw_wires(drawing, plan, routing, rules):
             drawing.box("Via1.drawing", x - via, y - via, x + via, y + via)
             metal1(branch.net, x - landing, y - endcap, x + landing, y + endcap)
 
-    # pins, widened to one side
-    for port, (column, first, last, right) in routing.pins.items():
+    # pins, widened on both sides to the kit's pin width
+    widen = math.ceil(round((template.PIN_WIDTH_MIN - rules["M1_a"]) / 2 / rules["grid"], 6)) * rules["grid"]
+    for port, (column, first, last) in routing.pins.items():
         x = plan.x[column]
-        widen = template.PIN_WIDTH_MIN - rules["M1_a"]
-        x1 = x - half - (0 if right else widen)
-        x2 = x + half + (widen if right else 0)
-        metal1(port, x1, plan.y[first] - half, x2, plan.y[last] + half)
+        metal1(port, x - half - widen, plan.y[first] - half, x + half + widen, plan.y[last] + half)
         drawing.labels.append((port, x, (plan.y[first] + plan.y[last]) / 2))
 
     # Close each net by half the space rule, so that two landings of one net never leave a notch.

@@ -125,7 +125,7 @@ def make_problem(plan):
         return int(round(value / rules["grid"]))
     extensions = {"grown": steps(rules["M1_c1"]),
                   "via":   steps(rules["V1_a"] / 2 + rules["V1_c"] - rules["M1_a"] / 2),
-                  "pin":   steps(template.PIN_WIDTH_MIN - rules["M1_a"])}
+                  "pin":   -(-steps(template.PIN_WIDTH_MIN - rules["M1_a"]) // 2)}
     slack = steps(plan.grid.pitch_x - rules["M1_a"] - rules["M1_b"])
     return Problem(cell=plan.cell, columns=plan.columns, rows=len(plan.y), terminals=terminals,
                    ports=list(plan.ports), slack=slack, steps=extensions, spans=spans)

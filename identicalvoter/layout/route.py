@@ -9,7 +9,7 @@ import z3
 SEED         = 1
 RLIMIT       = 50_000_000
 IMPROVEMENTS = 8
-PIN_ROWS     = 3
+PIN_ROWS     = 4
 STRAP_ROWS   = 3
 SUPPLIES     = ("VDD", "VSS")
 
@@ -87,7 +87,6 @@ class Model:
         self.grown    = []
         self.pin_column = {}
         self.pin_row    = {}
-        self.pin_right  = {}
         self.occupied   = {}
         self.metal2     = {}
 
@@ -136,7 +135,6 @@ class Model:
             self.add(at_pin >= row, at_pin <= row + PIN_ROWS - 1)
             self.pin_column[port] = column
             self.pin_row[port]    = row
-            self.pin_right[port]  = z3.Bool(f"pin_right_{port}")
 
         # jogs lie within the stretched span
         for net in routed:
@@ -258,9 +256,8 @@ class Model:
                 at_end = z3.Or(self.access[index] == row, self.target(index) == row)
                 steps.append(z3.If(z3.And(self.strapped[index], at_end), self.problem.steps['via'], 0))
         for port, pin_column in self.pin_column.items():
-            facing = self.pin_right[port] if side == "right" else z3.Not(self.pin_right[port])
             on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
-            steps.append(z3.If(z3.And(on_pin, facing), self.problem.steps['pin'], 0))
+            steps.append(z3.If(on_pin, self.problem.steps["pin"], 0))
         return z3.Sum(*steps) if steps else z3.IntVal(0)
 
     def spacing(self):
@@ -291,18 +288,6 @@ class Model:
                 differ = z3.And(self.used(left), self.used(right), z3.Not(self.same(left, right)))
                 total  = self.extension(left, "right") + self.extension(right, "left")
                 self.add(z3.Implies(differ, total <= problem.slack))
-
-        # a widened pin needs a clear side
-        for port, pin_column in self.pin_column.items():
-            for column in range(problem.columns):
-                for row in range(problem.rows):
-                    on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
-                    for side, other in ((True, column + 1), (False, column - 1)):
-                        if 0 <= other < problem.columns:
-                            clear = self.clear_or_same((other, row), port)
-                        else:
-                            clear = z3.BoolVal(True)
-                        self.add(z3.Implies(z3.And(on_pin, self.pin_right[port] == side), clear))
 
         # metal2 straps keep their pitch
         for (column, row), nets in self.metal2.items():
@@ -349,8 +334,7 @@ class Model:
                            trunk=value(self.target(index)), kind=terminal.kind,
                            strapped=bool(value(self.strapped[index])), grown=bool(value(self.grown[index])))
                     for index, terminal in enumerate(self.problem.terminals)]
-        pins = {port: (value(self.pin_column[port]), value(self.pin_row[port]),
-                       value(self.pin_row[port]) + PIN_ROWS - 1, bool(value(self.pin_right[port])))
+        pins = {port: (value(self.pin_column[port]), value(self.pin_row[port]), value(self.pin_row[port]) + PIN_ROWS - 1)
                 for port in self.pin_column}
         metal1 = {node: net for node, nets in self.occupied.items() for net, choice in nets.items() if value(choice)}
         metal2 = {node: net for node, nets in self.metal2.items() for net, choice in nets.items() if value(choice)}

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# test_place.py    transistor ordering and cell width
+# ------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from identicalvoter.layout import netlist
+from identicalvoter.layout.build import BuildError, main
+from identicalvoter.layout.floorplan import make_floorplan
+from identicalvoter.layout.grid import build_grid
+from identicalvoter.layout.place import PlacementError, place
+from identicalvoter.layout.rules import Rules
+
+CASES = Path(__file__).parent / "cases"
+SITE  = 0.48
+
+
+@pytest.fixture
+def rules(pdk_root):
+    return Rules.load()
+
+
+def expected_width(rules, device_columns):
+    # contacted gate pitch and side margin, worked out here from the rule values
+    landing = rules["M1_a"] / 2 + rules["M1_c1"]
+    pad     = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+    half    = max(rules["M1_b"] + rules["M1_a"] / 2 + landing, rules["Gat_b"] + rules["Gat_a"] / 2 + pad)
+    margin  = max(rules["Act_b"] / 2 + rules["Cnt_a"] / 2 + rules["Cnt_c"], rules["M1_b"] / 2 + landing,
+                  rules["Gat_b"] / 2 + pad)
+    half    = math.ceil(round(half / rules["grid"], 6)) * rules["grid"]
+    margin  = math.ceil(round(margin / rules["grid"], 6)) * rules["grid"]
+    span    = 2 * device_columns * half + 2 * margin
+    return math.ceil(round(span / SITE, 6)) * SITE
+
+
+def test_shared_diffusion(rules):
+    cell = netlist.read(CASES / "cell_nand2.spice")
+    placement = place(cell.name, cell.devices)
+    assert placement.columns == 2
+    plan = make_floorplan(cell.name, build_grid(rules), placement, cell.ports)
+    assert plan.width == pytest.approx(expected_width(rules, 2))
+    assert plan.width == pytest.approx(2.40)
+
+
+def test_break_between_unshared_drains(rules):
+    cell = netlist.read(CASES / "cell_two_switches.spice")
+    placement = place(cell.name, cell.devices)
+    assert placement.columns == 3
+    plan = make_floorplan(cell.name, build_grid(rules), placement, cell.ports)
+    assert plan.width == pytest.approx(expected_width(rules, 3))
+
+
+def test_infeasible_order_fails(rules):
+    cell = netlist.read(CASES / "cell_nand2.spice")
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        place(cell.name, cell.devices, max_columns=1)
+
+
+def test_infeasible_cell_writes_nothing(tmp_path, capsys):
+    assert main(["cell_narrow", "--build", str(tmp_path), "--cells-folder", str(CASES)]) == 1
+    assert "cell_narrow" in capsys.readouterr().err
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]
