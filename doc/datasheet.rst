@@ -53,3 +53,34 @@ Each cell ties its own substrate and NWell under its rails, as the kit's cells d
 Signal pins are drawn on Metal1 alone, and each crosses at least two horizontal Metal1 tracks. Every Metal2 shape of a cell is an obstruction in its LEF. The block keeps the stock tracks of the ihp-sg13g2 platform of OpenROAD-flow-scripts, which differ from the pitches in the kit's technology LEF. The Metal2 tracks do not line up with the site, so a pin meets a Metal2 track only at some placements, as the kit's own pins do.
 
 The values of the table are compared with sg13g2_inv_1 from the kit's GDS by tests/test_template.py, which measures that cell each time it runs. The same test reads the site from the kit's cell LEF, the layer numbers from the kit's KLayout layer properties and the track pitches from the platform.
+
+3. Voters
+=========
+
+idv_mai3_1 is a mirror gate of ten transistors. Its pull-down network conducts through A and B in series, or through C in series with A and B in parallel, and its pull-up network is the same network in PMOS, which is valid because the majority function is self-dual. idv_maj3_1 adds an output inverter to the same gate. All devices are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, with the widths listed below.
+
+==========  ==================================  ===========  ===========
+cell        devices                             NMOS width   PMOS width
+==========  ==================================  ===========  ===========
+idv_mai3_1  mirror gate                         0.64 um      1.00 um
+idv_maj3_1  mirror gate                         0.64 um      1.00 um
+idv_maj3_1  output inverter                     0.72 um      1.12 um
+==========  ==================================  ===========  ===========
+
+The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape at least 0.23 um wide and 1.18 um tall, so it crosses two horizontal Metal1 tracks of the block at any placement. Both cells are routed on poly and Metal1 alone and have no Metal2.
+
+The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make` at commit dc5451a, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `signoff run signoff/identicalvoter.toml` on the same layouts.
+
+==========  ========  =====  ===========  ==========  ===========
+cell        width     sites  area         bound       routed by
+==========  ========  =====  ===========  ==========  ===========
+idv_mai3_1  4.80 um   10     18.144 um2   21.77 um2   poly_metal1
+idv_maj3_1  5.28 um   11     19.958 um2   23.58 um2   poly_metal1
+==========  ========  =====  ===========  ==========  ===========
+
+4. Generator
+============
+
+The generator draws every cell on one grid. Its columns are 0.395 um apart, the larger of the Metal1 pitch beside a contact landing and the poly pitch beside a gate contact pad, and diffusion contacts and gate lines take turns on them. Its nine rows are 0.34 um apart, the Metal1 pitch, from 0.52 um to 3.24 um, which keeps the wide-line space of rule M1.e to the rails. The NMOS diffusion starts at 0.71 um and the PMOS diffusion at 2.10 um, and the gate contacts lie on the row at 1.88 um between them. All of these numbers are worked out from the kit's rule values when the generator runs.
+
+CP-SAT orders the transistors of each row for the least width and then the least estimated wire length. A PMOS and an NMOS share a column only when their gates are on one net. z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it. Each build writes a report in build/reports/ with the order and the solve that routed the cell and the resource limit of that solve.

@@ -5,7 +5,7 @@ identicalvoter design review
 1. Design
 =========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template and the cells idv_mai3_1 and idv_maj3_1 with their area bounds, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator and the cells idv_mai3_1 and idv_maj3_1 with their area bounds, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
 
 2. Findings against the plan
 ============================
@@ -25,8 +25,8 @@ R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizon
            had no free layer, so the cell could not            middle of each flip-flop carries the        lef, and routed in the block.
            be routed.                                          crossing nets, packed by z3 as intervals.
 
-R3         A Metal1 solve that stopped at its limit  serious   Each cell is routed by a fixed sequence of  Unit tests with one case that       not built yet
-           gave unknown, which failed the cell                 solves. An unsat or stopped solve passes    routes only with Metal2 and one
+R3         A Metal1 solve that stopped at its limit  serious   Each cell is routed by a fixed sequence of  Unit tests with one case that       covered by
+           gave unknown, which failed the cell                 solves. An unsat or stopped solve passes    routes only with Metal2 and one     tests/test_route.py
            before Metal2 was tried.                            the cell to the next, and only the last     that fails both solves.
                                                                one can fail it.
 

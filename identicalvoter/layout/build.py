@@ -7,7 +7,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from identicalvoter.layout import netlist, route
+from identicalvoter.layout import netlist, route, template
 from identicalvoter.layout.draw import draw, write_gds
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
@@ -72,9 +72,10 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
 def report(cell, plan, routing, candidate, attempts):
     rows = [
         f"cell        {cell}",
-        f"width       {plan.width:.2f} um ({round(plan.width / 0.48)} sites)",
-        f"area        {plan.width * 3.78:.4f} um2",
-        f"placement   order {candidate}, {plan.placement.columns} device columns, CP-SAT {plan.placement.status}",
+        f"width       {plan.width:.2f} um ({round(plan.width / template.SITE_WIDTH)} sites)",
+        f"area        {plan.width * template.HEIGHT:.4f} um2",
+        f"placement   order {candidate + 1} of at most {PLACEMENT_CANDIDATES}, {plan.placement.columns} device columns, "
+        f"CP-SAT {plan.placement.status}",
         f"routed by   {routing.solve}, rlimit {routing.rlimit}, cost {routing.cost}",
     ]
     rows += [f"not routed  {attempt}" for attempt in attempts]
