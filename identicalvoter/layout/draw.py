@@ -8,7 +8,6 @@ import math
 import klayout.db as db
 
 from identicalvoter.layout import template
-from identicalvoter.layout.route import SUPPLIES
 
 DBU = 0.001
 
@@ -20,6 +19,7 @@ class Drawing:
     shapes: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
     pins:   dict = field(default_factory=dict)
+    nets:   dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
         region = self.shapes.setdefault(layer, db.Region())

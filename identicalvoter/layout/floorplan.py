@@ -34,12 +34,6 @@ class Floorplan:
     ports:        list = field(default_factory=list)
 
 
-def box_gap(first, second):
-    dx = max(second[0] - first[2], first[0] - second[2], 0.0)
-    dy = max(second[1] - first[3], first[1] - second[3], 0.0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
 # ------------------------------------------------------------------
 # Geometry
 # ------------------------------------------------------------------

@@ -81,10 +81,10 @@ class Model:
         self.solver.set("rlimit", rlimit)
         self.top     = problem.rows - 1
 
-        self.trunk    = {}
-        self.access   = []
-        self.strapped = []
-        self.grown    = []
+        self.trunk      = {}
+        self.access     = []
+        self.strapped   = []
+        self.grown      = []
         self.pin_column = {}
         self.pin_row    = {}
         self.occupied   = {}
@@ -99,7 +99,7 @@ class Model:
 
     def build(self):
         problem = self.problem
-        routed  = [net for net, span in problem.spans.items()]
+        routed  = list(problem.spans)
 
         # two trunk rows joined by a jog column, fixed at the rail for supplies
         for net in routed:
