@@ -3,15 +3,16 @@
 # ------------------------------------------------------------------
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from identicalvoter.layout import netlist
-from identicalvoter.layout.build import BuildError, main
+from identicalvoter.layout.build import main
 from identicalvoter.layout.floorplan import make_floorplan
 from identicalvoter.layout.grid import build_grid
-from identicalvoter.layout.place import PlacementError, place
+from identicalvoter.layout.place import PlacementError, fold, place
 from identicalvoter.layout.rules import Rules
 
 CASES = Path(__file__).parent / "cases"
@@ -63,3 +64,27 @@ def test_infeasible_cell_writes_nothing(tmp_path, capsys):
     assert main(["cell_narrow", "--build", str(tmp_path), "--cells-folder", str(CASES)]) == 1
     assert "cell_narrow" in capsys.readouterr().err
     assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+def test_fold_just_past_the_row(rules):
+    grid   = build_grid(rules)
+    limit  = round(grid.nmos_top_max - grid.nmos_bottom, 6)
+    cell   = netlist.read(CASES / "cell_nand2.spice")
+    device = cell.devices[0]
+    at_limit   = replace(device, w=limit)
+    past_limit = replace(device, w=round(limit + rules["grid"], 6))
+
+    assert fold([at_limit], limit, 9.0, rules["grid"]) == [at_limit]
+    fingers = fold([past_limit], limit, 9.0, rules["grid"])
+    assert [finger.name for finger in fingers] == [f"{device.name}_f0", f"{device.name}_f1"]
+    assert sum(finger.w for finger in fingers) == pytest.approx(past_limit.w, abs=2 * rules["grid"])
+
+
+def test_device_too_wide_for_its_row(rules):
+    grid      = build_grid(rules)
+    cell      = netlist.read(CASES / "cell_nand2.spice")
+    placement = place(cell.name, cell.devices)
+    wide      = placement.nmos[0]
+    placement.nmos[0] = replace(wide, device=replace(wide.device, w=round(grid.nmos_top_max - grid.nmos_bottom + 0.005, 6)))
+    with pytest.raises(ValueError, match="does not fit its row"):
+        make_floorplan(cell.name, grid, placement, cell.ports)

@@ -46,7 +46,8 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
         raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
 
     grid    = build_grid(rules)
-    devices = fold(schematic.devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom)
+    devices = fold(schematic.devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
+                   rules["grid"])
 
     # placements in turn until one routes
     tried    = []

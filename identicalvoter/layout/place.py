@@ -68,7 +68,7 @@ class Placement:
 # Folding
 # ------------------------------------------------------------------
 
-def fold(devices, max_width_nmos, max_width_pmos):
+def fold(devices, max_width_nmos, max_width_pmos, grid):
     folded = []
     for device in devices:
         limit   = max_width_pmos if device.is_pmos else max_width_nmos
@@ -76,7 +76,9 @@ def fold(devices, max_width_nmos, max_width_pmos):
         if fingers == 1 and device.m == 1:
             folded.append(device)
             continue
-        width = round(device.w * device.m / fingers, 3)
+
+        # Finger widths stay on the drawing grid, so their sum may differ from the schematic by a grid step.
+        width = round(round(device.w * device.m / fingers / grid) * grid, 6)
         for index in range(fingers):
             folded.append(replace(device, name=f"{device.name}_f{index}", w=width, m=1, ng=1))
     return folded
