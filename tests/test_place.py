@@ -37,21 +37,19 @@ def expected_width(rules, device_columns):
     return math.ceil(round(span / SITE, 6)) * SITE
 
 
-def test_shared_diffusion(rules):
+@pytest.mark.parametrize("name, columns", [("cell_nand2", 2), ("cell_two_switches", 3)])
+def test_width_from_rule_values(rules, name, columns):
+    cell = netlist.read(CASES / f"{name}.spice")
+    placement = place(cell.name, cell.devices)
+    assert placement.columns == columns
+    plan = make_floorplan(cell.name, build_grid(rules), placement, cell.ports)
+    assert plan.width == pytest.approx(expected_width(rules, columns))
+
+
+def test_nand_shares_its_diffusion(rules):
     cell = netlist.read(CASES / "cell_nand2.spice")
-    placement = place(cell.name, cell.devices)
-    assert placement.columns == 2
-    plan = make_floorplan(cell.name, build_grid(rules), placement, cell.ports)
-    assert plan.width == pytest.approx(expected_width(rules, 2))
+    plan = make_floorplan(cell.name, build_grid(rules), place(cell.name, cell.devices), cell.ports)
     assert plan.width == pytest.approx(2.40)
-
-
-def test_break_between_unshared_drains(rules):
-    cell = netlist.read(CASES / "cell_two_switches.spice")
-    placement = place(cell.name, cell.devices)
-    assert placement.columns == 3
-    plan = make_floorplan(cell.name, build_grid(rules), placement, cell.ports)
-    assert plan.width == pytest.approx(expected_width(rules, 3))
 
 
 def test_infeasible_order_fails(rules):
