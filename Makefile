@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# Makefile    library build, unit tests and sign-off
+# Makefile    library build, characterisation and sign-off
 # ------------------------------------------------------------------
 
 SHELL       := bash
@@ -20,11 +20,14 @@ CONFIG      := signoff/identicalvoter.toml
 PENDING     := signoff/pending
 SIGNOFF_LOG := build/signoff.log
 
+COMPARE_CELLS  := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1
+COMPARE_REPORT := doc/reports/voters_vs_kit.md
+
 export STEP_TIMES := build/steps.txt
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all unit signoff test $(CELL_TARGETS)
+.PHONY: all lib unit signoff compare test $(CELL_TARGETS)
 
 # ------------------------------------------------------------------
 # Library
@@ -35,6 +38,19 @@ all: $(CELL_TARGETS)
 # Each cell writes only its own files under build/, so the cells build in parallel under -j.
 $(CELL_TARGETS): cell-%: $(STAMP)
 	$(STEP) $@ $(PYTHON) -m identicalvoter.layout.build $* --build build
+
+# ------------------------------------------------------------------
+# Timing and power views
+# ------------------------------------------------------------------
+
+# Run after all, on the GDS that it leaves. Each corner keeps every core busy, so the
+# corners run one after the other.
+lib: $(STAMP)
+	$(STEP) extract signoff extract $(CONFIG) $(CELLS)
+	for corner in $(CORNERS); do \
+	    $(STEP) characterise-$$corner $(PYTHON) -m identicalvoter.models.characterise --corner $$corner $(CELLS); \
+	done
+	$(STEP) verilog $(PYTHON) -m identicalvoter.models.verilog $(CELLS)
 
 # ------------------------------------------------------------------
 # Python environment
@@ -74,16 +90,34 @@ signoff:
 	esac
 
 # ------------------------------------------------------------------
+# Comparison with the kit
+# ------------------------------------------------------------------
+
+# Run after all, on the GDS that it leaves. The old report is removed first, so that a
+# failed comparison leaves no report behind.
+compare: $(STAMP)
+	rm -f $(COMPARE_REPORT)
+	$(STEP) compare-extract signoff extract $(CONFIG) $(COMPARE_CELLS)
+	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
+
+# ------------------------------------------------------------------
 # Whole test
 # ------------------------------------------------------------------
 
 test:
 	mkdir -p $(dir $(STEP_TIMES))
 	rm -f $(STEP_TIMES)
-	$(MAKE) unit && $(MAKE) all && $(MAKE) signoff || status=$$?; \
+	$(MAKE) unit && $(MAKE) all && $(MAKE) lib && $(MAKE) signoff && $(MAKE) compare || status=$$?; \
 	echo; \
 	echo "open items, from $(PENDING)"; \
 	cat $(PENDING); \
+	echo; \
+	echo "comparison with the kit, from $(COMPARE_REPORT)"; \
+	if grep -q '^compare ' $(STEP_TIMES) 2> /dev/null; then \
+	    cat $(COMPARE_REPORT) 2> /dev/null || echo "compare wrote no report"; \
+	else \
+	    echo "compare did not run"; \
+	fi; \
 	echo; \
 	echo "step times"; \
 	cat $(STEP_TIMES) 2> /dev/null || echo "no step ran"; \

@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------
+# verilog.py    behaviour models and their specify delays
+# ------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+GENERATOR = "identicalvoter.models.verilog"
+
+# Each path delay is the default arc at the first slew and a load of about one
+# voter input with a short wire, at the typical corner.
+DELAY_CORNER = "tt"
+DELAY_SLEW   = 0.0186
+DELAY_LOAD   = 0.004
+
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>1'b[01])|(?P<operator>[~!&|^()]))")
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Expressions
+# ------------------------------------------------------------------
+
+# An expression is a tuple, ("pin", name), ("constant", value), ("not", operand)
+# or (operator, left, right) with operator one of "&", "|" and "^".
+def parse_expression(text):
+    tokens   = tokenise(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected and token != expected):
+            raise ModelError(f"{text!r}: expected {expected or 'an operand'} at token {position + 1}")
+        position += 1
+        return token
+
+    def binary(operator, operand):
+        def parse():
+            left = operand()
+            while peek() == operator:
+                take()
+                left = (operator, left, operand())
+            return left
+        return parse
+
+    def unary():
+        token = take()
+        if token in ("~", "!"):
+            return ("not", unary())
+        if token == "(":
+            inner = either()
+            take(")")
+            return inner
+        if token.startswith("1'b"):
+            return ("constant", int(token[-1]))
+        if re.fullmatch(r"[A-Za-z_]\w*", token):
+            return ("pin", token)
+        raise ModelError(f"{text!r}: unexpected {token!r}")
+
+    both   = binary("&", unary)
+    one    = binary("^", both)
+    either = binary("|", one)
+
+    expression = either()
+    if peek() is not None:
+        raise ModelError(f"{text!r}: unexpected {peek()!r} after the expression")
+    return expression
+
+
+def tokenise(text):
+    tokens, position = [], 0
+    while position < len(text.rstrip()):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise ModelError(f"{text!r}: cannot read from {text[position:]!r}")
+        tokens.append(match.group(match.lastgroup))
+        position = match.end()
+    return tokens
+
+
+def evaluate(expression, levels):
+    kind = expression[0]
+    if kind == "pin":
+        return levels[expression[1]]
+    if kind == "constant":
+        return expression[1]
+    if kind == "not":
+        return 1 - evaluate(expression[1], levels)
+    left, right = evaluate(expression[1], levels), evaluate(expression[2], levels)
+    return {"&": left & right, "|": left | right, "^": left ^ right}[kind]
+
+
+# A chain of one operator needs no parentheses, since each of the three associates.
+def liberty_function(expression, outer=None):
+    kind = expression[0]
+    if kind == "pin":
+        return expression[1]
+    if kind == "constant":
+        return str(expression[1])
+    if kind == "not":
+        return "!" + liberty_function(expression[1], kind)
+    text = liberty_function(expression[1], kind) + kind + liberty_function(expression[2], kind)
+    return text if outer in (None, kind) else f"({text})"
+
+
+def pins_of(expression):
+    if expression[0] == "pin":
+        return {expression[1]}
+    if expression[0] == "constant":
+        return set()
+    return set().union(*(pins_of(operand) for operand in expression[1:]))
+
+
+# ------------------------------------------------------------------
+# Behaviour models
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Model:
+    name:        str
+    ports:       tuple
+    inputs:      tuple
+    outputs:     tuple
+    assignments: dict
+    functions:   dict
+
+
+def read_model(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot be read: {error}") from None
+    text = re.sub(r"(?s)/\*.*?\*/|//[^\n]*", " ", text)
+
+    # module
+    module = re.search(rf"(?s)\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", text)
+    if not module:
+        raise ModelError(f"{path}: no module {name}")
+    ports, body = tuple(word.strip() for word in module.group(1).split(",")), module.group(2)
+    if re.search(r"\b(always|reg|initial|specify)\b", body):
+        raise ModelError(f"{path}: only a combinational model of assign statements is read here")
+
+    # directions
+    inputs, outputs = [], []
+    for direction, names in re.findall(r"\b(input|output)\b([^;]*);", body):
+        (inputs if direction == "input" else outputs).extend(word.strip() for word in names.split(","))
+    if sorted(inputs + outputs) != sorted(ports):
+        raise ModelError(f"{path}: declared pins {inputs + outputs} differ from ports {list(ports)}")
+
+    # assignments
+    assignments, functions = {}, {}
+    for output, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]*);", body):
+        assignments[output] = " ".join(expression.split())
+        functions[output]   = parse_expression(expression)
+    if sorted(functions) != sorted(outputs):
+        raise ModelError(f"{path}: outputs {outputs} need one assign each, found {sorted(functions)}")
+    for output, function in functions.items():
+        if not pins_of(function) <= set(inputs):
+            raise ModelError(f"{path}: {output} depends on {sorted(pins_of(function) - set(inputs))}, which are no inputs")
+    return Model(name, ports, tuple(inputs), tuple(outputs), assignments, functions)
+
+
+# ------------------------------------------------------------------
+# Delays from the Liberty
+# ------------------------------------------------------------------
+
+def unquoted(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def index_of(index, value, what):
+    found = np.flatnonzero(np.isclose(index, value, rtol=1e-9, atol=0))
+    if len(found) != 1:
+        raise ModelError(f"{what}: {value} is not a point of the index {list(index)}")
+    return int(found[0])
+
+
+def path_delays(library, cell, slew=DELAY_SLEW, load=DELAY_LOAD):
+    cells = [group for group in library.get_groups("cell") if unquoted(group.args[0]) == cell]
+    if len(cells) != 1:
+        raise ModelError(f"the Liberty holds {len(cells)} cells {cell}, not one")
+
+    delays = {}
+    for pin in cells[0].get_groups("pin"):
+        output = unquoted(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            if "when" in timing:
+                continue
+            related = unquoted(timing["related_pin"])
+            edges   = []
+            for kind in ("cell_rise", "cell_fall"):
+                table = timing.get_group(kind)
+                what  = f"{cell} {related} to {output} {kind}"
+                row   = index_of(table.get_array("index_1")[0], slew, what)
+                column = index_of(table.get_array("index_2")[0], load, what)
+                edges.append(float(table.get_array("values")[row, column]))
+            if (related, output) in delays:
+                raise ModelError(f"{cell}: {related} to {output} has two arcs without a when")
+            delays[related, output] = tuple(edges)
+    return delays
+
+
+# ------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------
+
+def model_text(model, delays, source, liberty_path):
+    missing = [(pin, output) for output in model.outputs for pin in model.inputs
+               if pins_of(model.functions[output]) >= {pin} and (pin, output) not in delays]
+    if missing:
+        raise ModelError(f"{model.name}: the Liberty has no default arc for {missing}")
+
+    inputs  = ", ".join(model.inputs)
+    outputs = ", ".join(model.outputs)
+    lines = [
+        "// ------------------------------------------------------------------",
+        f"// {model.name}.v    behaviour with path delays",
+        "// ------------------------------------------------------------------",
+        "",
+        f"// Written by {GENERATOR} from {source} and {liberty_path}.",
+        f"// Each path delay is the default arc of corner {DELAY_CORNER}, the slowest side state,",
+        f"// at an input slew of {DELAY_SLEW:g} ns and a load of {DELAY_LOAD:g} pF.",
+        "",
+        "`timescale 1ns / 1ps",
+        "",
+        f"module {model.name} ({', '.join(model.ports)});",
+        f"  input  {inputs};",
+        f"  output {outputs};",
+        "",
+    ]
+    lines += [f"  assign {output} = {model.assignments[output]};" for output in model.outputs]
+    lines += ["", "  specify"]
+    for output in model.outputs:
+        for pin in model.inputs:
+            if (pin, output) in delays:
+                rise, fall = delays[pin, output]
+                lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def write_models(cells, cells_folder, liberty_path, build):
+    paths = [Path(build) / "verilog" / f"{cell}.v" for cell in cells]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    try:
+        library = parse_liberty(Path(liberty_path).read_text())
+    except OSError as error:
+        raise ModelError(f"{liberty_path}: cannot be read: {error}") from None
+    for cell, path in zip(cells, paths):
+        source = Path(cells_folder) / f"{cell}.v"
+        model  = read_model(source, cell)
+        text   = model_text(model, path_delays(library, cell), source.as_posix(), Path(liberty_path).as_posix())
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return paths
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--cells-folder", default="cells")
+    arguments = parser.parse_args(argv)
+
+    build   = Path(arguments.build)
+    liberty = build / "lib" / DELAY_CORNER / f"identicalvoter_{DELAY_CORNER}.lib"
+    try:
+        written = write_models(arguments.cells, arguments.cells_folder, liberty, build)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,618 @@
+# ------------------------------------------------------------------
+# compare.py    voters against the kit's own composites
+# ------------------------------------------------------------------
+
+import argparse
+import multiprocessing
+import os
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from identicalvoter.models import spice
+
+LIMITS       = Path("signoff/identicalvoter.limits.toml")
+EXTRACTED    = Path("build/extracted")
+PROJECT_LEF  = Path("build/lef")
+RUN_FOLDER   = Path("build/compare")
+REPORT       = Path("doc/reports/voters_vs_kit.md")
+KIT_LEF      = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+MODULE       = "identicalvoter.studies.compare"
+CORNERS      = ("tt", "ss")
+INPUTS       = ("A", "B", "C")
+ROW_HEIGHT   = 3.78
+
+# stimulus timing
+START        = 100e-12
+TIME_STEP    = 5e-12
+LOWER        = 0.2
+UPPER        = 0.8
+
+# Y must sit within this fraction of the supply of its rail at the end of each
+# window, so that no edge is cut short and the supply charge is complete.
+SETTLED      = 0.02
+
+# Y must sit within this fraction of the supply of its rail in the logic check.
+LOGIC_MARGIN = 0.1
+
+
+class CompareError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Points and side inputs
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    slew:   float
+    load:   float
+    settle: float
+
+    @property
+    def ramp(self):
+        return self.slew / (UPPER - LOWER)
+
+    @property
+    def fall_at(self):
+        return START + self.ramp + self.settle
+
+    @property
+    def stop(self):
+        return self.fall_at + self.ramp + self.settle
+
+
+# slew from 20 % to 80 %, output load, and the time left to settle after each ramp
+POINTS = (
+    Point(20e-12,   1e-15, 1.0e-9),
+    Point(100e-12, 10e-15, 1.5e-9),
+    Point(500e-12, 50e-15, 3.0e-9),
+)
+
+# The side inputs differ, so the switching input alone decides the majority.
+SIDES = {
+    "A": {"B": 1, "C": 0},
+    "B": {"A": 0, "C": 1},
+    "C": {"A": 1, "B": 0},
+}
+
+
+# ------------------------------------------------------------------
+# Designs
+# ------------------------------------------------------------------
+
+WRAPPER = "design"
+PORTS   = ("a", "b", "c", "y", "vdd", "vss")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: tuple
+
+    def net(self, port):
+        nets = dict(self.pins, VDD="vdd", VSS="vss")
+        if port not in nets:
+            raise CompareError(f"instance {self.name} leaves port {port} of {self.cell} open")
+        return nets[port]
+
+
+@dataclass(frozen=True)
+class Design:
+    name:      str
+    label:     str
+    inverting: bool
+    kit:       bool
+    instances: tuple
+
+    @property
+    def cells(self):
+        return sorted({instance.cell for instance in self.instances})
+
+
+MAJ3 = Design("idv_maj3_1", "idv_maj3_1", False, False, (
+    Instance("cell", "idv_maj3_1", (("A", "a"), ("B", "b"), ("C", "c"), ("Y", "y"))),
+))
+
+MAJ3_KIT = Design("kit_maj3", "kit", False, True, (
+    Instance("nand_ab",  "sg13g2_nand2_1", (("A", "a"), ("B", "b"), ("Y", "nand_ab"))),
+    Instance("o21ai",    "sg13g2_o21ai_1", (("A1", "a"), ("A2", "b"), ("B1", "c"), ("Y", "o21ai"))),
+    Instance("nand_out", "sg13g2_nand2_1", (("A", "nand_ab"), ("B", "o21ai"), ("Y", "y"))),
+))
+
+MAI3 = Design("idv_mai3_1", "idv_mai3_1", True, False, (
+    Instance("cell", "idv_mai3_1", (("A", "a"), ("B", "b"), ("C", "c"), ("Y", "y"))),
+))
+
+MAI3_KIT = Design("kit_mai3", "kit", True, True, (
+    Instance("a21o",  "sg13g2_a21o_1",  (("A1", "b"), ("A2", "c"), ("B1", "a"), ("X", "a21o"))),
+    Instance("o21ai", "sg13g2_o21ai_1", (("A1", "b"), ("A2", "c"), ("B1", "a21o"), ("Y", "y"))),
+))
+
+PAIRS   = ((MAJ3, MAJ3_KIT), (MAI3, MAI3_KIT))
+DESIGNS = tuple(design for pair in PAIRS for design in pair)
+
+
+def needed_cells():
+    return sorted({cell for design in DESIGNS for cell in design.cells})
+
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+def subcircuit_ports(path, cell):
+    if not path.is_file():
+        raise CompareError(f"{path} is missing; run signoff extract for {cell} first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CompareError(f"{path} holds no subcircuit {cell}")
+
+
+def netlist_lines(design, extracted):
+    extracted = Path(extracted).resolve()
+    lines = [f".include {extracted / f'{cell}.spice'}" for cell in design.cells]
+
+    # wrapper with the voter's ports
+    lines.append(f".subckt {WRAPPER} {' '.join(PORTS)}")
+    for instance in design.instances:
+        ports = subcircuit_ports(extracted / f"{instance.cell}.spice", instance.cell)
+        nets  = " ".join(instance.net(port) for port in ports)
+        lines.append(f"x{instance.name} {nets} {instance.cell}")
+    lines.append(f".ends {WRAPPER}")
+    return lines
+
+
+def input_levels(code):
+    return {pin: (code >> (2 - place)) & 1 for place, pin in enumerate(INPUTS)}
+
+
+def majority(levels):
+    return int(sum(levels.values()) >= 2)
+
+
+# ------------------------------------------------------------------
+# Transient bench
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Transition:
+    rise:   float
+    fall:   float
+    energy: float
+
+
+def waves_name(stem, number):
+    return f"{stem}_{number}.txt"
+
+
+def transient_deck(design, corner, pin, extracted, pdk_root, stem):
+    net   = pin.lower()
+    first = POINTS[0]
+    sides = [f"v{side.lower()} {side.lower()} 0 {'{vdd}' if level else '0'}"
+             for side, level in SIDES[pin].items()]
+    body = [
+        *netlist_lines(design, extracted),
+        "",
+        "* stimulus and load",
+        f".param ramp={first.ramp:.12g} fall_at={first.fall_at:.12g} load={first.load:.12g}",
+        f"x{design.name} a b c y vdd 0 {WRAPPER}",
+        "vdd vdd 0 {vdd}",
+        f"v{net} {net} 0 pwl(0 0 {START:.12g} 0 {{{START:.12g} + ramp}} {{vdd}}"
+        f" {{fall_at}} {{vdd}} {{fall_at + ramp}} 0)",
+        *sides,
+        "cload y 0 {load}",
+        spice.transient_options(corner.vdd),
+    ]
+
+    # one session for the three points, so that the models load once
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for number, point in enumerate(POINTS):
+        control += [
+            f"alterparam ramp={point.ramp:.12g}",
+            f"alterparam fall_at={point.fall_at:.12g}",
+            f"alterparam load={point.load:.12g}",
+            "reset",
+            f"tran {TIME_STEP:.12g} {point.stop:.12g}",
+            f"wrdata {waves_name(stem, number)} v({net}) v(y) i(vdd)",
+            "destroy all",
+        ]
+    title = f"compare: {design.name}, {pin} to Y at {corner.name}"
+    return spice.deck(title, corner, pdk_root, body, control)
+
+
+def read_point(path, pin, point):
+    return spice.read_waves(path, [f"v({pin.lower()})", "v(y)", "i(vdd)"], point.stop)
+
+
+def measure_point(waves, design, pin, point, vdd):
+    stimulus = f"v({pin.lower()})"
+
+    # edges, input rising first
+    first  = spice.measure_edge(waves, stimulus, "v(y)", vdd, 0.0, point.fall_at)
+    second = spice.measure_edge(waves, stimulus, "v(y)", vdd, point.fall_at, point.stop)
+    if first.rising == design.inverting or second.rising != design.inverting:
+        raise spice.MeasurementError(f"Y of {design.name} follows {pin} with the wrong sense")
+    rise, fall = (second, first) if design.inverting else (first, second)
+
+    # settling at the end of each window
+    spice.settled(waves, "v(y)", point.fall_at, vdd if first.rising else 0.0, SETTLED * vdd)
+    spice.settled(waves, "v(y)", point.stop, vdd if second.rising else 0.0, SETTLED * vdd)
+
+    # The supply current of vdd is negative while the supply delivers charge.
+    delivered = -(spice.charge(waves, "i(vdd)", 0.0, point.fall_at)
+                  + spice.charge(waves, "i(vdd)", point.fall_at, point.stop))
+    energy = (vdd * delivered - point.load * vdd ** 2) / 2
+    if energy <= 0:
+        raise spice.MeasurementError(f"{design.name} draws no energy beyond its load's share from {pin}")
+    return Transition(rise.delay, fall.delay, energy)
+
+
+def transient(design, corner, pin, extracted, pdk_root, folder, stem):
+    text    = transient_deck(design, corner, pin, extracted, pdk_root, stem)
+    result  = spice.run(text, folder, stem)
+    points  = []
+    for number, point in enumerate(POINTS):
+        waves = read_point(Path(folder) / waves_name(stem, number), pin, point)
+        points.append(measure_point(waves, design, pin, point, corner.vdd))
+    return tuple(points), result.cpu_seconds
+
+
+# ------------------------------------------------------------------
+# Leakage and logic bench
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Leakage:
+    levels: tuple
+    powers: tuple
+
+    @property
+    def mean(self):
+        return sum(self.powers) / len(self.powers)
+
+    @property
+    def worst(self):
+        return max(self.powers)
+
+
+def leakage_deck(design, corner, extracted, pdk_root):
+    body = [
+        *netlist_lines(design, extracted),
+        "",
+        "* supply and inputs",
+        f"x{design.name} a b c y vdd 0 {WRAPPER}",
+        "vdd vdd 0 {vdd}",
+        *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in INPUTS),
+        f".option {spice.OPERATING_POINT_OPTIONS}",
+    ]
+    control = []
+    for code in range(8):
+        levels = input_levels(code)
+        control += [f"alter v{pin.lower()} dc = {levels[pin] * corner.vdd:g}" for pin in INPUTS]
+        control += ["op", f"let y_{code} = v(y)", f"let supply_{code} = i(vdd)", f"print y_{code} supply_{code}"]
+    title = f"compare: {design.name}, leakage and logic at {corner.name}"
+    return spice.deck(title, corner, pdk_root, body, control)
+
+
+def read_leakage(log, design, vdd):
+    names  = [f"{kind}_{code}" for code in range(8) for kind in ("y", "supply")]
+    values = spice.printed_values(log, names)
+    levels, powers = [], []
+    for code in range(8):
+        level    = values[f"y_{code}"]
+        expected = majority(input_levels(code)) ^ design.inverting
+        if abs(level - expected * vdd) > LOGIC_MARGIN * vdd:
+            raise CompareError(f"{design.name} gives Y = {level:.4g} V at input code {code:03b}, "
+                               f"not {expected}")
+
+        # The supply current of vdd is negative while the supply delivers charge.
+        current = -values[f"supply_{code}"]
+        if current <= 0:
+            raise CompareError(f"{design.name} returns current to the supply at input code {code:03b}")
+        levels.append(level)
+        powers.append(current * vdd)
+    return Leakage(tuple(levels), tuple(powers))
+
+
+def leakage(design, corner, extracted, pdk_root, folder, stem):
+    result = spice.run(leakage_deck(design, corner, extracted, pdk_root), folder, stem)
+    return read_leakage(result.log, design, corner.vdd), result.cpu_seconds
+
+
+# ------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------
+
+def lef_size(path, macro):
+    if not path.is_file():
+        raise CompareError(f"{path} is missing")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and words[:2] == ["END", macro]:
+            break
+        elif inside and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            return float(words[1]), float(words[3])
+    raise CompareError(f"{path} gives no SIZE for {macro}")
+
+
+def area(design, project_lef, pdk_root):
+    total = 0.0
+    for instance in design.instances:
+        path = Path(pdk_root) / KIT_LEF if design.kit else Path(project_lef) / f"{instance.cell}.lef"
+        width, height = lef_size(path, instance.cell)
+        if abs(height - ROW_HEIGHT) > 1e-6:
+            raise CompareError(f"{instance.cell} is {height:g} um tall, not one row of {ROW_HEIGHT:g} um")
+        total += width * ROW_HEIGHT
+    return total
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Job:
+    kind:      str
+    design:    Design
+    corner:    spice.Corner
+    pin:       str
+    extracted: str
+    pdk_root:  str
+
+    @property
+    def stem(self):
+        return "_".join(part for part in (self.design.name, self.corner.name, self.kind, self.pin) if part)
+
+
+worker_folder = None
+
+
+def start_worker(folders, pdk_root):
+    global worker_folder
+    worker_folder = folders.get()
+    worker_folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(worker_folder, pdk_root)
+
+
+def run_job(job):
+    if job.kind == "transient":
+        return transient(job.design, job.corner, job.pin, job.extracted, job.pdk_root, worker_folder, job.stem)
+    return leakage(job.design, job.corner, job.extracted, job.pdk_root, worker_folder, job.stem)
+
+
+def run_jobs(jobs, workers, run_folder, pdk_root):
+    shutil.rmtree(run_folder, ignore_errors=True)
+    folders = multiprocessing.Queue()
+    for number in range(workers):
+        folders.put(Path(run_folder) / f"worker_{number}")
+    with multiprocessing.Pool(workers, initializer=start_worker, initargs=(folders, pdk_root)) as pool:
+        return pool.map(run_job, jobs, chunksize=1)
+
+
+@dataclass(frozen=True)
+class Comparison:
+    corners:     tuple
+    transitions: dict
+    leakages:    dict
+    areas:       dict
+    runs:        int
+    cpu_seconds: float
+    workers:     int
+
+
+def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_folder=RUN_FOLDER,
+            pdk_root=None, workers=None):
+    pdk_root = str(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    corners  = spice.read_corners(limits)
+    missing  = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise CompareError(f"{limits} has no corner {', '.join(missing)}")
+
+    # netlists and areas first, so that a missing file fails before any run
+    for cell in needed_cells():
+        subcircuit_ports(Path(extracted) / f"{cell}.spice", cell)
+    areas = {design.name: area(design, project_lef, pdk_root) for design in DESIGNS}
+
+    # jobs
+    jobs = []
+    for name in CORNERS:
+        for design in DESIGNS:
+            jobs += [Job("transient", design, corners[name], pin, str(extracted), pdk_root) for pin in INPUTS]
+            jobs.append(Job("leakage", design, corners[name], "", str(extracted), pdk_root))
+    workers = min(workers or len(os.sched_getaffinity(0)), len(jobs))
+    results = run_jobs(jobs, workers, run_folder, pdk_root)
+
+    # results by design, corner and input
+    transitions, leakages = {}, {}
+    for job, (result, _) in zip(jobs, results):
+        if job.kind == "transient":
+            transitions[job.design.name, job.corner.name, job.pin] = result
+        else:
+            leakages[job.design.name, job.corner.name] = result
+    cpu_seconds = sum(seconds for _, seconds in results)
+    chosen = tuple(corners[name] for name in CORNERS)
+    return Comparison(chosen, transitions, leakages, areas, len(jobs), cpu_seconds, workers)
+
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+
+def commit_name(root, report):
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise CompareError("git is not installed") from None
+        if result.returncode != 0:
+            raise CompareError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    # The report itself is left out, so that writing it again does not mark the tree dirty.
+    head  = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--", ".", f":(exclude){report}")
+    return f"{head} + changes" if dirty else head
+
+
+def figure(value):
+    if value >= 100:
+        return f"{value:.0f}"
+    if value >= 10:
+        return f"{value:.1f}"
+    if value >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3f}"
+
+
+def table_rows(comparison, corner):
+    rows = []
+
+    def add(label, pin, point, values):
+        cells = [label, pin, f"{point.slew * 1e9:g} ns" if point else "", f"{point.load * 1e15:g} fF" if point else ""]
+        for project, kit in values:
+            cells += [figure(project), figure(kit), f"{project / kit:.2f}"]
+        rows.append(cells)
+
+    def transitions(design, pin):
+        return comparison.transitions[design.name, corner.name, pin]
+
+    # delays and energy
+    for label, scale, field in (("Y rise delay (ps)", 1e12, "rise"), ("Y fall delay (ps)", 1e12, "fall"),
+                                ("energy per Y transition (fJ)", 1e15, "energy")):
+        for pin in INPUTS:
+            for number, point in enumerate(POINTS):
+                values = [(getattr(transitions(project, pin)[number], field) * scale,
+                           getattr(transitions(kit, pin)[number], field) * scale) for project, kit in PAIRS]
+                add(label, pin, point, values)
+
+    # leakage and area
+    for label, field in (("leakage, mean of eight states (pW)", "mean"), ("leakage, worst state (pW)", "worst")):
+        values = [(getattr(comparison.leakages[project.name, corner.name], field) * 1e12,
+                   getattr(comparison.leakages[kit.name, corner.name], field) * 1e12) for project, kit in PAIRS]
+        add(label, "", None, values)
+    add("area (um2)", "", None, [(comparison.areas[project.name], comparison.areas[kit.name])
+                                 for project, kit in PAIRS])
+    return rows
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def render(comparison, command, commit):
+    maj3, maj3_kit = PAIRS[0]
+    mai3, mai3_kit = PAIRS[1]
+    lines = [
+        "# Voters against the kit's composites",
+        "",
+        "## 1. Design",
+        "",
+        "The voters idv_maj3_1 and idv_mai3_1 are compared with the composites that build the same functions "
+        "from the kit's sg13g2_stdcell cells. The composites are listed below.",
+        "",
+        *markdown_table(["project cell", "function", "kit composite"], [
+            [maj3.name, "Y = majority(A, B, C)",
+             "Y = sg13g2_nand2_1(sg13g2_nand2_1(A, B), sg13g2_o21ai_1(A1 = A, A2 = B, B1 = C))"],
+            [mai3.name, "Y = not majority(A, B, C)",
+             "sg13g2_a21o_1 (A1 = B, A2 = C, B1 = A) driving B1 of sg13g2_o21ai_1 (A1 = B, A2 = C)"],
+        ]),
+        "",
+        f"This report was written by `{command}` at commit {commit}. "
+        "`make compare` extracts the netlists with `signoff extract` and then runs that command.",
+        "",
+        "## 2. Benches",
+        "",
+        "Every circuit is simulated with ngspice from the flat netlists that `signoff extract` writes, "
+        "with their wire capacitors and the kit's device models, at the corners of the specification "
+        "listed below.",
+        "",
+        *markdown_table(["corner", "process", "supply", "temperature"],
+                        [[corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temperature:g} C"]
+                         for corner in comparison.corners]),
+        "",
+        "The switching input is a straight ramp whose 20 % to 80 % time is the stated slew, "
+        "and Y carries the stated load to ground. Delays are measured at 50 % of the supply. "
+        "The side inputs are held at the levels listed below, which let the switching input through to Y.",
+        "",
+        *markdown_table(["switching input", "A", "B", "C"],
+                        [[pin, *(str(SIDES[pin][side]) if side in SIDES[pin] else "ramp" for side in INPUTS)]
+                         for pin in INPUTS]),
+        "",
+        "The energy per Y transition is the energy drawn from the supply over one rise and one fall of Y, "
+        "less the C V^2 that charges the load, divided by two. The leakage is the supply current times the "
+        "supply in each of the eight input states, each solved as an operating point, in which Y is also "
+        "checked against the cell's function. The area of a project cell is its LEF width times the row "
+        "height of 3.78 um, and that of a composite is the sum of the SIZE of its cells in the kit's "
+        "sg13g2_stdcell LEF. The whole comparison took "
+        f"{comparison.runs} ngspice runs.",
+    ]
+
+    # one table per corner
+    header = ["figure", "input", "slew", "load", maj3.name, maj3_kit.label, "ratio",
+              mai3.name, mai3_kit.label, "ratio"]
+    for number, corner in enumerate(comparison.corners, start=3):
+        lines += [
+            "",
+            f"## {number}. Corner {corner.name}",
+            "",
+            f"The figures at corner {corner.name} ({corner.vdd:g} V, {corner.temperature:g} C) are listed below. "
+            "Each project cell stands beside its kit composite, in the column headed kit, and the ratio is "
+            "that of the project cell to the composite, so a ratio below 1 favours the project cell.",
+            "",
+            *markdown_table(header, table_rows(comparison, corner)),
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def write_report(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {MODULE}")
+    parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--workers", type=int)
+    options = parser.parse_args(arguments)
+
+    command = shlex.join(["python", "-m", MODULE, *(sys.argv[1:] if arguments is None else arguments)])
+    commit  = commit_name(Path.cwd(), options.report)
+
+    start = time.monotonic()
+    try:
+        comparison = compare(workers=options.workers)
+    except (CompareError, spice.SimulationError, spice.MeasurementError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    wall = time.monotonic() - start
+
+    write_report(options.report, render(comparison, command, commit))
+    print(f"compare: {comparison.runs} runs, {comparison.cpu_seconds:.1f} core seconds in ngspice, "
+          f"{wall:.1f} s wall on {comparison.workers} workers")
+    print(f"compare: wrote {options.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
