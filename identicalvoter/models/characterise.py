@@ -545,7 +545,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    workers  = os.cpu_count() or 1
+    workers  = len(os.sched_getaffinity(0))
     try:
         corners = spice.read_corners(arguments.limits)
         if arguments.corner not in corners:
