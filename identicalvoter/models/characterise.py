@@ -37,7 +37,6 @@ SETTLED        = 0.02      # share of vdd from its rail that counts as settled
 HELD           = 0.1       # share of vdd within which a DC output holds its level
 
 BOUNDARY_LAYER = (189, 4)
-ROW_HEIGHT     = 3.78        # um
 SUPPLIES       = ("VDD", "VSS")
 
 
@@ -69,7 +68,7 @@ def subckt_ports(path, name):
     return tuple(match.group(1).split())
 
 
-def cell_width(path, name):
+def cell_area(path, name):
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -82,7 +81,7 @@ def cell_width(path, name):
     box = cell.bbox_per_layer(layer)
     if box.empty():
         raise CharacterisationError(f"{name}: the prBoundary of {path} is empty")
-    return box.width() * layout.dbu
+    return box.width() * box.height() * layout.dbu ** 2
 
 
 def prepare(name, cells_folder, build):
@@ -91,8 +90,8 @@ def prepare(name, cells_folder, build):
     ports   = subckt_ports(netlist, name)
     if sorted(ports) != sorted(model.ports + SUPPLIES):
         raise CharacterisationError(f"{name}: netlist ports {list(ports)} differ from the model's and {SUPPLIES}")
-    width = cell_width(Path(build) / "gds" / f"{name}.gds", name)
-    return Subject(name, model, netlist, ports, round(width * ROW_HEIGHT, 6))
+    area = cell_area(Path(build) / "gds" / f"{name}.gds", name)
+    return Subject(name, model, netlist, ports, round(area, 6))
 
 
 # ------------------------------------------------------------------

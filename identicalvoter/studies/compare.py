@@ -13,6 +13,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from identicalvoter.layout import template
 from identicalvoter.models import spice
 
 LIMITS       = Path("signoff/identicalvoter.limits.toml")
@@ -24,7 +25,6 @@ KIT_LEF      = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 MODULE       = "identicalvoter.studies.compare"
 CORNERS      = ("tt", "ss")
 INPUTS       = ("A", "B", "C")
-ROW_HEIGHT   = 3.78
 
 # stimulus timing
 START        = 100e-12
@@ -352,9 +352,9 @@ def area(design, project_lef, pdk_root):
     for instance in design.instances:
         path = Path(pdk_root) / KIT_LEF if design.kit else Path(project_lef) / f"{instance.cell}.lef"
         width, height = lef_size(path, instance.cell)
-        if abs(height - ROW_HEIGHT) > 1e-6:
-            raise CompareError(f"{instance.cell} is {height:g} um tall, not one row of {ROW_HEIGHT:g} um")
-        total += width * ROW_HEIGHT
+        if abs(height - template.HEIGHT) > 1e-6:
+            raise CompareError(f"{instance.cell} is {height:g} um tall, not one row of {template.HEIGHT:g} um")
+        total += width * height
     return total
 
 
