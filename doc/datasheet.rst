@@ -83,4 +83,42 @@ idv_maj3_1  5.28 um   11     19.958 um2   23.58 um2   poly_metal1
 
 The generator draws every cell on one grid. Its columns are 0.395 um apart, the larger of the Metal1 pitch beside a contact landing and the poly pitch beside a gate contact pad, and diffusion contacts and gate lines take turns on them. Its nine rows are 0.34 um apart, the Metal1 pitch, from 0.52 um to 3.24 um, which keeps the wide-line space of rule M1.e to the rails. The NMOS diffusion starts at 0.71 um and the PMOS diffusion at 2.10 um, and the gate contacts lie on the row at 1.88 um between them. All of these numbers are worked out from the kit's rule values when the generator runs.
 
-CP-SAT orders the transistors of each row for the least width and then the least estimated wire length. A PMOS and an NMOS share a column only when their gates are on one net. z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it. Each build writes a report in build/reports/ with the order and the solve that routed the cell and the resource limit of that solve.
+CP-SAT orders the transistors of each row. Its objective ranks the cell width first, the largest number of nets that pass any half column second and the estimated wire length third. The second term is the number of tracks that the router must find at the most crowded place, so it puts first the orders that leave the router room. A PMOS and an NMOS share a column when their gates are on one net, or when they are the two halves of a transmission gate. Such a column has split gate lines. The NMOS half is contacted one row below the shared gate row and the PMOS half one row above it, so the two pads keep the poly space of rule Gat.b. The PMOS of a split column starts at 2.44 um instead of 2.10 um to clear its own contact, so a switch fits a split column when its NMOS is at most 0.61 um wide and its PMOS at most 0.86 um.
+
+z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
+
+Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The CPU times are printed for the budget of the plan and are never compared.
+
+The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
+
+5. idv_dfftmr_1
+===============
+
+idv_dfftmr_1 is three copies of the transmission-gate master-slave D flip-flop of section 11.1.5 of the textbook chapter on memory and advanced digital circuits, with a majority voter whose output is Q. Each copy makes its complementary clocks cn and cp from CLK with a pair of inverters of its own. Its master stores m and mb and is transparent while CLK is low, and its slave stores sb and s and takes mb while CLK is high, so that s follows D after the rising edge. The voter is the mirror gate and output inverter of idv_maj3_1, whose inverter has the drive of sg13g2_dfrbp_1. The schematic is cells/idv_dfftmr_1.spice and the behavioural model is cells/idv_dfftmr_1.v.
+
+The devices of one copy and of the voter are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 72 transistors.
+
+========================  ============================  ===========  ===========
+stage                     devices                       NMOS width   PMOS width
+========================  ============================  ===========  ===========
+clock inverters           XCN0, XCP0, XCN1, XCP1        0.52 um      0.78 um
+switches                  XTN1 to XTN4, XTP1 to XTP4    0.42 um      0.64 um
+forward inverters         XIN1, XIP1, XIN3, XIP3        0.52 um      0.78 um
+feedback inverters        XIN2, XIP2, XIN4, XIP4        0.42 um      0.42 um
+voter, mirror gate        XN0 to XN4, XP0 to XP4        0.64 um      1.00 um
+voter, output inverter    XN5, XP5                      0.72 um      1.12 um
+========================  ============================  ===========  ===========
+
+Each copy is a subcircuit, so the storage nodes of the first copy flatten to x1_m, x1_mb and x1_sb. The slave outputs are the top-level nets x1_s, x2_s and x3_s, which drive the voter. The pins are listed below.
+
+=====  =========  ==============================================
+pin    direction  function
+=====  =========  ==============================================
+D      input      data, sampled on the rising edge of CLK
+CLK    input      clock of all three copies
+Q      output     majority of the three copies
+VDD    supply     1.2 V rail
+VSS    ground     0 V rail
+=====  =========  ==============================================
+
+The layout of idv_dfftmr_1 is not generated yet, so the cell has no width, area, LEF or Liberty, and it is not in the sign-off configuration. The two switches of a master or a slave share their middle diffusion, and their clocks cross between their columns. The generator finds no routing for such a pair on poly and Metal1, as section 5 of the identicalvoter design review describes.

@@ -5,7 +5,7 @@ identicalvoter design review
 1. Design
 =========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator and the cells idv_mai3_1 and idv_maj3_1 with their area bounds, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator, the cells idv_mai3_1 and idv_maj3_1 with their area bounds, and the schematic of idv_dfftmr_1, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
 
 2. Findings against the plan
 ============================
@@ -21,9 +21,10 @@ R1         The characterisation and upset searches   serious   Runs and core-min
                                                                5 %, and each search loads the models
                                                                once.
 
-R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal2 tracks in the   idv_dfftmr_1 clean in drc, lvs and  not built yet
-           had no free layer, so the cell could not            middle of each flip-flop carries the        lef, and routed in the block.
-           be routed.                                          crossing nets, packed by z3 as intervals.
+R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal2 tracks in the   idv_dfftmr_1 clean in drc, lvs and  not built yet: a copy
+           had no free layer, so the cell could not            middle of each flip-flop carries the        lef, and routed in the block.       itself does not route on
+           be routed.                                          crossing nets, packed by z3 as intervals.                                       poly and Metal1, finding
+                                                                                                                                               G1 of section 5
 
 R3         A Metal1 solve that stopped at its limit  serious   Each cell is routed by a fixed sequence of  Unit tests with one case that       covered by
            gave unknown, which failed the cell                 solves. An unsat or stopped solve passes    routes only with Metal2 and one     tests/test_route.py
@@ -83,3 +84,45 @@ case  failing case                                      fix                     
       idv_dfftmrfb_1 may sit side by side, so that one  voters included, are at least 2 um apart in
       particle upsets two copies.                       every flip-flop.
 ====  ================================================  ================================================  ====================================
+
+4. Review of the updated plan
+=============================
+
+A fourth review, of the plan as updated after the second review and the first two cells, found the four cases below. The plan now carries each fix.
+
+====  ================================================  ================================================  ========================================
+case  failing case                                      fix                                               state
+====  ================================================  ================================================  ========================================
+U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      not built yet, held by
+      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     brief:review:dont_touch
+      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,
+      a block with dont_touch flip-flops never          and the instances of the synthesised and routed
+      reaches routing.                                  netlists are compared.
+
+U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     partly: the crossing term, the split gate
+      the faults would take about 35 core-minutes at    again, mirrored where needed. The placement       lines and the CPU time of every solve in
+      the voters' rate of 90 s of one core each.        objective ranks the largest number of nets        the build report are built, and slices are
+                                                        across a column second, so that fewer orders      not
+                                                        fail before one routes.
+
+U3    With clock slews up to 2.507 ns, the flip-flop    The CLK max_transition is 0.5 ns with the clock   not built yet, the flip-flops are not
+      characterisation and upset runs take CI to 80 to  slew indices ending there, every run writes the   characterised
+      90 minutes on two cores.                          starting state with fast edges, and the budget
+                                                        is corrected from measured runs.
+
+U4    signoff runs each corner in its own folder and    Each corner searches the critical charge on its   not built yet, the upset benches are not
+      empties it first, so an ss critical-charge        own, in five steps on a logarithmic scale from    written
+      search that starts from the tt result has no      1 to 100 fC.
+      bracket or a stale one.
+====  ================================================  ================================================  ========================================
+
+5. Findings of the generator runs
+=================================
+
+The finding below was not made by a review. It comes from runs of the generator on the copy of idv_dfftmr_1, and the plan has no fix for it yet.
+
+G1. A copy's switch pairs need a crossing layer (serious). Each copy has two pairs of transmission gates, the master pair XTN1 and XTN2 and the slave pair XTN3 and XTN4 with their PMOS halves. The two switches of a pair share their middle diffusion, and the NMOS half of one takes cn where the NMOS half of the other takes cp, so the two clocks cross between the columns. The middle diffusion joins its NMOS and PMOS contacts by a Metal1 strap through the middle channel, which blocks Metal1 there. The split gate pads, one row either side of the shared gate row, leave no room for a poly bridge between them. Metal1 alone cannot carry two nets across each other, so one clock must change to poly or Metal2 between the columns.
+
+The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:cell:idv_dfftmr_1. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
+
+None of the ways out below was tried, and each changes the plan. A Metal2 jumper for one clock of each pair would cross the middle channel, where section 4.4 of the plan reserves the band over the middle copy for D, CLK and a copy output. A poly bridge for one clock fits between the split pads only when the switch contacts lie two rows from the gate row, which limits a switch to 0.27 um of NMOS and 0.52 um of PMOS, and the other clock must then still cross the middle strap. A crossing band on Metal3 would leave Metal2 free for jumpers inside the copies, at the cost of Metal3 over the cell.

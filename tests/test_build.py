@@ -18,11 +18,16 @@ def build(folder):
     return folder / "gds" / "cell_nand2.gds", folder / "lef" / "cell_nand2.lef", folder / "reports" / "cell_nand2.txt"
 
 
+# The report's CPU times differ from run to run, so its other lines are compared.
 def test_rebuild_is_identical(tmp_path):
     first  = build(tmp_path / "first")
     second = build(tmp_path / "second")
-    for one, other in zip(first, second):
+    for one, other in zip(first[:2], second[:2]):
         assert one.read_bytes() == other.read_bytes(), one.name
+    reports = [[line for line in path.read_text().splitlines() if not line.startswith("cpu time")]
+               for path in (first[2], second[2])]
+    assert reports[0] == reports[1]
+    assert any(line.startswith("cpu time") for line in first[2].read_text().splitlines())
 
 
 def test_views_agree(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from identicalvoter.layout.netlist import Device, NetlistError, read
+from identicalvoter.layout.netlist import Device, Instance, NetlistError, read, read_all
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -38,7 +38,17 @@ def test_cells_read():
     sources = sorted((ROOT / "cells").glob("*.spice"))
     assert sources, "no cells/*.spice"
     for source in sources:
-        assert read(source, source.stem).devices, source.name
+        cell = read(source, source.stem)
+        assert cell.devices or cell.instances, source.name
+
+
+def test_hierarchy():
+    cell, subckts = read_all(CASES / "netlist_hierarchy.spice", "case_pair")
+    assert cell.devices == []
+    assert cell.instances == [Instance("x1", "case_inv", ("A", "mid", "VDD", "VSS"), 6),
+                              Instance("x2", "case_inv", ("mid", "Y", "VDD", "VSS"), 7)]
+    assert cell.nets == ["A", "Y", "VDD", "VSS", "mid"]
+    assert [device.name for device in subckts["case_inv"].devices] == ["XN0", "XP0"]
 
 
 # ------------------------------------------------------------------
@@ -54,6 +64,8 @@ def test_cells_read():
     ("netlist_nested.spice",        7,  "second .subckt inside case_outer"),
     ("netlist_repeated.spice",      9,  "second definition of CASE_INV"),
     ("netlist_net_case.spice",      6,  "net vss is spelled VSS"),
+    ("netlist_unknown_subckt.spice", 7, "x2 has unknown model case_buf"),
+    ("netlist_instance_nets.spice",  7, "x2 has 3 nets, case_inv takes 4"),
 ])
 def test_broken_case(case, line, words):
     with pytest.raises(NetlistError) as error:

@@ -15,8 +15,9 @@ from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.place import PlacementError, fold, place
 from identicalvoter.layout.rules import Rules
 
-CASES = Path(__file__).parent / "cases"
-SITE  = 0.48
+CASES        = Path(__file__).parent / "cases"
+SITE         = 0.48
+PSD_OVERHANG = 0.07
 
 
 @pytest.fixture
@@ -29,7 +30,8 @@ def expected_width(rules, device_columns):
     landing = rules["M1_a"] / 2 + rules["M1_c1"]
     pad     = rules["Cnt_a"] / 2 + rules["Cnt_d"]
     half    = max(rules["M1_b"] + rules["M1_a"] / 2 + landing, rules["Gat_b"] + rules["Gat_a"] / 2 + pad)
-    margin  = max(rules["Act_b"] / 2 + rules["Cnt_a"] / 2 + rules["Cnt_c"], rules["M1_b"] / 2 + landing,
+    reach   = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+    margin  = max(rules["Act_b"] / 2 + reach, rules["pSD_c"] - PSD_OVERHANG + reach, rules["M1_b"] / 2 + landing,
                   rules["Gat_b"] / 2 + pad)
     half    = math.ceil(round(half / rules["grid"], 6)) * rules["grid"]
     margin  = math.ceil(round(margin / rules["grid"], 6)) * rules["grid"]
@@ -86,3 +88,71 @@ def test_device_too_wide_for_its_row(rules):
     placement.nmos[0] = replace(wide, device=replace(wide.device, w=round(grid.nmos_top_max - grid.nmos_bottom + 0.005, 6)))
     with pytest.raises(ValueError, match="does not fit its row"):
         make_floorplan(cell.name, grid, placement, cell.ports)
+
+
+# ------------------------------------------------------------------
+# Split gate lines
+# ------------------------------------------------------------------
+
+def test_switch_on_split_gate_lines(rules):
+    grid = build_grid(rules)
+    cell = netlist.read(CASES / "cell_switch.spice")
+
+    # one column on split lines, two without them
+    placement = place(cell.name, cell.devices, split_widths=grid.split_widths)
+    assert placement.columns == 1 and placement.split_columns() == [0]
+    plan = make_floorplan(cell.name, grid, placement, cell.ports)
+    assert plan.width == pytest.approx(expected_width(rules, 1))
+    assert place(cell.name, cell.devices).columns == 2
+
+    # Each half has its own contact row, one pitch either side of the shared gate row, so
+    # the two pads keep the poly space.
+    lines = sorted(plan.gate_lines, key=lambda line: line.bottom)
+    assert [(line.column, line.net) for line in lines] == [(1, "CN"), (1, "CP")]
+    low, high = (plan.y[line.rows[0]] for line in lines)
+    pad = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+    assert high - low - 2 * pad >= rules["Gat_b"] - 1e-9
+    assert lines[0].top < lines[1].bottom
+
+    # the raised PMOS clears its own contact
+    pmos = [active for active in plan.actives if active[0]][0]
+    assert pmos[2] >= high + rules["Cnt_a"] / 2 + rules["Cnt_e"] - 1e-9
+
+
+def test_switch_too_wide_to_split(rules):
+    grid = build_grid(rules)
+    cell = netlist.read(CASES / "cell_switch.spice")
+    pmos = [device for device in cell.devices if device.is_pmos][0]
+    wide = [replace(device, w=round(grid.split_widths[1] + rules["grid"], 6)) if device is pmos else device
+            for device in cell.devices]
+    assert place(cell.name, wide, split_widths=grid.split_widths).columns == 2
+
+
+# ------------------------------------------------------------------
+# Routability term
+# ------------------------------------------------------------------
+
+def half_column_spans(placement):
+    points = {}
+    for row in (placement.nmos, placement.pmos):
+        for column, placed in row.items():
+            points.setdefault(placed.device.gate, []).append(2 * column + 1)
+            points.setdefault(placed.left, []).append(2 * column)
+            points.setdefault(placed.right, []).append(2 * column + 2)
+    return [(min(spots), max(spots)) for net, spots in points.items() if net not in ("VDD", "VSS") and len(spots) > 1]
+
+
+# Worked out over every order and flip of the four devices: the narrowest orders are five
+# columns wide. The shortest of them, 15 half columns of wire, have three nets across some
+# half column, while the best with two nets across any half column needs 17. Seven columns
+# are allowed, so that the row has room for its diffusion breaks.
+@pytest.mark.parametrize("reverse", [False, True])
+def test_crossing_outranks_wire_length(reverse):
+    cell    = netlist.read(CASES / "cell_crossing.spice")
+    devices = list(reversed(cell.devices)) if reverse else cell.devices
+    placement = place(cell.name, devices, max_columns=7)
+    spans  = half_column_spans(placement)
+    across = max(sum(1 for low, high in spans if low < position < high) for position in range(1, 14))
+    assert placement.columns == 5
+    assert placement.crossing == across == 2
+    assert sum(high - low for low, high in spans) == 17

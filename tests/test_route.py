@@ -7,10 +7,16 @@ from pathlib import Path
 
 import pytest
 
+from identicalvoter.layout import netlist
+from identicalvoter.layout.floorplan import make_floorplan, make_problem
+from identicalvoter.layout.grid import build_grid
+from identicalvoter.layout.place import place
 from identicalvoter.layout.route import SOLVES, SUPPLIES, Problem, RoutingError, Terminal, route
+from identicalvoter.layout.rules import Rules
 
-CASES = json.loads((Path(__file__).parent / "cases" / "route_cases.json").read_text())
-LIMIT = 2_000_000
+FOLDER = Path(__file__).parent / "cases"
+CASES  = json.loads((FOLDER / "route_cases.json").read_text())
+LIMIT  = 2_000_000
 
 
 def problem(name):
@@ -54,3 +60,17 @@ def test_both_solves_fail():
 def test_limit_reached_is_a_failure():
     with pytest.raises(RoutingError, match="canceled|max. resource limit"):
         route(problem("needs_metal2"), rlimit=1)
+
+
+# The two master switches of a flip-flop copy share their middle diffusion, and their
+# clocks cross between the columns. The middle net's strap blocks Metal1 there, and the
+# split pads leave no room for a poly bridge, so the solve sequence finds no routing.
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="pending brief:cell:idv_dfftmr_1, a copy's switch pairs need a crossing layer")
+def test_switch_pair_routes(pdk_root):
+    rules     = Rules.load()
+    grid      = build_grid(rules)
+    cell      = netlist.read(FOLDER / "cell_switch_pair.spice")
+    placement = place(cell.name, cell.devices, split_widths=grid.split_widths)
+    assert placement.split_columns() == [0, 1]
+    route(make_problem(make_floorplan(cell.name, grid, placement, cell.ports)))

@@ -17,6 +17,6 @@ module idv_mai3_1 (A, B, C, Y);
   specify
     (A => Y) = (0.083, 0.065);
     (B => Y) = (0.087, 0.064);
-    (C => Y) = (0.068, 0.054);
+    (C => Y) = (0.067, 0.054);
   endspecify
 endmodule

@@ -5,6 +5,7 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 
 from identicalvoter.layout import netlist, route, template
@@ -52,34 +53,45 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
     # placements in turn until one routes
     tried    = []
     failures = []
+    solves   = []
     for candidate in range(candidates):
+        start = time.process_time()
         try:
-            placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried)
+            placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried,
+                              split_widths=grid.split_widths)
         except PlacementError as error:
             failures.append(str(error))
             break
+        solves.append((f"order {candidate + 1} placement", time.process_time() - start))
         tried.append(placement.order)
         plan    = make_floorplan(cell, grid, placement, schematic.ports)
         problem = make_problem(plan)
+        start   = time.process_time()
         try:
             routing, attempts = route.route(problem, rlimit=rlimit)
         except route.RoutingError as error:
+            solves.append((f"order {candidate + 1} routing, failed", time.process_time() - start))
             failures.append(f"order {candidate}: {error}")
             continue
-        return plan, routing, recipe, candidate, attempts
+        solves.append((f"order {candidate + 1} routing", time.process_time() - start))
+        return plan, routing, recipe, candidate, attempts, solves
     raise BuildError(f"{cell}: no placement of {len(tried)} routed; last: {failures[-1] if failures else 'none'}")
 
 
-def report(cell, plan, routing, candidate, attempts):
+# CPU times are printed for the budget of the plan and are never compared or gated.
+def report(cell, plan, routing, candidate, attempts, solves):
     rows = [
         f"cell        {cell}",
         f"width       {plan.width:.2f} um ({round(plan.width / template.SITE_WIDTH)} sites)",
         f"area        {plan.width * template.HEIGHT:.4f} um2",
         f"placement   order {candidate + 1} of at most {PLACEMENT_CANDIDATES}, {plan.placement.columns} device columns, "
-        f"CP-SAT {plan.placement.status}",
+        f"{plan.placement.crossing} nets at most across a column, {len(plan.placement.split_columns())} split "
+        f"gate columns, CP-SAT {plan.placement.status}",
         f"routed by   {routing.solve}, rlimit {routing.rlimit}, cost {routing.cost}",
     ]
     rows += [f"not routed  {attempt}" for attempt in attempts]
+    rows += [f"cpu time    {name:<32} {seconds:7.1f} s" for name, seconds in solves]
+    rows += [f"cpu time    {'all solves':<32} {sum(seconds for _, seconds in solves):7.1f} s"]
     return "\n".join(rows) + "\n"
 
 
@@ -106,7 +118,7 @@ def main(argv=None):
         for path in outputs.values():
             path.unlink(missing_ok=True)
         try:
-            plan, routing, recipe, candidate, attempts = generate(cell, Path(arguments.cells_folder), rules)
+            plan, routing, recipe, candidate, attempts, solves = generate(cell, Path(arguments.cells_folder), rules)
         except (BuildError, netlist.NetlistError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -116,8 +128,9 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
         write_gds(drawing, outputs["gds"])
         write_lef(drawing, recipe.DIRECTIONS, outputs["lef"])
-        outputs["report"].write_text(report(cell, plan, routing, candidate, attempts))
-        print(report(cell, plan, routing, candidate, attempts), end="")
+        text = report(cell, plan, routing, candidate, attempts, solves)
+        outputs["report"].write_text(text)
+        print(text, end="")
     return 0
 
 

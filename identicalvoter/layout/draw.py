@@ -68,16 +68,16 @@ def draw_devices(drawing, plan, routing, rules):
 
     # gate lines, stretched to their contacts
     pad = rules["Cnt_a"] / 2 + rules["Cnt_d"]
-    contacts = {(branch.column, branch.access) for branch in routing.branches if branch.kind == "gate"}
+    contacts = {(branch.column, branch.net, branch.access) for branch in routing.branches if branch.kind == "gate"}
     for line in plan.gate_lines:
         x = plan.x[line.column]
         bottom, top = line.bottom, line.top
-        for column, row in contacts:
-            if column == line.column:
+        for column, net, row in contacts:
+            if column == line.column and net == line.net:
                 bottom = min(bottom, plan.y[row] - pad)
                 top    = max(top, plan.y[row] + pad)
         drawing.box("GatPoly.drawing", x - line.length / 2, bottom, x + line.length / 2, top)
-    for column, row in sorted(contacts):
+    for column, _, row in sorted(contacts):
         x, y = plan.x[column], plan.y[row]
         drawing.box("GatPoly.drawing", x - pad, y - pad, x + pad, y + pad)
 

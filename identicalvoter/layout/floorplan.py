@@ -16,6 +16,7 @@ class GateLine:
     length: float
     bottom: float
     top:    float
+    rows:   list = field(default_factory=list)
 
 
 @dataclass
@@ -48,30 +49,50 @@ def make_floorplan(cell, grid, placement, ports):
 
     # actives, one rectangle a device from slot to slot
     nmos_top = grid.nmos_bottom
+    spans    = {}
     for pmos in (False, True):
         for column, placed in sorted(placement.row(pmos).items()):
             device = placed.device
-            limit  = grid.pmos_top_max if pmos else grid.nmos_top_max
-            bottom, top = grid.active_y(pmos, device.w)
+            split  = placement.split(column)
+            if split:
+                limit = grid.pmos_top_max if pmos else grid.split_nmos_top_max
+            else:
+                limit = grid.pmos_top_max if pmos else grid.nmos_top_max
+            bottom, top = grid.active_y(pmos, device.w, split)
             if top > limit + 1e-9 or device.w < rules["Act_a"]:
                 raise ValueError(f"{cell}: {device.name} width {device.w} um does not fit its row")
             if not pmos:
                 nmos_top = max(nmos_top, top)
+            spans[(column, pmos)] = (bottom, top)
             plan.actives.append((pmos, x[2 * column] - reach, bottom, x[2 * column + 2] + reach, top))
 
-    # diffusion slots and their contact rows
+    # Diffusion slots and their contact rows. Both neighbours' actives cover the slot, so
+    # a contact may sit anywhere in their joined height, which must be one piece.
     for pmos in (False, True):
         for slot in range(placement.columns + 1):
             net = placement.slot_net(slot, pmos)
             if net is None:
                 continue
-            rows = grid.contact_rows(pmos, placement.slot_width(slot, pmos))
+            sides = [spans[(column, pmos)] for column in (slot - 1, slot) if (column, pmos) in spans]
+            if len(sides) == 2 and min(top for _, top in sides) < max(bottom for bottom, _ in sides) - 1e-9:
+                raise ValueError(f"{cell}: the actives beside slot {slot} do not overlap")
+            rows = grid.rows_within(min(bottom for bottom, _ in sides), max(top for _, top in sides))
+            if not rows:
+                raise ValueError(f"{cell}: slot {slot} has no contact row")
             plan.diffusion[(2 * slot, pmos)] = (net, rows)
 
-    # gate lines with their end caps
+    # gate lines with their end caps, split under a switch
     for column in range(placement.columns):
         devices = [placed.device for placed in (placement.nmos.get(column), placement.pmos.get(column)) if placed]
         if not devices:
+            continue
+        if placement.split(column):
+            for device, row in zip(devices, grid.split_rows):
+                bottom, top = grid.active_y(device.is_pmos, device.w, True)
+                pad = plan.y[row]
+                plan.gate_lines.append(GateLine(column=2 * column + 1, net=device.gate, length=device.l,
+                                                bottom=min(bottom - rules["Gat_c"], pad), top=max(top + rules["Gat_c"], pad),
+                                                rows=[row]))
             continue
         ends = []
         for device in devices:
@@ -82,6 +103,9 @@ def make_floorplan(cell, grid, placement, ports):
                                         bottom=min(ends), top=max(ends)))
 
     plan.contact_rows = grid.gate_contact_rows(nmos_top)
+    for line in plan.gate_lines:
+        if not line.rows:
+            line.rows = list(plan.contact_rows)
     return plan
 
 
@@ -95,7 +119,7 @@ def make_problem(plan):
     for (column, pmos), (net, rows) in sorted(plan.diffusion.items(), key=lambda item: (item[0][0], item[0][1])):
         terminals.append(Terminal(net=net, column=column, rows=list(rows), kind="pmos" if pmos else "nmos"))
     for line in plan.gate_lines:
-        terminals.append(Terminal(net=line.net, column=line.column, rows=list(plan.contact_rows), kind="gate"))
+        terminals.append(Terminal(net=line.net, column=line.column, rows=list(line.rows), kind="gate"))
 
     # nets that need wires: supplies, ports and nets with two terminals or more
     count = {}

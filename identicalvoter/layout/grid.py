@@ -18,15 +18,25 @@ def snap(value, grid):
 
 @dataclass
 class Grid:
-    rules:         object
-    pitch_x:       float
-    pitch_y:       float
-    rows:          list
-    margin:        float
-    nmos_bottom:   float
-    nmos_top_max:  float
-    pmos_bottom:   float
-    pmos_top_max:  float
+    rules:              object
+    pitch_x:            float
+    pitch_y:            float
+    rows:               list
+    margin:             float
+    nmos_bottom:        float
+    nmos_top_max:       float
+    pmos_bottom:        float
+    pmos_top_max:       float
+    split_rows:         tuple = None
+    split_nmos_top_max: float = None
+    split_pmos_bottom:  float = None
+
+    @property
+    def split_widths(self):
+        if self.split_rows is None:
+            return None
+        return (round(self.split_nmos_top_max - self.nmos_bottom, 6),
+                round(self.pmos_top_max - self.split_pmos_bottom, 6))
 
     # ------------------------------------------------------------------
     # Columns
@@ -44,12 +54,14 @@ class Grid:
     # Device rows
     # ------------------------------------------------------------------
 
-    def active_y(self, pmos, width):
-        bottom = self.pmos_bottom if pmos else self.nmos_bottom
+    def active_y(self, pmos, width, split=False):
+        if pmos:
+            bottom = self.split_pmos_bottom if split else self.pmos_bottom
+        else:
+            bottom = self.nmos_bottom
         return bottom, round(bottom + width, 6)
 
-    def contact_rows(self, pmos, width):
-        bottom, top = self.active_y(pmos, width)
+    def rows_within(self, bottom, top):
         reach = self.rules["Cnt_a"] / 2 + self.rules["Cnt_c"]
         return [row for row, y in enumerate(self.rows) if y - reach >= bottom - 1e-9 and y + reach <= top + 1e-9]
 
@@ -77,13 +89,15 @@ def build_grid(rules):
         rows.append(round(y, 6))
         y += pitch_y
 
-    # cell side margin: half of the spacing rules across the boundary
-    margin = snap_up(max(rules["Act_b"] / 2 + rules["Cnt_a"] / 2 + rules["Cnt_c"],
+    # Cell side margin: half of the spacing rules across the boundary, and the pSD
+    # enclosure of a PMOS active, since the template's pSD ends just past the edge.
+    reach  = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+    margin = snap_up(max(rules["Act_b"] / 2 + reach,
+                         rules["pSD_c"] - template.PSD_OVERHANG + reach,
                          rules["M1_b"] / 2 + landing,
                          rules["Gat_b"] / 2 + pad), grid)
 
     # NMOS row: lowest contact row whose active clears the tie and its pSD
-    reach  = rules["Cnt_a"] / 2 + rules["Cnt_c"]
     lowest = max(template.PSD_TIE_Y[1] + rules["pSD_j"],
                  template.TIE_VSS_Y[1] + rules["Gat_d"] + rules["Gat_c"],
                  template.TIE_VSS_Y[1] + rules["Act_b"])
@@ -100,6 +114,20 @@ def build_grid(rules):
                       template.TIE_VDD_Y[0] - rules["Act_b"],
                       template.TIE_VDD_Y[0] - rules["Gat_d"] - rules["Gat_c"])
 
+    # Split gate lines: the NMOS half is contacted one row below the shared gate row and
+    # the PMOS half one row above, so their pads keep the poly space. The PMOS of a split
+    # column starts higher and the NMOS ends lower to clear their own contacts.
+    gate_index = rows.index(gate_row)
+    split = {}
+    if 0 < gate_index < len(rows) - 1:
+        low, high = rows[gate_index - 1], rows[gate_index + 1]
+        pad_half  = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+        if high - low - 2 * pad_half >= rules["Gat_b"] - 1e-9:
+            clearance = max(rules["Cnt_a"] / 2 + rules["Cnt_e"], pad_half + rules["Gat_d"])
+            split = {"split_rows":         (gate_index - 1, gate_index + 1),
+                     "split_nmos_top_max": snap(min(low - clearance, nmos_top), grid),
+                     "split_pmos_bottom":  snap_up(max(high + clearance, pmos_bottom), grid)}
+
     return Grid(rules=rules, pitch_x=pitch_x, pitch_y=pitch_y, rows=rows, margin=margin,
                 nmos_bottom=snap(nmos_bottom, grid), nmos_top_max=snap(nmos_top, grid),
-                pmos_bottom=snap_up(pmos_bottom, grid), pmos_top_max=snap(pmos_top, grid))
+                pmos_bottom=snap_up(pmos_bottom, grid), pmos_top_max=snap(pmos_top, grid), **split)

@@ -52,17 +52,28 @@ class Device:
         return MODELS[self.model] == "pmos"
 
 
+@dataclass(frozen=True)
+class Instance:
+    name:   str
+    subckt: str
+    nets:   tuple
+    line:   int
+
+
 @dataclass
 class Subckt:
-    name:    str
-    ports:   list
-    devices: list = field(default_factory=list)
+    name:      str
+    ports:     list
+    devices:   list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     @property
     def nets(self):
         seen = dict.fromkeys(self.ports)
         for device in self.devices:
             seen.update(dict.fromkeys(getattr(device, terminal) for terminal in TERMINALS))
+        for instance in self.instances:
+            seen.update(dict.fromkeys(instance.nets))
         return list(seen)
 
 
@@ -136,6 +147,10 @@ def check_case(path, number, spellings, nets):
 # ------------------------------------------------------------------
 
 def read(path, name=None):
+    return read_all(path, name)[0]
+
+
+def read_all(path, name=None):
     path = Path(path)
     try:
         text = path.read_text()
@@ -171,8 +186,14 @@ def read(path, name=None):
             subckts[current.name.lower()] = current
             current = None
 
-        # devices
+        # devices and instances of other subckts
         elif card.startswith("x") and current is not None:
+            positional = [token for token in tokens if "=" not in token]
+            if positional[-1].lower() not in MODELS and len(positional) > 2 and len(positional) == len(tokens):
+                instance = Instance(positional[0], positional[-1], tuple(positional[1:-1]), number)
+                check_case(path, number, spellings, instance.nets)
+                current.instances.append(instance)
+                continue
             device = parse_device(path, number, tokens)
             check_case(path, number, spellings, [getattr(device, terminal) for terminal in TERMINALS])
             current.devices.append(device)
@@ -189,12 +210,22 @@ def read(path, name=None):
         line = starts[current.name.lower()]
         raise NetlistError(f"{path}:{line}: .subckt {current.name} has no .ends")
 
+    # An instance names a subckt of the same file, so a misspelt model is caught here too.
+    for subckt in subckts.values():
+        for instance in subckt.instances:
+            target = subckts.get(instance.subckt.lower())
+            if target is None:
+                raise NetlistError(f"{path}:{instance.line}: {instance.name} has unknown model {instance.subckt}")
+            if len(target.ports) != len(instance.nets):
+                raise NetlistError(f"{path}:{instance.line}: {instance.name} has {len(instance.nets)} nets, "
+                                   f"{target.name} takes {len(target.ports)}")
+
     # selection
     found = ", ".join(f"{subckt.name} at line {starts[key]}" for key, subckt in subckts.items()) or "none"
     if name is None:
         if len(subckts) != 1:
             raise NetlistError(f"{path}: {len(subckts)} subckts, so one must be named (found {found})")
-        return next(iter(subckts.values()))
+        return next(iter(subckts.values())), subckts
     if name.lower() not in subckts:
         raise NetlistError(f"{path}: no subckt {name} (found {found})")
-    return subckts[name.lower()]
+    return subckts[name.lower()], subckts

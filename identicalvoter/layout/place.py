@@ -9,7 +9,6 @@ from ortools.sat.python import cp_model
 
 CONFLICT_LIMIT = 200_000
 SEED           = 1
-WIDTH_WEIGHT   = 1000
 SUPPLY_NETS    = ("VDD", "VSS")
 
 
@@ -34,12 +33,13 @@ class Placed:
 
 @dataclass
 class Placement:
-    cell:    str
-    columns: int
-    nmos:    dict = field(default_factory=dict)
-    pmos:    dict = field(default_factory=dict)
-    status:  str  = ""
-    order:   dict = field(default_factory=dict)
+    cell:     str
+    columns:  int
+    nmos:     dict = field(default_factory=dict)
+    pmos:     dict = field(default_factory=dict)
+    status:   str  = ""
+    order:    dict = field(default_factory=dict)
+    crossing: int  = 0
 
     def row(self, pmos):
         return self.pmos if pmos else self.nmos
@@ -47,6 +47,12 @@ class Placement:
     def gate_net(self, column):
         nets = {placed.device.gate for placed in (self.nmos.get(column), self.pmos.get(column)) if placed}
         return nets.pop() if len(nets) == 1 else None
+
+    def split(self, column):
+        return column in self.nmos and column in self.pmos and self.gate_net(column) is None
+
+    def split_columns(self):
+        return [column for column in range(self.columns) if self.split(column)]
 
     def slot_net(self, slot, pmos):
         row   = self.row(pmos)
@@ -57,11 +63,6 @@ class Placement:
         if right is not None:
             return right.left
         return None
-
-    def slot_width(self, slot, pmos):
-        row    = self.row(pmos)
-        widths = [placed.device.w for placed in (row.get(slot - 1), row.get(slot)) if placed]
-        return min(widths) if widths else None
 
 
 # ------------------------------------------------------------------
@@ -85,10 +86,24 @@ def fold(devices, max_width_nmos, max_width_pmos, grid):
 
 
 # ------------------------------------------------------------------
+# Split gate lines
+# ------------------------------------------------------------------
+
+# A transmission gate's NMOS and PMOS join the same two nets and take complementary
+# gates, so they may share a column on two gate lines, each with its own contact.
+def is_switch_pair(nmos, pmos, split_widths):
+    if split_widths is None or nmos.gate == pmos.gate:
+        return False
+    if {nmos.drain, nmos.source} != {pmos.drain, pmos.source}:
+        return False
+    return nmos.w <= split_widths[0] + 1e-9 and pmos.w <= split_widths[1] + 1e-9
+
+
+# ------------------------------------------------------------------
 # Solve
 # ------------------------------------------------------------------
 
-def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=()):
+def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None):
     nmos = [device for device in devices if not device.is_pmos]
     pmos = [device for device in devices if device.is_pmos]
     if not nmos and not pmos:
@@ -104,10 +119,10 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
         if len(row) > 1:
             model.AddAllDifferent([column[device.name] for device in row])
 
-    # shared gate lines only
+    # shared gate lines, or split lines under a switch
     for first in nmos:
         for second in pmos:
-            if first.gate != second.gate:
+            if first.gate != second.gate and not is_switch_pair(first, second, split_widths):
                 model.Add(column[first.name] != column[second.name])
 
     # neighbours share diffusion
@@ -153,7 +168,8 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
         terminals.setdefault(device.gate, []).append(2 * position + 1)
         terminals.setdefault(device.source, []).append(2 * position + 2 * flip)
         terminals.setdefault(device.drain, []).append(2 * position + 2 - 2 * flip)
-    spans = []
+    spans  = []
+    bounds = {}
     for net, points in sorted(terminals.items()):
         if net in SUPPLY_NETS or len(points) < 2:
             continue
@@ -162,7 +178,30 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
         model.AddMinEquality(low, points)
         model.AddMaxEquality(high, points)
         spans.append(high - low)
-    model.Minimize(WIDTH_WEIGHT * width + sum(spans))
+        bounds[net] = (low, high)
+
+    # routability: the most nets that pass any half column
+    crossing = model.NewIntVar(0, len(bounds), "crossing")
+    for position in range(1, 2 * limit):
+        passing = []
+        for net, (low, high) in bounds.items():
+            before = model.NewBoolVar(f"before_{net}_{position}")
+            after  = model.NewBoolVar(f"after_{net}_{position}")
+            passes = model.NewBoolVar(f"passes_{net}_{position}")
+            model.Add(low < position).OnlyEnforceIf(before)
+            model.Add(low >= position).OnlyEnforceIf(before.Not())
+            model.Add(high > position).OnlyEnforceIf(after)
+            model.Add(high <= position).OnlyEnforceIf(after.Not())
+            model.AddBoolOr([before.Not(), after.Not(), passes])
+            passing.append(passes)
+        model.Add(crossing >= sum(passing))
+
+    # Width first, the crossing count second and wire length third: each weight
+    # exceeds the largest value that every term after it can take.
+    length_weight   = 1
+    crossing_weight = length_weight * (2 * limit * len(bounds) + 1)
+    width_weight    = crossing_weight * (len(bounds) + 1)
+    model.Minimize(width_weight * width + crossing_weight * crossing + length_weight * sum(spans))
 
     # solve
     solver = cp_model.CpSolver()
@@ -175,7 +214,8 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise PlacementError(f"{cell}: placement {solver.StatusName(status)} after {conflict_limit} conflicts")
 
-    placement = Placement(cell=cell, columns=solver.Value(width), status=solver.StatusName(status))
+    placement = Placement(cell=cell, columns=solver.Value(width), status=solver.StatusName(status),
+                          crossing=solver.Value(crossing))
     placement.order = {device.name: solver.Value(column[device.name]) for device in devices}
     for device in devices:
         placed = Placed(device, solver.Value(column[device.name]), bool(solver.Value(flipped[device.name])))
