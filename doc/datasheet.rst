@@ -83,7 +83,7 @@ idv_maj3_1  5.28 um   11     19.958 um2   23.58 um2   poly_metal1
 
 The generator draws every cell on one grid. Its columns are 0.395 um apart, the larger of the Metal1 pitch beside a contact landing and the poly pitch beside a gate contact pad, and diffusion contacts and gate lines take turns on them. Its nine rows are 0.34 um apart, the Metal1 pitch, from 0.52 um to 3.24 um, which keeps the wide-line space of rule M1.e to the rails. The NMOS diffusion starts at 0.71 um and the PMOS diffusion at 2.10 um, and the gate contacts lie on the row at 1.88 um between them. All of these numbers are worked out from the kit's rule values when the generator runs.
 
-CP-SAT orders the transistors of each row. Its objective ranks the cell width first, the largest number of nets that pass any half column second and the estimated wire length third. The second term is the number of tracks that the router must find at the most crowded place, so it puts first the orders that leave the router room. A PMOS and an NMOS share a column when their gates are on one net, or when they are the two halves of a transmission gate. Such a column has split gate lines. The NMOS half is contacted one row below the shared gate row and the PMOS half one row above it, so the two pads keep the poly space of rule Gat.b. The PMOS of a split column starts at 2.44 um instead of 2.10 um to clear its own contact, so a switch fits a split column when its NMOS is at most 0.61 um wide and its PMOS at most 0.86 um.
+CP-SAT orders the transistors of each row. Its objective ranks the cell width first, the largest number of nets that pass any half column second and the estimated wire length third. The second term is the number of tracks that the router must find at the most crowded place, so it puts first the orders that leave the router room. A PMOS and an NMOS share a column when their gates are on one net, or when they are the two halves of a transmission gate. Such a column has split gate lines. The NMOS half is contacted one row below the shared gate row and the PMOS half one row above it, so the two pads keep the poly space of rule Gat.b. The PMOS of a split column starts at 2.44 um instead of 2.10 um to clear its own contact, so a switch fits a split column when its NMOS is at most 0.61 um wide and its PMOS at most 0.86 um. These three values are those that the generator works out from the kit's rule values at commit a178cc7.
 
 z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
 

@@ -123,6 +123,6 @@ The finding below was not made by a review. It comes from runs of the generator 
 
 G1. A copy's switch pairs need a crossing layer (serious). Each copy has two pairs of transmission gates, the master pair XTN1 and XTN2 and the slave pair XTN3 and XTN4 with their PMOS halves. The two switches of a pair share their middle diffusion, and the NMOS half of one takes cn where the NMOS half of the other takes cp, so the two clocks cross between the columns. The middle diffusion joins its NMOS and PMOS contacts by a Metal1 strap through the middle channel, which blocks Metal1 there. The split gate pads, one row either side of the shared gate row, leave no room for a poly bridge between them. Metal1 alone cannot carry two nets across each other, so one clock must change to poly or Metal2 between the columns.
 
-The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:cell:idv_dfftmr_1. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
+The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:cell:idv_dfftmr_1. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions, in runs made before commit a178cc7 on its placement and routing code. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
 
 None of the ways out below was tried, and each changes the plan. A Metal2 jumper for one clock of each pair would cross the middle channel, where section 4.4 of the plan reserves the band over the middle copy for D, CLK and a copy output. A poly bridge for one clock fits between the split pads only when the switch contacts lie two rows from the gate row, which limits a switch to 0.27 um of NMOS and 0.52 um of PMOS, and the other clock must then still cross the middle strap. A crossing band on Metal3 would leave Metal2 free for jumpers inside the copies, at the cost of Metal3 over the cell.
