@@ -9,7 +9,7 @@ PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-CELLS   := idv_mai3_1 idv_maj3_1
+CELLS   := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
 CORNERS := tt ss
 
 VENV        := .venv

@@ -87,6 +87,12 @@ CP-SAT orders the transistors of each row. Its objective ranks the cell width fi
 
 z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
 
+A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its second solve on one horizontal Metal2 track, with a via at every branch, so that the net passes over the Metal1 straps of other nets. Ports keep their trunks on Metal1 beside the pin, and a net on Metal2 spans at least two columns. Metal2 of different nets keeps one free column between its ends and one free row between its tracks. idv_tfilt_s_1 uses this for the nets that pass its delay line.
+
+Two rules keep the routing within rules that the track model does not see by itself. No net fills all four nodes of a square, because the merged wires would be wider than 0.3 um, and rule M1.e would then ask 0.22 um of every neighbour running beside them for more than 1 um. A via that stands on a contact has no other Metal1 of its net, so its landing runs 0.215 um above and below the row to meet the 0.09 um2 of rule M1.d. The rows above and below every via are kept free of other nets, and the tall landing is counted against the nodes of those rows in the next columns.
+
+A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. An earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
+
 Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The CPU times are printed for the budget of the plan and are never compared.
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.

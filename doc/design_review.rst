@@ -5,7 +5,7 @@ identicalvoter design review
 1. Design
 =========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator, the cells idv_mai3_1 and idv_maj3_1 with their area bounds, and the schematic of idv_dfftmr_1, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator, the cells idv_mai3_1, idv_maj3_1 and idv_tfilt_s_1, and the schematic of idv_dfftmr_1, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
 
 2. Findings against the plan
 ============================
@@ -67,7 +67,7 @@ not taken  The idv_mai3_1 area bound of 21.77 um2    none      No change. sg13g2
 3. Second review of the plan
 ============================
 
-A second review of the plan found three more cases, listed below. None of them is built yet, and each is held by the pending row named in the table.
+A second review of the plan found three more cases, listed below. Only the Liberty part of case 2 is built, for idv_tfilt_s_1, and each case is held by the pending row named in the table.
 
 ====  ================================================  ================================================  ====================================
 case  failing case                                      fix                                               pending row
@@ -93,10 +93,10 @@ A fourth review, of the plan as updated after the second review and the first tw
 ====  ================================================  ================================================  ========================================
 case  failing case                                      fix                                               state
 ====  ================================================  ================================================  ========================================
-U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      not built yet, held by
-      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     brief:review:dont_touch
-      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,
-      a block with dont_touch flip-flops never          and the instances of the synthesised and routed
+U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      partly: idv_tfilt_s_1 has its own
+      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     footprint and dont_use, the block is
+      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,    not built, held by
+      a block with dont_touch flip-flops never          and the instances of the synthesised and routed   brief:review:dont_touch
       reaches routing.                                  netlists are compared.
 
 U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     partly: the crossing term, the split gate
@@ -119,10 +119,18 @@ U4    signoff runs each corner in its own folder and    Each corner searches the
 5. Findings of the generator runs
 =================================
 
-The finding below was not made by a review. It comes from runs of the generator on the copy of idv_dfftmr_1, and the plan has no fix for it yet.
+The findings below were not made by a review. They come from runs of the generator on the copy of idv_dfftmr_1 and on idv_tfilt_s_1. G1 has no fix in the plan yet, G2 and G3 are fixed, and G4 is open.
 
 G1. A copy's switch pairs need a crossing layer (serious). Each copy has two pairs of transmission gates, the master pair XTN1 and XTN2 and the slave pair XTN3 and XTN4 with their PMOS halves. The two switches of a pair share their middle diffusion, and the NMOS half of one takes cn where the NMOS half of the other takes cp, so the two clocks cross between the columns. The middle diffusion joins its NMOS and PMOS contacts by a Metal1 strap through the middle channel, which blocks Metal1 there. The split gate pads, one row either side of the shared gate row, leave no room for a poly bridge between them. Metal1 alone cannot carry two nets across each other, so one clock must change to poly or Metal2 between the columns.
 
 The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:cell:idv_dfftmr_1. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions, in runs made before commit a178cc7 on its placement and routing code. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
 
-None of the ways out below was tried, and each changes the plan. A Metal2 jumper for one clock of each pair would cross the middle channel, where section 4.4 of the plan reserves the band over the middle copy for D, CLK and a copy output. A poly bridge for one clock fits between the split pads only when the switch contacts lie two rows from the gate row, which limits a switch to 0.27 um of NMOS and 0.52 um of PMOS, and the other clock must then still cross the middle strap. A crossing band on Metal3 would leave Metal2 free for jumpers inside the copies, at the cost of Metal3 over the cell.
+The ways out below each change the plan. A Metal2 jumper for one clock of each pair would cross the middle channel, where section 4.4 of the plan reserves the band over the middle copy for D, CLK and a copy output. A poly bridge for one clock fits between the split pads only when the switch contacts lie two rows from the gate row, which limits a switch to 0.27 um of NMOS and 0.52 um of PMOS, and the other clock must then still cross the middle strap. A crossing band on Metal3 would leave Metal2 free for jumpers inside the copies, at the cost of Metal3 over the cell.
+
+Four generator changes were later tried on scratch copies of the generator at commit c54de61, none of which is kept. They ran the pair of test_switch_pair_routes and the first two to four placement orders of the whole copy. A placement rule that keeps two split columns with swapped gates from sharing a slot, together with a poly jog in a gate column that holds no device, let the pair route on poly and Metal1 at its fifth order, 3.36 um wide, but no order of the copy routed, and each copy order took 85 to 136 s to place. Straps of one row, a poly bridge through the shared slot and a limit on the nets across a strap did not route the copy either. In every order that was counted, some diffusion column whose NMOS and PMOS contacts join by a strap has three or more other nets across it. Metal1 passes such a strap only on the rows next to the rails, so at most two nets can cross it, and these orders cannot route on poly and Metal1.
+
+G2. A strap could end on too little Metal1 (fixed). The lower end of a Metal2 strap stands on a contact, and its Metal1 was only the contact landing and the via landing, about 0.06 um2 against the 0.09 um2 of rule M1.d. The voters use no strap, so the fault first showed on a trial layout of idv_tfilt_s_1, where signoff's drc reported it. The via landing over a contact now runs 0.215 um above and below the row, enough for the area on its own. The router keeps the rows above and below every via free of other nets and counts the tall landing against the nodes of those rows in the next columns. The drc check of idv_tfilt_s_1 covers it.
+
+G3. A net could fill a square of nodes (fixed). z3 may give one net all four nodes of a square, and the drawn wires then merge into metal wider than 0.3 um. Rule M1.e then asks 0.22 um to any neighbour that runs beside it for more than 1 um, where the column pitch leaves 0.20 um beside a pin. A trial layout of idv_tfilt_s_1 failed M1.e in this way next to its pin X. The router now forbids the square, which tests/test_route.py::test_square_of_one_net_fails checks. The rule moved the routing of both voters, whose widths did not change.
+
+G4. The placer does not know the least contacted width (minor, open). A PMOS narrower than 0.61 um whose slot is not shared with a wider device has no contact row on the generator's grid, and an NMOS narrower than 0.30 um has none either. CP-SAT does not know this, so such an order stops the floorplan with an error instead of passing to the next order. It was met with a keeper of 0.30 um in a first schematic of idv_tfilt_s_1 and with a lone PMOS of 0.42 um in a scratch placement of the flip-flop copy. The cells keep every device at or above these widths until the placer holds the limit.

@@ -75,6 +75,16 @@ def test_slowest_of_other_pins_fails():
         slowest([arc("!B&C", 0.1, 0.1), other])
 
 
+def test_single_input_arc_is_the_default():
+    only = arc("", 0.1, 0.2)
+    assert characterise.with_default([only]) == [only]
+
+
+def test_side_states_get_a_default():
+    arcs = characterise.with_default([arc("B", 0.1, 0.2), arc("!B", 0.3, 0.1)])
+    assert [entry.when for entry in arcs] == ["B", "!B", ""]
+
+
 # ------------------------------------------------------------------
 # Indices
 # ------------------------------------------------------------------
@@ -87,3 +97,32 @@ def test_indices_span_the_kit():
 
     # dense at the low end: the kit's first slew interval, 18.6 ps to 96.6 ps, holds three points
     assert sum(SLEWS[0] <= slew <= 0.0966 for slew in SLEWS) == 3
+
+
+# ------------------------------------------------------------------
+# Liberty attributes of a recipe
+# ------------------------------------------------------------------
+
+def test_filter_recipe_attributes():
+    attributes = characterise.recipe_attributes(ROOT / "cells" / "idv_tfilt_s_1.py", "idv_tfilt_s_1")
+    assert attributes == {"footprint": "idv_tfilt_s", "dont_use": True}
+
+
+def test_voter_recipe_has_no_attributes():
+    attributes = characterise.recipe_attributes(ROOT / "cells" / "idv_maj3_1.py", "idv_maj3_1")
+    assert attributes == {"footprint": None, "dont_use": False}
+
+
+def test_recipe_footprint_of_two_words_fails():
+    with pytest.raises(characterise.CharacterisationError, match="no plain name"):
+        characterise.recipe_attributes(ROOT / "tests" / "cases" / "recipe_bad_footprint.py", "case")
+
+
+def test_recipe_dont_use_as_text_fails():
+    with pytest.raises(characterise.CharacterisationError, match="not True or False"):
+        characterise.recipe_attributes(ROOT / "tests" / "cases" / "recipe_bad_dont_use.py", "case")
+
+
+def test_missing_recipe_fails():
+    with pytest.raises(characterise.CharacterisationError, match="no recipe"):
+        characterise.recipe_attributes(ROOT / "tests" / "cases" / "no_such_recipe.py", "case")

@@ -108,3 +108,22 @@ def test_table_of_wrong_shape_fails():
         liberty.table("cell_rise", liberty.DELAY_TEMPLATE, SLEWS, LOADS, np.zeros((5, 6)))
     with pytest.raises(liberty.LibertyError):
         liberty.table("cell_rise", liberty.DELAY_TEMPLATE, SLEWS, LOADS, np.full((6, 6), np.nan))
+
+
+# ------------------------------------------------------------------
+# Footprint and dont_use
+# ------------------------------------------------------------------
+
+def test_footprint_and_dont_use_written():
+    library = case_library()
+    cell    = liberty.Cell(*[getattr(library.cells[0], name) for name in ("name", "area", "leakage", "inputs", "outputs")],
+                           footprint="case_tfilt", dont_use=True)
+    parsed  = parse_liberty(liberty.library_text(liberty.Library("case_tt", 1.2, 25.0, SLEWS, LOADS, (cell,))))
+    group   = parsed.get_group("cell")
+    assert text(group["cell_footprint"]) == "case_tfilt"
+    assert text(group["dont_use"]) == "true"
+
+
+def test_plain_cell_has_no_footprint_or_dont_use():
+    group = parse_liberty(liberty.library_text(case_library())).get_group("cell")
+    assert group["cell_footprint"] is None and group["dont_use"] is None

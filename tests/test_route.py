@@ -19,7 +19,7 @@ CASES  = json.loads((FOLDER / "route_cases.json").read_text())
 LIMIT  = 2_000_000
 
 
-def problem(name):
+def problem(name, band=False):
     case = CASES[name]
     terminals = [Terminal(net=net, column=column, rows=rows, kind="nmos") for net, column, rows in case["terminals"]]
     spans = {}
@@ -32,7 +32,7 @@ def problem(name):
 
     # extensions in 5 nm steps as the kit's rules give them on a 0.395 um column pitch
     return Problem(cell=name, columns=case["columns"], rows=case["rows"], terminals=terminals, ports=[],
-                   slack=11, steps={"grown": 10, "via": 5, "pin": 14}, spans=spans)
+                   slack=11, steps={"grown": 10, "via": 5, "pin": 14}, spans=spans, band=band)
 
 
 def test_metal1_alone_is_unsat():
@@ -60,6 +60,30 @@ def test_both_solves_fail():
 def test_limit_reached_is_a_failure():
     with pytest.raises(RoutingError, match="canceled|max. resource limit"):
         route(problem("needs_metal2"), rlimit=1)
+
+
+# A wall of one net fills every row of the middle column, so the net H can pass it
+# only on a Metal2 band track.
+def test_wall_without_band_fails():
+    with pytest.raises(RoutingError, match="poly_metal1_metal2 unsat"):
+        route(problem("needs_band"), rlimit=LIMIT)
+
+
+def test_band_passes_the_wall():
+    routing, attempts = route(problem("needs_band", band=True), rlimit=LIMIT)
+    row = routing.trunks["H"][0]
+    assert routing.solve == "poly_metal1_metal2"
+    assert routing.banded == {"H"}
+    assert routing.vias == {(0, row), (4, row)}
+    assert {node for node, net in routing.metal2.items() if net == "H"} == {(column, row) for column in range(5)}
+    assert all(routing.metal1.get((2, level)) == "W" for level in range(6))
+
+
+# Four terminals of one net on a square of nodes would merge into metal wider than
+# 0.3 um, so no solve may fill the square.
+def test_square_of_one_net_fails():
+    with pytest.raises(RoutingError, match="poly_metal1_metal2 unsat"):
+        route(problem("square", band=True), rlimit=LIMIT)
 
 
 # The two master switches of a flip-flop copy share their middle diffusion, and their

@@ -13,7 +13,7 @@ from identicalvoter.layout.draw import draw, write_gds
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.lef import write_lef
-from identicalvoter.layout.place import PlacementError, fold, place
+from identicalvoter.layout.place import CONFLICT_LIMIT, PlacementError, fold, place
 from identicalvoter.layout.rules import Rules
 
 # Each order that CP-SAT proposes is routed in turn, best first; the count bounds the search.
@@ -58,14 +58,16 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
         start = time.process_time()
         try:
             placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried,
-                              split_widths=grid.split_widths)
+                              split_widths=grid.split_widths,
+                              conflict_limit=getattr(recipe, "CONFLICT_LIMIT", CONFLICT_LIMIT),
+                              linearization=getattr(recipe, "LINEARIZATION_LEVEL", None))
         except PlacementError as error:
             failures.append(str(error))
             break
         solves.append((f"order {candidate + 1} placement", time.process_time() - start))
         tried.append(placement.order)
         plan    = make_floorplan(cell, grid, placement, schematic.ports)
-        problem = make_problem(plan)
+        problem = make_problem(plan, band=getattr(recipe, "METAL2_BAND", False))
         start   = time.process_time()
         try:
             routing, attempts = route.route(problem, rlimit=rlimit)

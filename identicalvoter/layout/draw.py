@@ -104,6 +104,11 @@ def draw_wires(drawing, plan, routing, rules):
     landing = via + rules["V1_c"]
     endcap  = via + rules["V1_c1"]
 
+    # A via over a contact landing has no other Metal1 of its net, so its landing runs
+    # along the column far enough to hold the Metal1 area on its own. The router keeps
+    # the rows above and below a via clear of other nets.
+    tall = max(endcap, math.ceil(round(rules["M1_d"] / (4 * landing) / rules["grid"], 6)) * rules["grid"])
+
     # The kit's rule values carry no Metal2 endcap entry; the layout rules give Mn.c1 the same
     # 0.05 um as V1.c1, so the Metal1 value is used for both.
     metal2_half = rules["Mn_a"] / 2
@@ -147,8 +152,24 @@ def draw_wires(drawing, plan, routing, rules):
         low, high = sorted((plan.y[branch.access], plan.y[branch.trunk]))
         drawing.box("Metal2.drawing", x - metal2_half, low - metal2_end, x + metal2_half, high + metal2_end)
         for y in (low, high):
+            reach = tall if y == plan.y[branch.access] else endcap
             drawing.box("Via1.drawing", x - via, y - via, x + via, y + via)
-            metal1(branch.net, x - landing, y - endcap, x + landing, y + endcap)
+            metal1(branch.net, x - landing, y - reach, x + landing, y + reach)
+
+    # band trunks and their vias
+    for net in sorted(routing.banded):
+        row     = routing.trunks[net][0]
+        columns = sorted(column for (column, at), name in routing.metal2.items() if name == net and at == row)
+        y       = plan.y[row]
+        drawing.box("Metal2.drawing", plan.x[columns[0]] - metal2_end, y - metal2_half,
+                    plan.x[columns[-1]] + metal2_end, y + metal2_half)
+        for branch in routing.branches:
+            if branch.net != net:
+                continue
+            x     = plan.x[branch.column]
+            reach = tall if branch.access == branch.trunk else endcap
+            drawing.box("Via1.drawing", x - via, y - via, x + via, y + via)
+            metal1(net, x - landing, y - reach, x + landing, y + reach)
 
     # pins, widened on both sides to the kit's pin width
     widen = math.ceil(round((template.PIN_WIDTH_MIN - rules["M1_a"]) / 2 / rules["grid"], 6)) * rules["grid"]

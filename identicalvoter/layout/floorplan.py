@@ -113,7 +113,7 @@ def make_floorplan(cell, grid, placement, ports):
 # Routing problem
 # ------------------------------------------------------------------
 
-def make_problem(plan):
+def make_problem(plan, band=False):
     rules = plan.grid.rules
     terminals = []
     for (column, pmos), (net, rows) in sorted(plan.diffusion.items(), key=lambda item: (item[0][0], item[0][1])):
@@ -146,4 +146,4 @@ def make_problem(plan):
                   "pin":   -(-steps(template.PIN_WIDTH_MIN - rules["M1_a"]) // 2)}
     slack = steps(plan.grid.pitch_x - rules["M1_a"] - rules["M1_b"])
     return Problem(cell=plan.cell, columns=plan.columns, rows=len(plan.y), terminals=terminals,
-                   ports=list(plan.ports), slack=slack, steps=extensions, spans=spans)
+                   ports=list(plan.ports), slack=slack, steps=extensions, spans=spans, band=band)

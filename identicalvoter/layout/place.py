@@ -103,7 +103,8 @@ def is_switch_pair(nmos, pmos, split_widths):
 # Solve
 # ------------------------------------------------------------------
 
-def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None):
+def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None,
+          linearization=None):
     nmos = [device for device in devices if not device.is_pmos]
     pmos = [device for device in devices if device.is_pmos]
     if not nmos and not pmos:
@@ -208,6 +209,8 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_number_of_conflicts = conflict_limit
+    if linearization is not None:
+        solver.parameters.linearization_level = linearization
     status = solver.Solve(model)
 
     # A stopped search is a failure of the cell, never a reason to draw a fallback layout.

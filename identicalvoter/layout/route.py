@@ -13,6 +13,9 @@ PIN_ROWS     = 4
 STRAP_ROWS   = 3
 SUPPLIES     = ("VDD", "VSS")
 
+BAND_COST    = 30
+BAND_SPAN    = 2
+
 SOLVES = (
     ("poly_metal1",        False),
     ("poly_metal1_metal2", True),
@@ -41,6 +44,7 @@ class Problem:
     slack:     int
     steps:     dict = field(default_factory=dict)
     spans:     dict = field(default_factory=dict)
+    band:      bool = False
 
 
 @dataclass
@@ -65,6 +69,7 @@ class Routing:
     metal2:   dict
     vias:     set
     cost:     int
+    banded:   set = field(default_factory=set)
 
 
 # ------------------------------------------------------------------
@@ -89,6 +94,7 @@ class Model:
         self.pin_row    = {}
         self.occupied   = {}
         self.metal2     = {}
+        self.banded     = {}
 
     def add(self, *constraints):
         self.solver.add(*constraints)
@@ -111,6 +117,14 @@ class Model:
             self.add(left >= 0, left <= self.top, right >= 0, right <= self.top)
             self.trunk[net] = (left, right, jog)
 
+            # A banded net runs its trunk on one horizontal Metal2 track, so that it passes
+            # over Metal1 straps. Ports keep their trunk on Metal1 beside the pin.
+            low, high = problem.spans[net]
+            if self.straps and problem.band and net not in problem.ports and high - low >= BAND_SPAN:
+                banded = z3.Bool(f"banded_{net}")
+                self.add(z3.Implies(banded, left == right))
+                self.banded[net] = banded
+
         # branches
         for index, terminal in enumerate(problem.terminals):
             access = z3.Int(f"access_{index}")
@@ -118,6 +132,8 @@ class Model:
             self.access.append(access)
             strapped = z3.Bool(f"strapped_{index}") if self.straps else z3.BoolVal(False)
             self.strapped.append(strapped)
+            if terminal.net in self.banded:
+                self.add(z3.Implies(self.banded[terminal.net], z3.Not(strapped)))
             self.grown.append(z3.Bool(f"grown_{index}"))
             if self.straps:
                 target   = self.target(index)
@@ -174,9 +190,10 @@ class Model:
         if net not in SUPPLIES:
             left, right, jog = self.trunk[net]
             low, high = self.stretched(net)
-            terms.append(z3.And(left == row, column >= low, column <= jog))
-            terms.append(z3.And(right == row, column >= jog, column <= high))
-            terms.append(z3.And(column == jog, self.between(row, left, right)))
+            on_metal1 = z3.Not(self.banded[net]) if net in self.banded else z3.BoolVal(True)
+            terms.append(z3.And(on_metal1, left == row, column >= low, column <= jog))
+            terms.append(z3.And(on_metal1, right == row, column >= jog, column <= high))
+            terms.append(z3.And(on_metal1, column == jog, self.between(row, left, right)))
 
         # branches
         for index, terminal in enumerate(problem.terminals):
@@ -209,7 +226,7 @@ class Model:
                 if len(nets) > 1:
                     self.add(z3.AtMost(*nets.values(), 1))
 
-                # metal2 straps
+                # metal2 straps and band trunks
                 if self.straps:
                     strap = {}
                     for index, terminal in enumerate(problem.terminals):
@@ -217,6 +234,10 @@ class Model:
                             continue
                         condition = z3.And(self.strapped[index], self.between(row, self.access[index], self.target(index)))
                         strap.setdefault(terminal.net, []).append(condition)
+                    for net, banded in self.banded.items():
+                        low, high = problem.spans[net]
+                        if low <= column <= high:
+                            strap.setdefault(net, []).append(z3.And(banded, self.trunk[net][0] == row))
                     self.metal2[(column, row)] = {net: z3.Or(*conditions) for net, conditions in strap.items()}
                     if len(strap) > 1:
                         self.add(z3.AtMost(*self.metal2[(column, row)].values(), 1))
@@ -245,6 +266,28 @@ class Model:
             return z3.BoolVal(net == "VDD")
         return z3.Or(z3.Not(self.used(node)), self.net_at(node, net))
 
+    def via(self, index, row):
+        if not self.straps:
+            return z3.BoolVal(False)
+        at_end = z3.Or(self.access[index] == row, self.target(index) == row)
+        vias   = [z3.And(self.strapped[index], at_end)]
+        net    = self.problem.terminals[index].net
+        if net in self.banded:
+            vias.append(z3.And(self.banded[net], self.target(index) == row))
+        return z3.Or(*vias)
+
+    # A via over a contact landing has no other Metal1 of its net, so its landing runs
+    # along the column to hold the Metal1 area on its own.
+    def tall_via(self, index, row):
+        if not self.straps:
+            return z3.BoolVal(False)
+        access = self.access[index] == row
+        vias   = [z3.And(self.strapped[index], access)]
+        net    = self.problem.terminals[index].net
+        if net in self.banded:
+            vias.append(z3.And(self.banded[net], access, self.target(index) == row))
+        return z3.Or(*vias)
+
     def extension(self, node, side):
         column, row = node
         steps = []
@@ -253,8 +296,8 @@ class Model:
                 continue
             steps.append(z3.If(z3.And(self.access[index] == row, self.grown[index]), self.problem.steps['grown'], 0))
             if self.straps:
-                at_end = z3.Or(self.access[index] == row, self.target(index) == row)
-                steps.append(z3.If(z3.And(self.strapped[index], at_end), self.problem.steps['via'], 0))
+                reach = z3.Or(self.via(index, row), self.tall_via(index, row - 1), self.tall_via(index, row + 1))
+                steps.append(z3.If(reach, self.problem.steps['via'], 0))
         for port, pin_column in self.pin_column.items():
             on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
             steps.append(z3.If(on_pin, self.problem.steps["pin"], 0))
@@ -274,12 +317,33 @@ class Model:
         # via landings are tall
         if self.straps:
             for index, terminal in enumerate(problem.terminals):
-                trunk = self.target(index)
                 for row in range(problem.rows):
-                    at_end = z3.Or(self.access[index] == row, trunk == row)
                     clear  = z3.And(self.clear_or_same((terminal.column, row - 1), terminal.net),
                                     self.clear_or_same((terminal.column, row + 1), terminal.net))
-                    self.add(z3.Implies(z3.And(self.strapped[index], at_end), clear))
+                    self.add(z3.Implies(self.via(index, row), clear))
+
+        # No net fills a square of four nodes. Its wires would merge into metal wider
+        # than 0.3 um, and rule M1.e then asks 0.22 um of every parallel neighbour.
+        for column in range(problem.columns - 1):
+            for row in range(problem.rows - 1):
+                square = [(column, row), (column + 1, row), (column, row + 1), (column + 1, row + 1)]
+                shared = set.intersection(*[set(self.occupied.get(node, {})) for node in square])
+                for net in sorted(shared):
+                    self.add(z3.Not(z3.And(*[self.net_at(node, net) for node in square])))
+
+        # A tall via landing reaches past the rows above and below its own, which stay free
+        # of other nets, so it also faces the nodes of those rows in the next columns.
+        if self.straps:
+            for index, terminal in enumerate(problem.terminals):
+                for row in range(problem.rows):
+                    for level in (row - 1, row + 1):
+                        for column in (terminal.column - 1, terminal.column + 1):
+                            node = (column, level)
+                            if node not in self.occupied:
+                                continue
+                            other = z3.And(self.used(node), z3.Not(self.net_at(node, terminal.net)))
+                            total = problem.steps["via"] + self.extension(node, "facing")
+                            self.add(z3.Implies(z3.And(self.tall_via(index, row), other), total <= problem.slack))
 
         # facing extensions of different nets
         for column in range(problem.columns - 1):
@@ -289,14 +353,17 @@ class Model:
                 total  = self.extension(left, "right") + self.extension(right, "left")
                 self.add(z3.Implies(differ, total <= problem.slack))
 
-        # metal2 straps keep their pitch
+        # Metal2 of different nets keeps its pitch. A strap beside a strap of its own net is
+        # no wire, so two straps also keep one column apart.
         for (column, row), nets in self.metal2.items():
-            used = z3.Or(*nets.values()) if nets else z3.BoolVal(False)
             right = self.metal2.get((column + 1, row), {})
-            if right:
-                self.add(z3.Not(z3.And(used, z3.Or(*right.values()))))
             above = self.metal2.get((column, row + 1), {})
             for net, choice in nets.items():
+                for other, other_choice in right.items():
+                    apart = z3.Not(z3.And(choice, other_choice))
+                    if other == net and net in self.banded:
+                        apart = z3.Or(self.banded[net], apart)
+                    self.add(apart)
                 for other, other_choice in above.items():
                     if other != net:
                         self.add(z3.Not(z3.And(choice, other_choice)))
@@ -308,6 +375,7 @@ class Model:
     def cost(self):
         terms = [z3.If(choice, 1, 0) for nets in self.occupied.values() for choice in nets.values()]
         terms += [z3.If(strapped, 20, 0) for strapped in self.strapped if not z3.is_false(strapped)]
+        terms += [z3.If(banded, BAND_COST, 0) for banded in self.banded.values()]
         return z3.Sum(*terms)
 
     def solve(self, improvements):
@@ -338,13 +406,16 @@ class Model:
                 for port in self.pin_column}
         metal1 = {node: net for node, nets in self.occupied.items() for net, choice in nets.items() if value(choice)}
         metal2 = {node: net for node, nets in self.metal2.items() for net, choice in nets.items() if value(choice)}
+        banded = {net for net, choice in self.banded.items() if value(choice)}
         vias = set()
         for branch in branches:
             if branch.strapped:
                 vias.add((branch.column, branch.access))
                 vias.add((branch.column, branch.trunk))
+            if branch.net in banded:
+                vias.add((branch.column, branch.trunk))
         return Routing(solve=solve, rlimit=rlimit, trunks=trunks, branches=branches, pins=pins,
-                       metal1=metal1, metal2=metal2, vias=vias, cost=value(self.cost()))
+                       metal1=metal1, metal2=metal2, vias=vias, cost=value(self.cost()), banded=banded)
 
 
 # ------------------------------------------------------------------

@@ -16,6 +16,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
+from identicalvoter.layout.build import BuildError, load_recipe
 from identicalvoter.models import liberty, spice, verilog
 
 # Table indices, fixed before any block exists. They span the kit's range and are
@@ -50,11 +51,13 @@ class CharacterisationError(Exception):
 
 @dataclass(frozen=True, eq=False)
 class Subject:
-    name:    str
-    model:   verilog.Model
-    netlist: Path
-    ports:   tuple
-    area:    float
+    name:      str
+    model:     verilog.Model
+    netlist:   Path
+    ports:     tuple
+    area:      float
+    footprint: str  = None
+    dont_use:  bool = False
 
 
 def subckt_ports(path, name):
@@ -91,7 +94,24 @@ def prepare(name, cells_folder, build):
     if sorted(ports) != sorted(model.ports + SUPPLIES):
         raise CharacterisationError(f"{name}: netlist ports {list(ports)} differ from the model's and {SUPPLIES}")
     area = cell_area(Path(build) / "gds" / f"{name}.gds", name)
-    return Subject(name, model, netlist, ports, round(area, 6))
+
+    # Liberty attributes that the recipe may set
+    recipe    = recipe_attributes(Path(cells_folder) / f"{name}.py", name)
+    return Subject(name, model, netlist, ports, round(area, 6), **recipe)
+
+
+def recipe_attributes(path, name):
+    try:
+        recipe = load_recipe(Path(path))
+    except (BuildError, OSError, SyntaxError) as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+    footprint = getattr(recipe, "FOOTPRINT", None)
+    dont_use  = getattr(recipe, "DONT_USE", False)
+    if footprint is not None and not (isinstance(footprint, str) and re.fullmatch(r"\w+", footprint)):
+        raise CharacterisationError(f"{name}: the recipe's FOOTPRINT {footprint!r} is no plain name")
+    if not isinstance(dont_use, bool):
+        raise CharacterisationError(f"{name}: the recipe's DONT_USE is {dont_use!r}, not True or False")
+    return {"footprint": footprint, "dont_use": dont_use}
 
 
 # ------------------------------------------------------------------
@@ -471,7 +491,15 @@ def timing_arcs(subject, pin, output, done):
                                       fall_transition=grid("fall", "transition", 1e9)))
         powers.append(liberty.PowerArc(pin, when(side), rise=grid("rise", "energy", 1e12),
                                        fall=grid("fall", "energy", 1e12)))
-    return arcs + [slowest(arcs)], powers
+    return with_default(arcs), powers
+
+
+# The arcs of each side state, then the slowest of them with no when. A pin with no
+# other input beside it has one arc without a when, which is the default already.
+def with_default(arcs):
+    if len(arcs) == 1 and not arcs[0].when:
+        return arcs
+    return arcs + [slowest(arcs)]
 
 
 def assemble(subject, done):
@@ -497,7 +525,8 @@ def assemble(subject, done):
 
     # leakage
     leakage = tuple((when(state), watts * 1e12) for state, watts in done[Leakage(subject)].result)
-    return liberty.Cell(subject.name, subject.area, leakage, inputs, tuple(outputs))
+    return liberty.Cell(subject.name, subject.area, leakage, inputs, tuple(outputs),
+                        footprint=subject.footprint, dont_use=subject.dont_use)
 
 
 # A run is one analysis, a transient or an operating point. A session is one ngspice

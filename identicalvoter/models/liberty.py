@@ -65,11 +65,13 @@ class OutputPin:
 
 @dataclass(frozen=True)
 class Cell:
-    name:    str
-    area:    float
-    leakage: tuple
-    inputs:  tuple
-    outputs: tuple
+    name:      str
+    area:      float
+    leakage:   tuple
+    inputs:    tuple
+    outputs:   tuple
+    footprint: str  = None
+    dont_use:  bool = False
 
     @property
     def cell_leakage(self):
@@ -245,6 +247,10 @@ def cell_group(cell, library):
         Attribute("area",               number(cell.area)),
         Attribute("cell_leakage_power", number(cell.cell_leakage)),
     ]
+    if cell.footprint:
+        attributes.append(Attribute("cell_footprint", quoted(cell.footprint)))
+    if cell.dont_use:
+        attributes.append(Attribute("dont_use", "true"))
     leakage = [Group("leakage_power", [], attributes=[Attribute("value", number(value)),
                                                       Attribute("when", quoted(when))])
                for when, value in cell.leakage]
