@@ -69,7 +69,7 @@ idv_maj3_1  output inverter                     0.72 um      1.12 um
 
 The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape at least 0.23 um wide and 1.18 um tall, so it crosses two horizontal Metal1 tracks of the block at any placement. Both cells are routed on poly and Metal1 alone and have no Metal2.
 
-The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make` at commit a178cc7, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `signoff run signoff/identicalvoter.toml` on the same layouts.
+The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make` at commit a72ede8, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `signoff run signoff/identicalvoter.toml` on the same layouts. The routing of both voters changed at that commit under the generator's rule against same-net squares, and their widths did not.
 
 ==========  ========  =====  ===========  ==========  ===========
 cell        width     sites  area         bound       routed by
@@ -128,3 +128,58 @@ VSS    ground     0 V rail
 =====  =========  ==============================================
 
 The layout of idv_dfftmr_1 is not generated yet, so the cell has no width, area, LEF or Liberty, and it is not in the sign-off configuration. The two switches of a master or a slave share their middle diffusion, and their clocks cross between their columns. The generator finds no routing for such a pair on poly and Metal1, as section 5 of the identicalvoter design review describes.
+
+6. idv_tfilt_s_1
+================
+
+idv_tfilt_s_1 is the short transient filter. It passes a level on A to X only when the level has held for longer than the stated width, so that a glitch on a reset or asynchronous line does not reach the logic behind it. An input inverter makes ab from A, and a delay line of four inverters makes abd, a delayed copy of ab. The guard stage is a stack of two NMOS and a stack of two PMOS. ab gates the devices at the rails and abd the devices next to the guard node g, so g changes only when ab and abd agree. A weak PMOS keeper, gated by the buffered node gb, holds g high while the guard is off, as the level restorer of section 10.5.2 of the textbook chapter on digital CMOS logic circuits does. Two inverters buffer g to X. A pulse on A that is shorter than the delay of the line has ended before abd follows it, so the two inputs of the guard never agree on the new level and X does not move. The schematic is cells/idv_tfilt_s_1.spice and the behavioural model, a buffer, is cells/idv_tfilt_s_1.v.
+
+The devices are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 26 transistors. A stack is given as the number of devices in series and the width of each.
+
+=======================  ======================  ==============  ==============
+stage                    devices                 NMOS            PMOS
+=======================  ======================  ==============  ==============
+input inverter           XN0, XP0                0.42 um         0.64 um
+delay line, stages 1..3  XN1 to XN3, XP1 to XP6  0.30 um         2 x 1.20 um
+delay line, stage 4      XN4, XN5, XP7, XP8      2 x 0.72 um     2 x 1.20 um
+guard stage              XN6, XN7, XP9, XP10     2 x 0.72 um     2 x 0.64 um
+keeper                   XP11 to XP13                            3 x 0.64 um
+output buffer            XN8, XP14, XN9, XP15    0.72 um         1.12 um
+=======================  ======================  ==============  ==============
+
+The delay line uses stacks of minimum length, because long gates do not fit the generator's gate pitch. Its sizes were chosen by simulating trial layouts of the extracted cell at both corners, so that the filter width lies inside its limits at both of them. The measured width grows 1.63 to 1.64 times from tt to ss, against 1.5 times for the stated widths, so the width lies low in its limits at tt and high at ss.
+
+The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, which fails when either lies outside one fifth to one third or when they differ by more than 20 %.
+
+The pins are listed below.
+
+=====  =========  ==============================================
+pin    direction  function
+=====  =========  ==============================================
+A      input      input, 2.5 fF at tt
+X      output     A, with pulses shorter than the stated width removed
+VDD    supply     1.2 V rail
+VSS    ground     0 V rail
+=====  =========  ==============================================
+
+The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.499 ns rising and 0.478 ns falling at tt, and 0.805 ns and 0.777 ns at ss, from the Liberty of `make lib` at commit a72ede8.
+
+The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `signoff run signoff/identicalvoter.toml` at commit a72ede8 are listed below. A high pulse starts from A low, and a low pulse from A high.
+
+======  ===========  ===================  =======  ======  ==================  ==================
+corner  stated       limits               blocked  passed  width, high pulse   width, low pulse
+======  ===========  ===================  =======  ======  ==================  ==================
+tt      400 ps       360 ps to 440 ps     1        1       371.8 ps            379.2 ps
+ss      600 ps       540 ps to 660 ps     1        1       605.4 ps            621.9 ps
+======  ===========  ===================  =======  ======  ==================  ==================
+
+The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 11.8 ps, or 3.3 %, for the high pulse at tt. The smallest margin to an upper limit is 38.1 ps, or 5.8 %, for the low pulse at ss.
+
+The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 153.4 ps and 147.0 ps at tt, so spec:tfilt_s_blocked catches it.
+
+A filter has the function and pins of sg13g2_buf_1, so a flow could remove it, swap it or insert it. The Liberty therefore gives it the footprint idv_tfilt_s, which no kit cell has, and marks it dont_use. The ihp-sg13g2 platform sets MATCH_CELL_FOOTPRINT, so that repair steps swap a cell only for one of the same footprint, and dont_use keeps every repair step from inserting a filter. A flow must also apply set_dont_touch to every filter instance before its floorplan step, because remove_buffers, which the floorplan and global placement steps call, treats a filter as a buffer. In OpenROAD this is the command below, which the project does not run yet. The block of the shuttle test structure will apply it.
+
+::
+
+    set_dont_touch [get_cells -hierarchical -filter "ref_name == idv_tfilt_s_1"]
+

@@ -217,7 +217,7 @@ def test_width_against_delay_line(pdk_root, tmp_path):
 
 
 # ------------------------------------------------------------------
-# Keeper strength, by hand and by simulation
+# Keeper strength, calculated and simulated
 # ------------------------------------------------------------------
 
 # Linear-region current of a series stack at 50 mV across it and full gate drive
@@ -242,7 +242,7 @@ def series_ratio(devices):
 
 # The keeper's strength k is its W/L times k'p over the guard pull-down's W/L times k'n,
 # as section 10.5.2 of the textbook chapter on digital CMOS logic circuits states it.
-# k'n over k'p comes from one device of each type, and the hand figure is compared with
+# k'n over k'p comes from one device of each type, and the calculated figure is compared with
 # the two stacks simulated as drawn in the schematic.
 def test_keeper_ratio(pdk_root, tmp_path):
     corner   = spice.read_corners(Path(__file__).parent.parent / "signoff" / "identicalvoter.limits.toml")["tt"]
@@ -251,14 +251,14 @@ def test_keeper_ratio(pdk_root, tmp_path):
     pulldown = [device for device in devices if not device.is_pmos and {device.drain, device.source} & {"g", "gn"}]
     assert len(keeper) == 3 and len(pulldown) == 2
 
-    unit = {model: replace(keeper[0] if model == keeper[0].model else pulldown[0], w=1.0, l=0.13)
-            for model in (keeper[0].model, pulldown[0].model)}
-    mobility = (stack_current([unit[pulldown[0].model]], corner, pdk_root, tmp_path / "unit_n")
-                / stack_current([unit[keeper[0].model]], corner, pdk_root, tmp_path / "unit_p"))
-    by_hand  = series_ratio(keeper) / (mobility * series_ratio(pulldown))
-    simulated = (stack_current(keeper, corner, pdk_root, tmp_path / "keeper")
-                 / stack_current(pulldown, corner, pdk_root, tmp_path / "pulldown"))
+    unit_nmos  = replace(pulldown[0], w=1.0, l=0.13)
+    unit_pmos  = replace(keeper[0], w=1.0, l=0.13)
+    mobility   = (stack_current([unit_nmos], corner, pdk_root, tmp_path / "unit_nmos")
+                  / stack_current([unit_pmos], corner, pdk_root, tmp_path / "unit_pmos"))
+    calculated = series_ratio(keeper) / (mobility * series_ratio(pulldown))
+    simulated  = (stack_current(keeper, corner, pdk_root, tmp_path / "keeper")
+                  / stack_current(pulldown, corner, pdk_root, tmp_path / "pulldown"))
 
-    assert 1 / 5 <= by_hand <= 1 / 3
+    assert 1 / 5 <= calculated <= 1 / 3
     assert 1 / 5 <= simulated <= 1 / 3
-    assert simulated == pytest.approx(by_hand, rel=0.2)
+    assert simulated == pytest.approx(calculated, rel=0.2)
