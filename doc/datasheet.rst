@@ -91,6 +91,8 @@ A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its seco
 
 Two rules keep the routing within rules that the track model does not see by itself. No net fills all four nodes of a square, because the merged wires would be wider than 0.3 um, and rule M1.e would then ask 0.22 um of every neighbour running beside them for more than 1 um. A via that stands on a contact has no other Metal1 of its net, so its landing runs 0.215 um above and below the row to meet the 0.09 um2 of rule M1.d. The rows above and below every via are kept free of other nets, and the tall landing is counted against the nodes of those rows in the next columns.
 
+A device whose own active is too narrow for a contact row, a PMOS under 0.61 um or an NMOS under 0.30 um, is placed between two devices of its row that hold contacts, so that its contacts stand in their wider active.
+
 A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. An earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
 
 Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The CPU times are printed for the budget of the plan and are never compared.

@@ -119,7 +119,7 @@ U4    signoff runs each corner in its own folder and    Each corner searches the
 5. Findings of the generator runs
 =================================
 
-The findings below were not made by a review. They come from runs of the generator on the copy of idv_dfftmr_1 and on idv_tfilt_s_1. G1 has no fix in the plan yet, G2 and G3 are fixed, and G4 is open.
+The findings below were not made by a review. They come from runs of the generator on the copy of idv_dfftmr_1 and on idv_tfilt_s_1. G1 has no fix in the plan yet, and G2 to G4 are fixed.
 
 G1. A copy's switch pairs need a crossing layer (serious). Each copy has two pairs of transmission gates, the master pair XTN1 and XTN2 and the slave pair XTN3 and XTN4 with their PMOS halves. The two switches of a pair share their middle diffusion, and the NMOS half of one takes cn where the NMOS half of the other takes cp, so the two clocks cross between the columns. The middle diffusion joins its NMOS and PMOS contacts by a Metal1 strap through the middle channel, which blocks Metal1 there. The split gate pads, one row either side of the shared gate row, leave no room for a poly bridge between them. Metal1 alone cannot carry two nets across each other, so one clock must change to poly or Metal2 between the columns.
 
@@ -133,4 +133,4 @@ G2. A strap could end on too little Metal1 (fixed). The lower end of a Metal2 st
 
 G3. A net could fill a square of nodes (fixed). z3 may give one net all four nodes of a square, and the drawn wires then merge into metal wider than 0.3 um. Rule M1.e then asks 0.22 um to any neighbour that runs beside it for more than 1 um, where the column pitch leaves 0.20 um beside a pin. A trial layout of idv_tfilt_s_1 failed M1.e in this way next to its pin X. The router now forbids the square, which tests/test_route.py::test_square_of_one_net_fails checks. The rule moved the routing of both voters, whose widths did not change.
 
-G4. The placer does not know the least contacted width (minor, open). A PMOS narrower than 0.61 um whose slot is not shared with a wider device has no contact row on the generator's grid, and an NMOS narrower than 0.30 um has none either. CP-SAT does not know this, so such an order stops the floorplan with an error instead of passing to the next order. It was met with a keeper of 0.30 um in a first schematic of idv_tfilt_s_1 and with a lone PMOS of 0.42 um in a scratch placement of the flip-flop copy. The cells keep every device at or above these widths until the placer holds the limit.
+G4. The placer did not know the least contacted width (minor, fixed). A PMOS narrower than 0.61 um whose slot is not shared with a wider device has no contact row on the generator's grid, and an NMOS narrower than 0.30 um has none either. CP-SAT did not know this, so such an order stopped the floorplan with an error instead of passing to the next order. It was met with a keeper of 0.30 um in a first schematic of idv_tfilt_s_1 and with a lone PMOS of 0.42 um in a scratch placement of the flip-flop copy. The generator now works out which devices cannot hold a contact of their own, and CP-SAT places each of them between two devices of its row that can. tests/test_place.py holds the least widths, worked out from the rule values, and a NAND3 of tests/cases whose first order put its 0.42 um PMOS at the end of the row before the fix.

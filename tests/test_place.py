@@ -156,3 +156,40 @@ def test_crossing_outranks_wire_length(reverse):
     assert placement.columns == 5
     assert placement.crossing == across == 2
     assert sum(high - low for low, high in spans) == 17
+
+
+# ------------------------------------------------------------------
+# Devices too narrow to hold a contact
+# ------------------------------------------------------------------
+
+# A contact row needs the contact and its enclosure inside the active, worked out here
+# from the rule values: the first row above the PMOS bottom and the first above the NMOS bottom.
+def test_least_contacted_widths(rules):
+    grid   = build_grid(rules)
+    reach  = rules["Cnt_a"] / 2 + rules["Cnt_c"]
+    pmos   = round(min(y + reach for y in grid.rows if y - reach >= grid.split_pmos_bottom - 1e-9) - grid.split_pmos_bottom, 6)
+    nmos   = round(min(y + reach for y in grid.rows if y - reach >= grid.nmos_bottom - 1e-9) - grid.nmos_bottom, 6)
+    step   = rules["grid"]
+    assert grid.holds_contact(True, pmos) and not grid.holds_contact(True, round(pmos - step, 6))
+    assert grid.holds_contact(False, nmos) and not grid.holds_contact(False, round(nmos - step, 6))
+
+
+# The first order without the rule puts the 0.42 um PMOS at the end of its row, where its
+# supply slot has no contact row and the floorplan stops.
+def test_narrow_device_sits_between_wider_ones(rules):
+    grid   = build_grid(rules)
+    cell   = netlist.read(CASES / "cell_narrow_pmos.spice")
+    narrow = {device.name for device in cell.devices if not grid.holds_contact(device.is_pmos, device.w)}
+    assert narrow == {"XP0"}
+
+    placement = place(cell.name, cell.devices, split_widths=grid.split_widths, narrow=narrow)
+    column    = placement.order["XP0"]
+    neighbours = {placement.pmos[side].device.name for side in (column - 1, column + 1) if side in placement.pmos}
+    assert neighbours == {"XP1", "XP2"}
+    make_floorplan(cell.name, grid, placement, cell.ports)
+
+
+def test_narrow_device_alone_in_its_row_fails(rules):
+    cell = netlist.read(CASES / "cell_narrow_pmos.spice")
+    with pytest.raises(PlacementError, match="XP0 is too narrow to hold a contact"):
+        place(cell.name, [device for device in cell.devices if device.name in ("XN0", "XP0")], narrow={"XP0"})

@@ -50,6 +50,9 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
     devices = fold(schematic.devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
                    rules["grid"])
 
+    # devices whose own active holds no contact row
+    narrow = {device.name for device in devices if not grid.holds_contact(device.is_pmos, device.w)}
+
     # placements in turn until one routes
     tried    = []
     failures = []
@@ -60,7 +63,7 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
             placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried,
                               split_widths=grid.split_widths,
                               conflict_limit=getattr(recipe, "CONFLICT_LIMIT", CONFLICT_LIMIT),
-                              linearization=getattr(recipe, "LINEARIZATION_LEVEL", None))
+                              linearization=getattr(recipe, "LINEARIZATION_LEVEL", None), narrow=narrow)
         except PlacementError as error:
             failures.append(str(error))
             break

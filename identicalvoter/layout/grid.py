@@ -65,6 +65,10 @@ class Grid:
         reach = self.rules["Cnt_a"] / 2 + self.rules["Cnt_c"]
         return [row for row, y in enumerate(self.rows) if y - reach >= bottom - 1e-9 and y + reach <= top + 1e-9]
 
+    def holds_contact(self, pmos, width):
+        positions = [False, True] if pmos and self.split_rows is not None else [False]
+        return all(self.rows_within(*self.active_y(pmos, width, split)) for split in positions)
+
     def gate_contact_rows(self, nmos_top):
         reach = self.rules["Cnt_a"] / 2 + self.rules["Cnt_e"]
         pad   = self.rules["Cnt_a"] / 2 + self.rules["Cnt_d"] + self.rules["Gat_d"]

@@ -104,7 +104,7 @@ def is_switch_pair(nmos, pmos, split_widths):
 # ------------------------------------------------------------------
 
 def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None,
-          linearization=None):
+          linearization=None, narrow=()):
     nmos = [device for device in devices if not device.is_pmos]
     pmos = [device for device in devices if device.is_pmos]
     if not nmos and not pmos:
@@ -127,12 +127,14 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
                 model.Add(column[first.name] != column[second.name])
 
     # neighbours share diffusion
+    adjacency = {}
     for row in (nmos, pmos):
         for first in row:
             for second in row:
                 if first is second:
                     continue
                 adjacent = model.NewBoolVar(f"adjacent_{first.name}_{second.name}")
+                adjacency[(first.name, second.name)] = adjacent
                 model.Add(column[second.name] == column[first.name] + 1).OnlyEnforceIf(adjacent)
                 model.Add(column[second.name] != column[first.name] + 1).OnlyEnforceIf(adjacent.Not())
                 for first_flip in (False, True):
@@ -145,6 +147,19 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
                         clause.append(flipped[first.name].Not() if first_flip else flipped[first.name])
                         clause.append(flipped[second.name].Not() if second_flip else flipped[second.name])
                         model.AddBoolOr(clause)
+
+    # A device too narrow to hold a contact of its own shares both of its diffusions
+    # with a device that can, so that the contacts stand in the wider active.
+    for row in (nmos, pmos):
+        wide = [device for device in row if device.name not in narrow]
+        for device in row:
+            if device.name not in narrow:
+                continue
+            for pairs in ([(other.name, device.name) for other in wide], [(device.name, other.name) for other in wide]):
+                if not pairs:
+                    raise PlacementError(f"{cell}: {device.name} is too narrow to hold a contact, and no wider device "
+                                         f"of its row can share its diffusion")
+                model.AddBoolOr([adjacency[pair] for pair in pairs])
 
     # orders already tried
     for order in excluded:
