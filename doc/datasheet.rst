@@ -69,6 +69,8 @@ idv_maj3_1  output inverter                     0.72 um      1.12 um
 
 The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape at least 0.23 um wide and 1.18 um tall, so it crosses two horizontal Metal1 tracks of the block at any placement. Both cells are routed on poly and Metal1 alone and have no Metal2.
 
+The Liberty gives idv_maj3_1 the footprint idv_maj3 and idv_mai3_1 the footprint idv_mai3, which the other drives of each voter will share, so that footprint matching in a flow swaps a voter only for another drive of itself.
+
 The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make` at commit a72ede8, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `signoff run signoff/identicalvoter.toml` on the same layouts. The routing of both voters changed at that commit under the generator's rule against same-net squares, and their widths did not.
 
 ==========  ========  =====  ===========  ==========  ===========

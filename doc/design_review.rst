@@ -67,7 +67,7 @@ not taken  The idv_mai3_1 area bound of 21.77 um2    none      No change. sg13g2
 3. Second review of the plan
 ============================
 
-A second review of the plan found three more cases, listed below. Only the Liberty part of case 2 is built, for idv_tfilt_s_1, and each case is held by the pending row named in the table.
+A second review of the plan found three more cases, listed below. Only the Liberty part of case 2 is built, where each cell family has its own footprint and idv_tfilt_s_1 is dont_use, and each case is held by the pending row named in the table.
 
 ====  ================================================  ================================================  ====================================
 case  failing case                                      fix                                               pending row
@@ -93,10 +93,10 @@ A fourth review, of the plan as updated after the second review and the first tw
 ====  ================================================  ================================================  ========================================
 case  failing case                                      fix                                               state
 ====  ================================================  ================================================  ========================================
-U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      partly: idv_tfilt_s_1 has its own
-      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     footprint and dont_use, the block is
-      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,    not built, held by
-      a block with dont_touch flip-flops never          and the instances of the synthesised and routed   brief:review:dont_touch
+U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      partly: the voters and idv_tfilt_s_1
+      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     have their own footprints and the
+      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,    filter is dont_use, the block is not
+      a block with dont_touch flip-flops never          and the instances of the synthesised and routed   built, held by brief:review:dont_touch
       reaches routing.                                  netlists are compared.
 
 U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     partly: the crossing term, the split gate

@@ -108,8 +108,13 @@ def test_filter_recipe_attributes():
     assert attributes == {"footprint": "idv_tfilt_s", "dont_use": True}
 
 
-def test_voter_recipe_has_no_attributes():
+def test_voter_recipe_has_its_footprint():
     attributes = characterise.recipe_attributes(ROOT / "cells" / "idv_maj3_1.py", "idv_maj3_1")
+    assert attributes == {"footprint": "idv_maj3", "dont_use": False}
+
+
+def test_plain_recipe_has_no_attributes():
+    attributes = characterise.recipe_attributes(ROOT / "tests" / "cases" / "cell_nand2.py", "cell_nand2")
     assert attributes == {"footprint": None, "dont_use": False}
 
 
