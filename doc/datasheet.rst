@@ -95,7 +95,7 @@ Two rules keep the routing within rules that the track model does not see by its
 
 A device whose own active is too narrow for a contact row, a PMOS under 0.61 um or an NMOS under 0.30 um, is placed between two devices of its row that hold contacts, so that its contacts stand in their wider active.
 
-A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. An earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
+A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. In scratch runs made before commit a72ede8, an earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
 
 Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The CPU times are printed for the budget of the plan and are never compared.
 
@@ -153,9 +153,9 @@ output buffer            XN8, XP14, XN9, XP15    0.72 um         1.12 um
 
 The delay line uses stacks of minimum length, because long gates do not fit the generator's gate pitch. Its sizes were chosen by simulating trial layouts of the extracted cell at both corners, so that the filter width lies inside its limits at both of them. The measured width grows 1.63 to 1.64 times from tt to ss, against 1.5 times for the stated widths, so the width lies low in its limits at tt and high at ss.
 
-The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, which fails when either lies outside one fifth to one third or when they differ by more than 20 %.
+The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, run at commit 1f53f32, which fails when either lies outside one fifth to one third or when they differ by more than 20 %.
 
-The pins are listed below.
+The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit a72ede8.
 
 =====  =========  ==============================================
 pin    direction  function
@@ -166,7 +166,7 @@ VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.499 ns rising and 0.478 ns falling at tt, and 0.805 ns and 0.777 ns at ss, from the Liberty of `make lib` at commit a72ede8.
+The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report and the figure idv_tfilt_s_1.area_um2 of `signoff run signoff/identicalvoter.toml` at commit a72ede8. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.499 ns rising and 0.478 ns falling at tt, and 0.805 ns and 0.777 ns at ss, from the Liberty of `make lib` at commit a72ede8.
 
 The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `signoff run signoff/identicalvoter.toml` at commit a72ede8 are listed below. A high pulse starts from A low, and a low pulse from A high.
 
