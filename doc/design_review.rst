@@ -129,6 +129,8 @@ The ways out below each change the plan. A Metal2 jumper for one clock of each p
 
 Four generator changes were later tried on scratch copies of the generator at commit c54de61, none of which is kept. They ran the pair of test_switch_pair_routes and the first two to four placement orders of the whole copy. A placement rule that keeps two split columns with swapped gates from sharing a slot, together with a poly jog in a gate column that holds no device, let the pair route on poly and Metal1 at its fifth order, 3.36 um wide, but no order of the copy routed, and each copy order took 85 to 136 s to place. Straps of one row, a poly bridge through the shared slot and a limit on the nets across a strap did not route the copy either. In every order that was counted, some diffusion column whose NMOS and PMOS contacts join by a strap has three or more other nets across it. Metal1 passes such a strap only on the rows next to the rails, so at most two nets can cross it, and these orders cannot route on poly and Metal1. The Metal2 band trunks of commit a72ede8 do not route the copy either. With the band allowed, and with the feedback PMOS widened to 0.64 um for the test, its first six orders were unsatisfiable in 15 to 22 s each, and so were the first four with straps also allowed to join a band trunk. A clock of a switch pair meets its NMOS pad from below and its PMOS pad from above, so it cannot keep the one band row that a trunk has. The nearest approach came from a scratch router in which a strap joins its net's band trunk on Metal2, with split gate lines off, so that each column pairs the NMOS of one switch with the PMOS of the other on one gate line. At the first order of the copy without its three pins, dropping any one of D, VDD, VSS, cn, cp, m or mf left a satisfiable routing, but with all nets the first five orders were unsatisfiable, with and without the pins. Without split lines the clocks no longer cross between the columns, and D and mf cross instead, which a band trunk can carry. A copy that routes therefore seems to need more Metal2 inside the copy than the band of the plan leaves over the middle copy, or a crossing layer above it.
 
+A copy does route with the generator of commit 431d2c7 when split gate lines are off and the band trunks of section 4 are allowed inside the copy. This was run with a scratch script that calls the generator's own functions with those two settings, on the copy with its feedback PMOS XIP2 and XIP4 widened from 0.42 um to 0.64 um. The sixth placement order routed, 11.04 um wide, and its GDS passed drc, lvs, abutment, lef, original and pex of signoff in a scratch configuration. The copy then puts cn on the Metal2 track at 1.20 um, m and sb on the track at 1.88 um and cp on the track at 2.56 um, which are the three tracks that section 4.4 of the plan reserves for the nets that cross a copy. Only the Metal2 tracks at 0.52 um and 3.24 um stay free over a copy, enough for D and CLK but not for a copy output on its way to the voter. With the feedback PMOS at 0.42 um, the first eight orders did not route. The plan must therefore choose where the crossing nets run, for example the copy outputs on Metal3, before idv_dfftmr_1 can be drawn.
+
 G2. A strap could end on too little Metal1 (fixed). The lower end of a Metal2 strap stands on a contact, and its Metal1 was only the contact landing and the via landing, about 0.06 um2 against the 0.09 um2 of rule M1.d. The voters use no strap, so the fault first showed on a trial layout of idv_tfilt_s_1, where signoff's drc reported it. The via landing over a contact now runs 0.215 um above and below the row, enough for the area on its own. The router keeps the rows above and below every via free of other nets and counts the tall landing against the nodes of those rows in the next columns. The drc check of idv_tfilt_s_1 covers it.
 
 G3. A net could fill a square of nodes (fixed). z3 may give one net all four nodes of a square, and the drawn wires then merge into metal wider than 0.3 um. Rule M1.e then asks 0.22 um to any neighbour that runs beside it for more than 1 um, where the column pitch leaves 0.20 um beside a pin. A trial layout of idv_tfilt_s_1 failed M1.e in this way next to its pin X. The router now forbids the square, which tests/test_route.py::test_square_of_one_net_fails checks. The rule moved the routing of both voters, whose widths did not change.
