@@ -131,7 +131,7 @@ VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The layout of idv_dfftmr_1 is not generated yet, so the cell has no width, area, LEF or Liberty, and it is not in the sign-off configuration. The two switches of a master or a slave share their middle diffusion, and their clocks cross between their columns. The generator finds no routing for such a pair on poly and Metal1, as section 5 of the identicalvoter design review describes. A copy does route, and passes signoff's drawn checks on its own, when its switches do not use split gate lines and its clocks take Metal2 band tracks inside the copy. Those are the tracks that the plan keeps for the nets that cross a copy, so the cell waits for a decision on where those nets run.
+The layout of idv_dfftmr_1 is not generated yet, so the cell has no width, area, LEF or Liberty, and it is not in the sign-off configuration. The two switches of a master or a slave share their middle diffusion, and their clocks cross between their columns. The generator finds no routing for such a pair on poly and Metal1, as section 5 of the identicalvoter design review describes. A copy does route, and passes signoff's drawn checks in a scratch configuration that holds the copy alone, when its switches do not use split gate lines and its clocks take Metal2 band tracks inside the copy. Those are the tracks that the plan keeps for the nets that cross a copy, so the cell waits for a decision on where those nets run.
 
 6. idv_tfilt_s_1
 ================
