@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import argparse
-import importlib.util
 import sys
 import time
 from pathlib import Path
@@ -14,6 +13,7 @@ from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.lef import write_lef
 from identicalvoter.layout.place import CONFLICT_LIMIT, PlacementError, fold, place
+from identicalvoter.layout.recipe import RecipeError, load_recipe
 from identicalvoter.layout.rules import Rules
 
 # Each order that CP-SAT proposes is routed in turn, best first; the count bounds the search.
@@ -22,17 +22,6 @@ PLACEMENT_CANDIDATES = 40
 
 class BuildError(Exception):
     pass
-
-
-def load_recipe(path):
-    spec = importlib.util.spec_from_file_location(path.stem.replace(".", "_"), path)
-    if spec is None or not path.exists():
-        raise BuildError(f"no recipe {path}")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    if not isinstance(getattr(module, "DIRECTIONS", None), dict):
-        raise BuildError(f"{path}: recipe has no DIRECTIONS table")
-    return module
 
 
 # ------------------------------------------------------------------
@@ -124,7 +113,7 @@ def main(argv=None):
             path.unlink(missing_ok=True)
         try:
             plan, routing, recipe, candidate, attempts, solves = generate(cell, Path(arguments.cells_folder), rules)
-        except (BuildError, netlist.NetlistError) as error:
+        except (BuildError, RecipeError, netlist.NetlistError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
 

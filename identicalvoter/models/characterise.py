@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from identicalvoter.layout.build import BuildError, load_recipe
+from identicalvoter.layout.recipe import RecipeError, load_recipe
 from identicalvoter.models import liberty, spice, verilog
 
 # Table indices, fixed before any block exists. They span the kit's range and are
@@ -96,14 +96,14 @@ def prepare(name, cells_folder, build):
     area = cell_area(Path(build) / "gds" / f"{name}.gds", name)
 
     # Liberty attributes that the recipe may set
-    recipe    = recipe_attributes(Path(cells_folder) / f"{name}.py", name)
+    recipe = recipe_attributes(Path(cells_folder) / f"{name}.py", name)
     return Subject(name, model, netlist, ports, round(area, 6), **recipe)
 
 
 def recipe_attributes(path, name):
     try:
         recipe = load_recipe(Path(path))
-    except (BuildError, OSError, SyntaxError) as error:
+    except (RecipeError, OSError, SyntaxError) as error:
         raise CharacterisationError(f"{name}: {error}") from None
     footprint = getattr(recipe, "FOOTPRINT", None)
     dont_use  = getattr(recipe, "DONT_USE", False)
