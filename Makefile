@@ -9,8 +9,11 @@ PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-CELLS   := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
+CELLS   := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1 idv_dfftmr_1
 CORNERS := tt ss
+
+# cells with timing and power views, which idv_dfftmr_1 does not have yet
+MODEL_CELLS := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
 
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
@@ -46,11 +49,11 @@ $(CELL_TARGETS): cell-%: $(STAMP)
 # Run after all, on the GDS that it leaves. Each corner keeps every core busy, so the
 # corners run one after the other.
 lib: $(STAMP)
-	$(STEP) extract signoff extract $(CONFIG) $(CELLS)
+	$(STEP) extract signoff extract $(CONFIG) $(MODEL_CELLS)
 	for corner in $(CORNERS); do \
-	    $(STEP) characterise-$$corner $(PYTHON) -m identicalvoter.models.characterise --corner $$corner $(CELLS); \
+	    $(STEP) characterise-$$corner $(PYTHON) -m identicalvoter.models.characterise --corner $$corner $(MODEL_CELLS); \
 	done
-	$(STEP) verilog $(PYTHON) -m identicalvoter.models.verilog $(CELLS)
+	$(STEP) verilog $(PYTHON) -m identicalvoter.models.verilog $(MODEL_CELLS)
 
 # ------------------------------------------------------------------
 # Python environment

@@ -24,7 +24,7 @@ XTP1 m   cp  D   VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XIN1 mb  m   VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
 XIP1 mb  m   VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 XIN2 mf  mb  VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XIP2 mf  mb  VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XIP2 mf  mb  VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XTN2 m   cp  mf  VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XTP2 m   cn  mf  VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 
@@ -36,7 +36,7 @@ XTP3 sb  cn  mb  VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XIN3 s   sb  VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
 XIP3 s   sb  VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
 XIN4 sf  s   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XIP4 sf  s   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XIP4 sf  s   VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XTN4 sb  cn  sf  VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 XTP4 sb  cp  sf  VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 

@@ -11,7 +11,7 @@ from pathlib import Path
 # Plan items
 # ------------------------------------------------------------------
 
-KINDS = ("cell", "study", "fault", "next", "review")
+KINDS = ("cell", "study", "fault", "next", "review", "generator")
 
 
 @dataclass(frozen=True)
@@ -76,6 +76,8 @@ PLAN = (
     Item("review", "constraints_all_copies"),
     Item("review", "dont_touch"),
     Item("review", "loop_voter_spacing"),
+
+    Item("generator", "split_switch_pairs"),
 )
 
 # ------------------------------------------------------------------

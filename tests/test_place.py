@@ -193,3 +193,20 @@ def test_narrow_device_alone_in_its_row_fails(rules):
     cell = netlist.read(CASES / "cell_narrow_pmos.spice")
     with pytest.raises(PlacementError, match="XP0 is too narrow to hold a contact"):
         place(cell.name, [device for device in cell.devices if device.name in ("XN0", "XP0")], narrow={"XP0"})
+
+
+# ------------------------------------------------------------------
+# Edge groups
+# ------------------------------------------------------------------
+
+def test_edge_groups_take_the_outer_columns(rules):
+    cell      = netlist.read(CASES / "cell_nand2.spice")
+    placement = place(cell.name, cell.devices, edges=(("XN1",), ("XP1",)))
+    assert placement.order["XN1"] == 0
+    assert placement.order["XP1"] == placement.columns - 1
+
+
+def test_edge_group_of_no_device_fails(rules):
+    cell = netlist.read(CASES / "cell_nand2.spice")
+    with pytest.raises(PlacementError, match="edge group XQ9 names no device"):
+        place(cell.name, cell.devices, edges=(("XQ9",), ("XP1",)))

@@ -6,12 +6,13 @@ import json
 from pathlib import Path
 
 import pytest
+import z3
 
 from identicalvoter.layout import netlist
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.place import place
-from identicalvoter.layout.route import SOLVES, SUPPLIES, Problem, RoutingError, Terminal, route
+from identicalvoter.layout.route import SOLVES, SUPPLIES, Model, Problem, RoutingError, Terminal, route
 from identicalvoter.layout.rules import Rules
 
 FOLDER = Path(__file__).parent / "cases"
@@ -90,7 +91,7 @@ def test_square_of_one_net_fails():
 # clocks cross between the columns. The middle net's strap blocks Metal1 there, and the
 # split pads leave no room for a poly bridge, so the solve sequence finds no routing.
 @pytest.mark.xfail(strict=True, raises=RoutingError,
-                   reason="pending brief:cell:idv_dfftmr_1, a copy's switch pairs need a crossing layer")
+                   reason="pending brief:generator:split_switch_pairs, a switch pair on split gate lines has no crossing layer")
 def test_switch_pair_routes(pdk_root):
     rules     = Rules.load()
     grid      = build_grid(rules)
@@ -98,3 +99,77 @@ def test_switch_pair_routes(pdk_root):
     placement = place(cell.name, cell.devices, split_widths=grid.split_widths)
     assert placement.split_columns() == [0, 1]
     route(make_problem(make_floorplan(cell.name, grid, placement, cell.ports)))
+
+
+# ------------------------------------------------------------------
+# Taps for the Metal3 band
+# ------------------------------------------------------------------
+
+def nand_problem(**options):
+    rules     = Rules.load()
+    grid      = build_grid(rules)
+    cell      = netlist.read(FOLDER / "cell_nand2.spice")
+    placement = place(cell.name, cell.devices)
+    placement.columns += 1
+    plan = make_floorplan(cell.name, grid, placement, cell.ports)
+    return grid, make_problem(plan, **options)
+
+
+def test_two_taps_stand_a_band_pitch_apart(pdk_root):
+    grid, problem = nand_problem(taps={"Y": (2, ())})
+    routing, _ = route(problem)
+    rows = sorted(row for net, _, row, _ in routing.taps)
+    assert rows[1] - rows[0] >= grid.band_step
+    for net, column, row, right in routing.taps:
+        assert routing.metal1[(column, row)] == "Y"
+        assert routing.metal2[(column, row)] == "Y"
+        assert routing.metal2[(column + 1 if right else column - 1, row)] == "Y"
+
+
+# Each set of rows must hold one of the net's taps, as the copy output of each of
+# three copies must meet its voter input on a row of its own.
+def test_taps_cover_every_set_of_rows(pdk_root):
+    _, problem = nand_problem(taps={"Y": (2, ((2, 3), (6,)))})
+    routing, _ = route(problem)
+    rows = sorted(row for _, _, row, _ in routing.taps)
+    assert rows[0] in (2, 3) and rows[1] == 6
+
+
+# Both taps must take row 4, so the pair shares it in the order given.
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_tap_order_holds_in_both_orders(pdk_root, first, second):
+    _, problem = nand_problem(taps={"A": (1, ((4,),)), "B": (1, ((4,),))}, tap_order=[(first, second)])
+    routing, _ = route(problem)
+    via2 = {net: column + 1 if right else column - 1 for net, column, _, right in routing.taps}
+    assert {row for _, _, row, _ in routing.taps} == {4}
+    assert via2[first] + 2 <= via2[second]
+
+
+# The lowest row lies next to the VSS rail, so a via landing there lies flat along the
+# row and keeps the columns beside it clear of other nets.
+def test_tap_beside_the_rail_lies_flat(pdk_root):
+    _, problem = nand_problem(taps={"Y": (1, ((0,),))})
+    routing, _ = route(problem)
+    [(net, column, row, _)] = routing.taps
+    assert row == 0 and routing.metal1[(column, 0)] == "Y"
+    assert all(routing.metal1.get((other, 0), "Y") == "Y" for other in (column - 1, column + 1))
+
+
+
+# A strap end of one net and a band trunk end of another on diagonal nodes would come
+# 0.18 um apart, under the 0.21 um of rule M2.b. Without the rule, the strap of V up
+# to row 4 and the band of H on row 5 may stand so.
+def test_diagonal_metal2_holds_one_net():
+    model = Model(problem("diagonal", band=True), True, 1, LIMIT)
+    model.build()
+    pairs = 0
+    for (column, row), nets in sorted(model.metal2.items()):
+        for level in (row - 1, row + 1):
+            for net, choice in nets.items():
+                for other, other_choice in model.metal2.get((column + 1, level), {}).items():
+                    if other != net:
+                        assert model.solver.check(choice, other_choice) == z3.unsat
+                        pairs += 1
+    assert pairs == 12
+    assert model.solver.check(model.metal2[(1, 4)]["V"]) == z3.sat
+    assert model.solver.check(model.metal2[(2, 5)]["H"]) == z3.sat

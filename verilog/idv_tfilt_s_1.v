@@ -15,6 +15,6 @@ module idv_tfilt_s_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.499, 0.478);
+    (A => X) = (0.497, 0.472);
   endspecify
 endmodule

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from identicalvoter.layout import netlist, route, template
+from identicalvoter.layout import netlist, route, slices, template
 from identicalvoter.layout.draw import draw, write_gds
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
@@ -15,6 +15,7 @@ from identicalvoter.layout.lef import write_lef
 from identicalvoter.layout.place import CONFLICT_LIMIT, PlacementError, fold, place
 from identicalvoter.layout.recipe import RecipeError, load_recipe
 from identicalvoter.layout.rules import Rules
+from identicalvoter.layout.slices import SliceError
 
 # Each order that CP-SAT proposes is routed in turn, best first; the count bounds the search.
 PLACEMENT_CANDIDATES = 40
@@ -34,10 +35,22 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
     signal    = [port for port in schematic.ports if port not in route.SUPPLIES]
     if sorted(signal) != sorted(recipe.DIRECTIONS):
         raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
+    settings = {name: getattr(recipe, name) for name in SETTINGS if hasattr(recipe, name)}
+    plan, routing, candidate, attempts, solves = solve(cell, schematic.devices, schematic.ports, settings, rules,
+                                                       candidates=candidates, rlimit=rlimit)
+    return plan, routing, recipe, candidate, attempts, solves
 
+
+# Generator settings that a recipe may give for a cell, or for each slice of a flip-flop.
+SETTINGS = ("MAX_COLUMNS", "CONFLICT_LIMIT", "LINEARIZATION_LEVEL", "METAL2_BAND", "SPLIT_GATE_LINES", "EDGES")
+
+
+def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None, tap_apart=(),
+          tap_order=(), tap_groups=(), candidates=PLACEMENT_CANDIDATES, rlimit=route.RLIMIT):
     grid    = build_grid(rules)
-    devices = fold(schematic.devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
+    devices = fold(schematic_devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
                    rules["grid"])
+    split_widths = grid.split_widths if settings.get("SPLIT_GATE_LINES", True) else None
 
     # devices whose own active holds no contact row
     narrow = {device.name for device in devices if not grid.holds_contact(device.is_pmos, device.w)}
@@ -49,17 +62,20 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
     for candidate in range(candidates):
         start = time.process_time()
         try:
-            placement = place(cell, devices, max_columns=getattr(recipe, "MAX_COLUMNS", None), excluded=tried,
-                              split_widths=grid.split_widths,
-                              conflict_limit=getattr(recipe, "CONFLICT_LIMIT", CONFLICT_LIMIT),
-                              linearization=getattr(recipe, "LINEARIZATION_LEVEL", None), narrow=narrow)
+            placement = place(name, devices, max_columns=settings.get("MAX_COLUMNS"), excluded=tried,
+                              split_widths=split_widths,
+                              conflict_limit=settings.get("CONFLICT_LIMIT", CONFLICT_LIMIT),
+                              linearization=settings.get("LINEARIZATION_LEVEL"), narrow=narrow,
+                              edges=settings.get("EDGES", ()))
         except PlacementError as error:
             failures.append(str(error))
             break
         solves.append((f"order {candidate + 1} placement", time.process_time() - start))
         tried.append(placement.order)
-        plan    = make_floorplan(cell, grid, placement, schematic.ports)
-        problem = make_problem(plan, band=getattr(recipe, "METAL2_BAND", False))
+
+        plan    = make_floorplan(name, grid, placement, ports)
+        problem = make_problem(plan, band=settings.get("METAL2_BAND", False), pins=pins, taps=taps,
+                               tap_apart=tap_apart, tap_order=tap_order, tap_groups=tap_groups)
         start   = time.process_time()
         try:
             routing, attempts = route.route(problem, rlimit=rlimit)
@@ -68,8 +84,8 @@ def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=
             failures.append(f"order {candidate}: {error}")
             continue
         solves.append((f"order {candidate + 1} routing", time.process_time() - start))
-        return plan, routing, recipe, candidate, attempts, solves
-    raise BuildError(f"{cell}: no placement of {len(tried)} routed; last: {failures[-1] if failures else 'none'}")
+        return plan, routing, candidate, attempts, solves
+    raise BuildError(f"{name}: no placement of {len(tried)} routed; last: {failures[-1] if failures else 'none'}")
 
 
 # CPU times are printed for the budget of the plan and are never compared or gated.
@@ -112,20 +128,35 @@ def main(argv=None):
         for path in outputs.values():
             path.unlink(missing_ok=True)
         try:
-            plan, routing, recipe, candidate, attempts, solves = generate(cell, Path(arguments.cells_folder), rules)
-        except (BuildError, RecipeError, netlist.NetlistError) as error:
+            drawing, recipe, text = generate_cell(cell, Path(arguments.cells_folder), rules)
+        except (BuildError, RecipeError, SliceError, netlist.NetlistError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
 
-        drawing = draw(plan, routing, rules)
         for path in outputs.values():
             path.parent.mkdir(parents=True, exist_ok=True)
         write_gds(drawing, outputs["gds"])
         write_lef(drawing, recipe.DIRECTIONS, outputs["lef"])
-        text = report(cell, plan, routing, candidate, attempts, solves)
         outputs["report"].write_text(text)
         print(text, end="")
     return 0
+
+
+# A cell whose schematic holds instances is a flip-flop, drawn from slices.
+def generate_cell(cell, cells_folder, rules):
+    schematic, subckts = netlist.read_all(cells_folder / f"{cell}.spice", cell)
+    if not schematic.instances:
+        plan, routing, recipe, candidate, attempts, solves = generate(cell, cells_folder, rules)
+        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves)
+    if schematic.devices:
+        raise BuildError(f"{cell}: devices beside instances in the top subckt")
+    recipe = load_recipe(cells_folder / f"{cell}.py")
+    signal = [port for port in schematic.ports if port not in route.SUPPLIES]
+    if sorted(signal) != sorted(recipe.DIRECTIONS):
+        raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
+    drawing, band, band_time, pieces, solved = slices.build_slices(cell, schematic, subckts, recipe, rules, solve,
+                                                                   SETTINGS, build_grid(rules))
+    return drawing, recipe, slices.report(cell, drawing, band, band_time, pieces, solved, PLACEMENT_CANDIDATES)
 
 
 if __name__ == "__main__":

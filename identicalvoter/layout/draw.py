@@ -187,7 +187,7 @@ def draw_wires(drawing, plan, routing, rules):
     for net, region in nets.items():
         merged = region.merged()
         drawing.shapes.setdefault("Metal1.drawing", db.Region()).insert(merged)
-        if net in plan.ports:
+        if net in routing.pins:
             drawing.shapes.setdefault("Metal1.pin", db.Region()).insert(merged)
             drawing.pins[net] = merged
     return nets
@@ -197,9 +197,10 @@ def draw_wires(drawing, plan, routing, rules):
 # Cell
 # ------------------------------------------------------------------
 
-def draw(plan, routing, rules):
+def draw(plan, routing, rules, row_template=True):
     drawing = Drawing(cell=plan.cell, width=plan.width)
-    draw_template(drawing, rules)
+    if row_template:
+        draw_template(drawing, rules)
     draw_devices(drawing, plan, routing, rules)
     drawing.nets = draw_wires(drawing, plan, routing, rules)
     return drawing

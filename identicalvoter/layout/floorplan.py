@@ -113,8 +113,9 @@ def make_floorplan(cell, grid, placement, ports):
 # Routing problem
 # ------------------------------------------------------------------
 
-def make_problem(plan, band=False):
+def make_problem(plan, band=False, pins=None, taps=None, tap_apart=(), tap_order=(), tap_groups=()):
     rules = plan.grid.rules
+    pins  = list(plan.ports) if pins is None else list(pins)
     terminals = []
     for (column, pmos), (net, rows) in sorted(plan.diffusion.items(), key=lambda item: (item[0][0], item[0][1])):
         terminals.append(Terminal(net=net, column=column, rows=list(rows), kind="pmos" if pmos else "nmos"))
@@ -146,4 +147,6 @@ def make_problem(plan, band=False):
                   "pin":   -(-steps(template.PIN_WIDTH_MIN - rules["M1_a"]) // 2)}
     slack = steps(plan.grid.pitch_x - rules["M1_a"] - rules["M1_b"])
     return Problem(cell=plan.cell, columns=plan.columns, rows=len(plan.y), terminals=terminals,
-                   ports=list(plan.ports), slack=slack, steps=extensions, spans=spans, band=band)
+                   ports=pins, slack=slack, steps=extensions, spans=spans, band=band,
+                   taps=dict(taps or {}), tap_rows=plan.grid.band_step, tap_apart=list(tap_apart),
+                   tap_order=list(tap_order), tap_groups=list(tap_groups))

@@ -38,6 +38,11 @@ class Grid:
         return (round(self.split_nmos_top_max - self.nmos_bottom, 6),
                 round(self.pmos_top_max - self.split_pmos_bottom, 6))
 
+    # Grid rows between two Metal3 band tracks, which keep the Metal3 pitch.
+    @property
+    def band_step(self):
+        return math.ceil(round((self.rules["Mn_a"] + self.rules["Mn_b"]) / self.pitch_y, 6))
+
     # ------------------------------------------------------------------
     # Columns
     # ------------------------------------------------------------------

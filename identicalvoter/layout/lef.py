@@ -63,18 +63,23 @@ def write_lef(drawing, directions, path):
             lines += polygon_lines(region.merged(), "        ")
         lines += ["    END", f"  END {net}"]
 
-    # obstructions: inner nets on Metal1, all of Metal2
+    # obstructions: inner nets on Metal1, all of Metal2 and Metal3
     inner = [region for net, region in sorted(drawing.nets.items()) if net not in directions and net not in ("VDD", "VSS")]
-    metal2 = drawing.shapes.get("Metal2.drawing")
-    if inner or metal2 is not None:
+
+    # A flip-flop's pin net also runs in the other slices, apart from its pin.
+    inner += [drawing.nets[port] - drawing.pins[port] for port in directions
+              if port in drawing.nets and not (drawing.nets[port] - drawing.pins[port]).is_empty()]
+    upper = [(layer, drawing.shapes.get(f"{layer}.drawing")) for layer in ("Metal2", "Metal3")]
+    upper = [(layer, region) for layer, region in upper if region is not None]
+    if inner or upper:
         lines.append("  OBS")
         if inner:
             lines.append("    LAYER Metal1 ;")
             for region in inner:
                 lines += polygon_lines(region.merged(), "      ")
-        if metal2 is not None:
-            lines.append("    LAYER Metal2 ;")
-            lines += polygon_lines(metal2.merged(), "      ")
+        for layer, region in upper:
+            lines.append(f"    LAYER {layer} ;")
+            lines += polygon_lines(region.merged(), "      ")
         lines.append("  END")
 
     lines += [f"END {drawing.cell}", "", "END LIBRARY", ""]

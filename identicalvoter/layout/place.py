@@ -4,12 +4,14 @@
 
 from dataclasses import dataclass, field, replace
 import math
+import re
 
 from ortools.sat.python import cp_model
 
 CONFLICT_LIMIT = 200_000
 SEED           = 1
 SUPPLY_NETS    = ("VDD", "VSS")
+FINGER         = re.compile(r"_f\d+$")
 
 
 class PlacementError(Exception):
@@ -104,7 +106,7 @@ def is_switch_pair(nmos, pmos, split_widths):
 # ------------------------------------------------------------------
 
 def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None,
-          linearization=None, narrow=()):
+          linearization=None, narrow=(), edges=()):
     nmos = [device for device in devices if not device.is_pmos]
     pmos = [device for device in devices if device.is_pmos]
     if not nmos and not pmos:
@@ -161,6 +163,26 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
                                          f"of its row can share its diffusion")
                 model.AddBoolOr([adjacency[pair] for pair in pairs])
 
+    # Edge groups: the first group holds a device of the first column, the second one
+    # of the last, so that a slice shows those devices to its neighbours.
+    names = {}
+    for device in devices:
+        names.setdefault(FINGER.sub("", device.name), []).append(device.name)
+    last = []
+    for side, group in zip(("first", "last"), edges):
+        members = [name for base in group for name in names.get(base, [])]
+        if not members:
+            raise PlacementError(f"{cell}: edge group {' '.join(group)} names no device")
+        choices = []
+        for name in members:
+            choice = model.NewBoolVar(f"{side}_edge_{name}")
+            if side == "first":
+                model.Add(column[name] == 0).OnlyEnforceIf(choice)
+            else:
+                last.append((name, choice))
+            choices.append(choice)
+        model.AddBoolOr(choices)
+
     # orders already tried
     for order in excluded:
         differs = []
@@ -175,6 +197,8 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
     width = model.NewIntVar(1, limit, "width")
     for device in devices:
         model.Add(width >= column[device.name] + 1)
+    for name, choice in last:
+        model.Add(column[name] + 1 == width).OnlyEnforceIf(choice)
 
     # wire length estimate in half columns
     terminals = {}

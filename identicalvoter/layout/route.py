@@ -36,15 +36,20 @@ class Terminal:
 
 @dataclass
 class Problem:
-    cell:      str
-    columns:   int
-    rows:      int
-    terminals: list
-    ports:     list
-    slack:     int
-    steps:     dict = field(default_factory=dict)
-    spans:     dict = field(default_factory=dict)
-    band:      bool = False
+    cell:       str
+    columns:    int
+    rows:       int
+    terminals:  list
+    ports:      list
+    slack:      int
+    steps:      dict = field(default_factory=dict)
+    spans:      dict = field(default_factory=dict)
+    band:       bool = False
+    taps:       dict = field(default_factory=dict)
+    tap_rows:   int  = 2
+    tap_apart:  list = field(default_factory=list)
+    tap_order:  list = field(default_factory=list)
+    tap_groups: list = field(default_factory=list)
 
 
 @dataclass
@@ -70,6 +75,7 @@ class Routing:
     vias:     set
     cost:     int
     banded:   set = field(default_factory=set)
+    taps:     list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------
@@ -95,6 +101,8 @@ class Model:
         self.occupied   = {}
         self.metal2     = {}
         self.banded     = {}
+        self.taps       = []
+        self.flat       = []
 
     def add(self, *constraints):
         self.solver.add(*constraints)
@@ -119,8 +127,10 @@ class Model:
 
             # A banded net runs its trunk on one horizontal Metal2 track, so that it passes
             # over Metal1 straps. Ports keep their trunk on Metal1 beside the pin.
+            if net in problem.ports:
+                continue
             low, high = problem.spans[net]
-            if self.straps and problem.band and net not in problem.ports and high - low >= BAND_SPAN:
+            if self.straps and problem.band and high - low >= BAND_SPAN:
                 banded = z3.Bool(f"banded_{net}")
                 self.add(z3.Implies(banded, left == right))
                 self.banded[net] = banded
@@ -142,7 +152,6 @@ class Model:
 
         # pins
         for port in problem.ports:
-            low, high = problem.spans[port]
             column = z3.Int(f"pin_column_{port}")
             row    = z3.Int(f"pin_row_{port}")
             self.add(column >= 0, column < problem.columns, row >= 0, row <= problem.rows - PIN_ROWS)
@@ -151,6 +160,46 @@ class Model:
             self.add(at_pin >= row, at_pin <= row + PIN_ROWS - 1)
             self.pin_column[port] = column
             self.pin_row[port]    = row
+
+        # Taps: a Via1 on the net's Metal1 and a Metal2 pad over two columns, where the
+        # composer may stand a Via2 up to the Metal3 band. Two taps of one net lie on rows
+        # a band pitch apart, so that the net may take either of two band rows.
+        # Each set of rows that a net brings must hold the row of one of its taps.
+        for net, (count, covers) in problem.taps.items():
+            rows = []
+            for index in range(count):
+                column, row = z3.Int(f"tap_column_{net}_{index}"), z3.Int(f"tap_row_{net}_{index}")
+                right = z3.Bool(f"tap_right_{net}_{index}")
+                self.add(column >= 0, column < problem.columns, row >= 0, row <= self.top)
+                self.add(z3.Implies(right, column + 1 < problem.columns), z3.Implies(z3.Not(right), column >= 1))
+                if covers:
+                    self.add(z3.Or(*[row == value for value in sorted(set().union(*covers))]))
+                self.taps.append((net, column, row, right))
+                self.flat.append(z3.Bool(f"tap_flat_{net}_{index}"))
+                rows.append(row)
+            for first, second in zip(rows, rows[1:]):
+                self.add(second - first >= problem.tap_rows)
+            for cover in covers:
+                self.add(z3.Or(*[row == value for row in rows for value in sorted(cover)]))
+
+        # The taps of a group of nets take no more rows than the group's count.
+        for index, (members, count) in enumerate(problem.tap_groups):
+            shared = [z3.Int(f"group_{index}_{value}") for value in range(count)]
+            for tap in self.taps:
+                if tap[0] in members:
+                    self.add(z3.Or(*[tap[2] == value for value in shared]))
+
+        # Taps of two nets that pass each other in the band stand a band pitch apart. Two
+        # nets that leave the slice to opposite sides may instead share a row, with the
+        # Via2 of the left one two columns or more left of the other's.
+        for pairs, ordered in ((problem.tap_apart, False), (problem.tap_order, True)):
+            for first, second in pairs:
+                for one in (tap for tap in self.taps if tap[0] == first):
+                    for two in (tap for tap in self.taps if tap[0] == second):
+                        apart = [one[2] - two[2] >= problem.tap_rows, two[2] - one[2] >= problem.tap_rows]
+                        if ordered:
+                            apart.append(self.via2_column(one) + 2 <= self.via2_column(two))
+                        self.add(z3.Or(*apart))
 
         # jogs lie within the stretched span
         for net in routed:
@@ -226,11 +275,11 @@ class Model:
                 if len(nets) > 1:
                     self.add(z3.AtMost(*nets.values(), 1))
 
-                # metal2 straps and band trunks
-                if self.straps:
+                # metal2 straps, band trunks and tap pads
+                if self.straps or self.taps:
                     strap = {}
                     for index, terminal in enumerate(problem.terminals):
-                        if terminal.column != column:
+                        if terminal.column != column or not self.straps:
                             continue
                         condition = z3.And(self.strapped[index], self.between(row, self.access[index], self.target(index)))
                         strap.setdefault(terminal.net, []).append(condition)
@@ -238,9 +287,28 @@ class Model:
                         low, high = problem.spans[net]
                         if low <= column <= high:
                             strap.setdefault(net, []).append(z3.And(banded, self.trunk[net][0] == row))
+                    for tap in self.taps:
+                        strap.setdefault(tap[0], []).append(self.on_pad(tap, (column, row)))
                     self.metal2[(column, row)] = {net: z3.Or(*conditions) for net, conditions in strap.items()}
                     if len(strap) > 1:
                         self.add(z3.AtMost(*self.metal2[(column, row)].values(), 1))
+
+    @staticmethod
+    def on_pad(tap, node):
+        _, column, row, right = tap
+        at, level = node
+        return z3.And(row == level, z3.Or(column == at, z3.And(right, column + 1 == at),
+                                           z3.And(z3.Not(right), column - 1 == at)))
+
+    @staticmethod
+    def via2_column(tap):
+        _, column, _, right = tap
+        return z3.If(right, column + 1, column - 1)
+
+    @staticmethod
+    def tap_via(tap, node):
+        _, column, row, _ = tap
+        return z3.And(column == node[0], row == node[1])
 
     def used(self, node):
         nets = self.occupied.get(node, {})
@@ -298,6 +366,8 @@ class Model:
             if self.straps:
                 reach = z3.Or(self.via(index, row), self.tall_via(index, row - 1), self.tall_via(index, row + 1))
                 steps.append(z3.If(reach, self.problem.steps['via'], 0))
+        for tap in self.taps:
+            steps.append(z3.If(self.tap_via(tap, node), self.problem.steps["via"], 0))
         for port, pin_column in self.pin_column.items():
             on_pin = z3.And(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
             steps.append(z3.If(on_pin, self.problem.steps["pin"], 0))
@@ -321,6 +391,32 @@ class Model:
                     clear  = z3.And(self.clear_or_same((terminal.column, row - 1), terminal.net),
                                     self.clear_or_same((terminal.column, row + 1), terminal.net))
                     self.add(z3.Implies(self.via(index, row), clear))
+
+        # A tap stands on Metal1 of its net. Its via landing runs along the column and keeps
+        # the rows beside it clear, or lies flat along the row and keeps the columns beside
+        # it clear, which lets a tap stand on the row next to a rail.
+        for tap, flat in zip(self.taps, self.flat):
+            net = tap[0]
+            for node in self.occupied:
+                column, row = node
+                rows    = z3.And(self.clear_or_same((column, row - 1), net), self.clear_or_same((column, row + 1), net))
+                inner   = [self.clear_or_same((column, level), net) for level in (row - 1, row + 1) if 0 <= level <= self.top]
+                columns = [self.clear_or_same((other, row), net) for other in (column - 1, column + 1)
+                           if (other, row) in self.occupied]
+                lying   = z3.And(*inner, *columns)
+                self.add(z3.Implies(self.tap_via(tap, node),
+                                    z3.And(self.net_at(node, net), z3.If(flat, lying, rows))))
+
+        # A tap pad runs past its vias to hold the Metal2 area, so it also keeps other
+        # Metal2 off the rows beside it one column further out.
+        for tap in self.taps:
+            net = tap[0]
+            for (column, row) in self.occupied:
+                pad = self.on_pad(tap, (column, row))
+                for node in ((column - 1, row - 1), (column + 1, row - 1), (column - 1, row + 1), (column + 1, row + 1)):
+                    for other, choice in self.metal2.get(node, {}).items():
+                        if other != net:
+                            self.add(z3.Not(z3.And(pad, choice)))
 
         # No net fills a square of four nodes. Its wires would merge into metal wider
         # than 0.3 um, and rule M1.e then asks 0.22 um of every parallel neighbour.
@@ -363,10 +459,21 @@ class Model:
                     apart = z3.Not(z3.And(choice, other_choice))
                     if other == net and net in self.banded:
                         apart = z3.Or(self.banded[net], apart)
+                    if other == net:
+                        pads = [z3.And(self.on_pad(tap, (column, row)), self.on_pad(tap, (column + 1, row)))
+                                for tap in self.taps if tap[0] == net]
+                        apart = z3.Or(apart, *pads)
                     self.add(apart)
                 for other, other_choice in above.items():
                     if other != net:
                         self.add(z3.Not(z3.And(choice, other_choice)))
+
+                # Ends of two nets on diagonal nodes come 0.18 um apart, under the space of
+                # rule M2.b, so diagonal nodes hold one net.
+                for level in (row - 1, row + 1):
+                    for other, other_choice in self.metal2.get((column + 1, level), {}).items():
+                        if other != net:
+                            self.add(z3.Not(z3.And(choice, other_choice)))
 
     # ------------------------------------------------------------------
     # Solve
@@ -407,6 +514,7 @@ class Model:
         metal1 = {node: net for node, nets in self.occupied.items() for net, choice in nets.items() if value(choice)}
         metal2 = {node: net for node, nets in self.metal2.items() for net, choice in nets.items() if value(choice)}
         banded = {net for net, choice in self.banded.items() if value(choice)}
+        taps   = [(net, value(column), value(row), value(right)) for net, column, row, right in self.taps]
         vias = set()
         for branch in branches:
             if branch.strapped:
@@ -415,7 +523,8 @@ class Model:
             if branch.net in banded:
                 vias.add((branch.column, branch.trunk))
         return Routing(solve=solve, rlimit=rlimit, trunks=trunks, branches=branches, pins=pins,
-                       metal1=metal1, metal2=metal2, vias=vias, cost=value(self.cost()), banded=banded)
+                       metal1=metal1, metal2=metal2, vias=vias, cost=value(self.cost()), banded=banded,
+                       taps=taps)
 
 
 # ------------------------------------------------------------------

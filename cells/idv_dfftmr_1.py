@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------
+# idv_dfftmr_1.py    recipe: pins, slices, storage labels, footprint
+# ------------------------------------------------------------------
+
+DIRECTIONS = {
+    "D":   "input",
+    "CLK": "input",
+    "Q":   "output",
+}
+
+# Generator settings of each slice. A copy routes only with split gate lines off and
+# band trunks on Metal2 inside it (design review G1). Its clock inverters and input
+# switch take its edge columns, the sides that face another copy.
+SLICES = {
+    "idv_dfftmr_copy": {
+        "SPLIT_GATE_LINES":    False,
+        "METAL2_BAND":         True,
+        "MAX_COLUMNS":         16,
+        "CONFLICT_LIMIT":      20_000,
+        "LINEARIZATION_LEVEL": 0,
+        "EDGES":               (("XCN0", "XCP0", "XCN1", "XCP1"), ("XTN1", "XTP1")),
+    },
+    "idv_dfftmr_voter": {},
+}
+
+# storage nodes, labelled in the top cell
+LABELS = {
+    "idv_dfftmr_copy": ("m", "mb", "s", "sb"),
+}
+
+FOOTPRINT = "idv_dfftmr"
