@@ -5,7 +5,7 @@ identicalvoter datasheet
 1. Library
 ==========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process. Its cells fit the rows of the kit's sg13g2_stdcell library and abut the kit's own cells. Each cell is generated in Python from its transistor netlist. OR-Tools CP-SAT orders the transistors for shared diffusion, z3 assigns the Metal1 and Metal2 tracks under the kit's rule values, and klayout.db writes the GDS and the LEF. A solve that ends unsatisfiable, unknown or at its count limit fails the cell, and no default layout is drawn in its place.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process. Its cells fit the rows of the kit's sg13g2_stdcell library and abut the kit's own cells. Each cell is generated in Python from its transistor netlist. OR-Tools CP-SAT orders the transistors for shared diffusion, z3 assigns the Metal1, Metal2 and Metal3 tracks under the kit's rule values, and klayout.db writes the GDS and the LEF. A solve that ends unsatisfiable, unknown or at its count limit fails the cell, and no default layout is drawn in its place.
 
 The cells of the first release are listed below. The central cells are drawn first, and they must pass every check and route in the shuttle test block before any other cell is drawn. Every cell also has the supply pins VDD and VSS on its rails.
 
@@ -71,7 +71,7 @@ The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape a
 
 The Liberty gives idv_maj3_1 the footprint idv_maj3 and idv_mai3_1 the footprint idv_mai3, which the other drives of each voter will share, so that footprint matching in a flow swaps a voter only for another drive of itself.
 
-The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make` at commit a72ede8, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `signoff run signoff/identicalvoter.toml` on the same layouts. The routing of both voters changed at that commit under the generator's rule against same-net squares, and their widths did not.
+The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make all` at commit 2764034, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `make signoff` on the same layouts. The routing of both voters changed at commit a72ede8 under the generator's rule against same-net squares, and again at commit 2764034. Neither voter uses Metal2, but the solves of the orders that fail before one routes now carry the rule on diagonal Metal2 nodes of section 4, and z3 keeps state from one solve to the next within a build, so the routed order took another path. Their widths did not change.
 
 ==========  ========  =====  ===========  ==========  ===========
 cell        width     sites  area         bound       routed by
@@ -89,7 +89,7 @@ CP-SAT orders the transistors of each row. Its objective ranks the cell width fi
 
 z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
 
-A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its second solve on one horizontal Metal2 track, with a via at every branch, so that the net passes over the Metal1 straps of other nets. Ports keep their trunks on Metal1 beside the pin, and a net on Metal2 spans at least two columns. Metal2 of different nets keeps one free column between its ends and one free row between its tracks. idv_tfilt_s_1 uses this for the nets that pass its delay line.
+A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its second solve on one horizontal Metal2 track, with a via at every branch, so that the net passes over the Metal1 straps of other nets. Ports keep their trunks on Metal1 beside the pin, and a net on Metal2 spans at least two columns. Metal2 of different nets keeps one free column between its ends and one free row between its tracks, and two diagonal nodes hold Metal2 of one net only, since the ends of two nets there would come 0.18 um apart, under the 0.21 um of rule M2.b. idv_tfilt_s_1 uses this for the nets that pass its delay line.
 
 Two rules keep the routing within rules that the track model does not see by itself. No net fills all four nodes of a square, because the merged wires would be wider than 0.3 um, and rule M1.e would then ask 0.22 um of every neighbour running beside them for more than 1 um. A via that stands on a contact has no other Metal1 of its net, so its landing runs 0.215 um above and below the row to meet the 0.09 um2 of rule M1.d. The rows above and below every via are kept free of other nets, and the tall landing is counted against the nodes of those rows in the next columns.
 
@@ -97,7 +97,13 @@ A device whose own active is too narrow for a contact row, a PMOS under 0.61 um 
 
 A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. In scratch runs made before commit a72ede8, an earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
 
-Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The CPU times are printed for the budget of the plan and are never compared.
+A flip-flop is drawn from slices. Each subcircuit instance of its schematic is one slice, placed by CP-SAT and routed by z3 as a cell is, and the slices stand side by side in the row. A pin that several instances share, such as D and CLK of idv_dfftmr_1, stands in a slice of pins of its own, which is drawn without a solve. Each distinct slice problem is solved once and placed again for the other instances of its subcircuit, mirrored where the band asks for it, so the three copies of idv_dfftmr_1 share one routing.
+
+The nets between slices run on horizontal Metal3 tracks over the cell, the band. A slice gives each of its band nets a tap, which is a Via1 on the net's Metal1, a Metal2 pad over two columns that holds the 0.144 um2 of rule Mn.d, and a Via2 at the far end of the pad. The router places the taps with the rest of the slice. Two taps of nets that pass each other in the band stand at least two rows apart, since the Metal3 pitch of 0.41 um exceeds the row pitch of 0.34 um, and a port that meets different band nets in different instances, such as the slave output s of a copy, has two taps. The slices are routed one after the other, the slice of fewest devices first. z3 then works out the rows on which each band net can still fit beside the taps routed before, and a tap may take only those rows. When every slice is routed, z3 chooses one tap for each net in each slice, the row of each net and the mirroring of each slice. Nets on rows closer than the Metal3 pitch keep their spans 0.21 um apart, and eight more solves shorten the Metal3. Every tap offered to that solve was first checked against the shapes of its slice for the space rules of Metal1, Via1, Metal2 and Via2, with the Euclidean measure that the kit's deck uses. A tap on a lone contact landing runs 0.215 um along its column to hold the Metal1 area, as a strap's landing does. On the rows next to the rails the via landing lies flat along the row instead, so that it keeps its space to the rail, and the columns beside it are kept clear of other nets.
+
+The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first and their input switch last, the sides that face another copy in section 4.4 of the plan. The distance between the storage diffusions of two copies is not measured yet.
+
+Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, and the Metal3 rows and length of the band. The CPU times are printed for the budget of the plan and are never compared.
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
 
@@ -114,7 +120,7 @@ stage                     devices                       NMOS width   PMOS width
 clock inverters           XCN0, XCP0, XCN1, XCP1        0.52 um      0.78 um
 switches                  XTN1 to XTN4, XTP1 to XTP4    0.42 um      0.64 um
 forward inverters         XIN1, XIP1, XIN3, XIP3        0.52 um      0.78 um
-feedback inverters        XIN2, XIP2, XIN4, XIP4        0.42 um      0.42 um
+feedback inverters        XIN2, XIP2, XIN4, XIP4        0.42 um      0.64 um
 voter, mirror gate        XN0 to XN4, XP0 to XP4        0.64 um      1.00 um
 voter, output inverter    XN5, XP5                      0.72 um      1.12 um
 ========================  ============================  ===========  ===========
@@ -131,7 +137,23 @@ VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The layout of idv_dfftmr_1 is not generated yet, so the cell has no width, area, LEF or Liberty, and it is not in the sign-off configuration. The two switches of a master or a slave share their middle diffusion, and their clocks cross between their columns. The generator finds no routing for such a pair on poly and Metal1, as section 5 of the identicalvoter design review describes. A copy does route, and passes signoff's drawn checks in a scratch configuration that holds the copy alone, when its switches do not use split gate lines and its clocks take Metal2 band tracks inside the copy. Those are the tracks that the plan keeps for the nets that cross a copy, so the cell waits for a decision on where those nets run.
+The feedback PMOS XIP2 and XIP4 are 0.64 um wide, the width at which a copy routes. With 0.42 um the first eight placement orders of a copy did not route, as finding G1 of the identicalvoter design review records.
+
+The layout is drawn from five slices, listed below from left to right as the build at commit 2764034 placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
+
+===========  ==================  ========  ========
+slice        subcircuit          width     mirrored
+===========  ==================  ========  ========
+pins         none, drawn         2.40 um   yes
+x1           idv_dfftmr_copy     11.04 um  yes
+x2           idv_dfftmr_copy     11.04 um  no
+xv           idv_dfftmr_voter    5.28 um   yes
+x3           idv_dfftmr_copy     11.04 um  no
+===========  ==================  ========  ========
+
+The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 95.39 um of Metal3 in all, with x1_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its eleventh placement order, on poly, Metal1 and Metal2, in 535 s of CPU time for the whole cell. A copy uses split gate lines nowhere, and its clocks and the nets m and sb take Metal2 band trunks inside it. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of `make all` at commit 2764034, and signoff's drc, lvs, abutment, lef and pex checks passed on that GDS in `make signoff` at the same commit.
+
+The cell has no Liberty and no timing or power figures yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list. The copy spacing and the copies bench are not built yet.
 
 6. idv_tfilt_s_1
 ================
@@ -155,31 +177,31 @@ The delay line uses stacks of minimum length, because long gates do not fit the 
 
 The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, run at commit 1f53f32, which fails when either lies outside one fifth to one third or when they differ by more than 20 %.
 
-The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit a72ede8.
+The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit 2764034.
 
 =====  =========  ==============================================
 pin    direction  function
 =====  =========  ==============================================
-A      input      input, 2.5 fF at tt
+A      input      input, 3.4 fF at tt
 X      output     A, with pulses shorter than the stated width removed
 VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report and the figure idv_tfilt_s_1.area_um2 of `signoff run signoff/identicalvoter.toml` at commit a72ede8. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.499 ns rising and 0.478 ns falling at tt, and 0.805 ns and 0.777 ns at ss, from the Liberty of `make lib` at commit a72ede8.
+The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report and the figure idv_tfilt_s_1.area_um2 of `make signoff` at commit 2764034. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.497 ns rising and 0.472 ns falling at tt, and 0.802 ns and 0.768 ns at ss, from the Liberty of `make lib` at commit 2764034. The rule on diagonal Metal2 nodes of section 4 moved the filter's routing at that commit, and the capacitance of A rose from 2.5 fF to 3.4 fF with it.
 
-The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `signoff run signoff/identicalvoter.toml` at commit a72ede8 are listed below. A high pulse starts from A low, and a low pulse from A high.
+The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `make signoff` at commit 2764034 are listed below. A high pulse starts from A low, and a low pulse from A high.
 
 ======  ===========  ===================  =======  ======  ==================  ==================
 corner  stated       limits               blocked  passed  width, high pulse   width, low pulse
 ======  ===========  ===================  =======  ======  ==================  ==================
-tt      400 ps       360 ps to 440 ps     1        1       371.8 ps            379.2 ps
-ss      600 ps       540 ps to 660 ps     1        1       605.4 ps            621.9 ps
+tt      400 ps       360 ps to 440 ps     1        1       371.8 ps            372.3 ps
+ss      600 ps       540 ps to 660 ps     1        1       604.5 ps            610.6 ps
 ======  ===========  ===================  =======  ======  ==================  ==================
 
-The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 11.8 ps, or 3.3 %, for the high pulse at tt. The smallest margin to an upper limit is 38.1 ps, or 5.8 %, for the low pulse at ss.
+The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 11.8 ps, or 3.3 %, for the high pulse at tt. The smallest margin to an upper limit is 49.4 ps, or 7.5 %, for the low pulse at ss.
 
-The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 153.4 ps and 147.0 ps at tt, so spec:tfilt_s_blocked catches it.
+The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 153.4 ps and 147.0 ps at tt and 252.5 ps and 235.1 ps at ss, so spec:tfilt_s_blocked catches it.
 
 A filter has the function and pins of sg13g2_buf_1, so a flow could remove it, swap it or insert it. The Liberty therefore gives it the footprint idv_tfilt_s, which no kit cell has, and marks it dont_use. The ihp-sg13g2 platform sets MATCH_CELL_FOOTPRINT, so that repair steps swap a cell only for one of the same footprint, and dont_use keeps every repair step from inserting a filter. A flow must also apply set_dont_touch to every filter instance before its floorplan step, because remove_buffers, which the floorplan and global placement steps call, treats a filter as a buffer. In OpenROAD this is the command below, which the project does not run yet. The block of the shuttle test structure will apply it.
 

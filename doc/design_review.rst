@@ -5,7 +5,7 @@ identicalvoter design review
 1. Design
 =========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator, the cells idv_mai3_1, idv_maj3_1 and idv_tfilt_s_1, and the schematic of idv_dfftmr_1, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator and the cells idv_mai3_1, idv_maj3_1, idv_tfilt_s_1 and idv_dfftmr_1, of which idv_dfftmr_1 has no timing view yet, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
 
 2. Findings against the plan
 ============================
@@ -21,10 +21,11 @@ R1         The characterisation and upset searches   serious   Runs and core-min
                                                                5 %, and each search loads the models
                                                                once.
 
-R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal2 tracks in the   idv_dfftmr_1 clean in drc, lvs and  not built yet: a copy
-           had no free layer, so the cell could not            middle of each flip-flop carries the        lef, and routed in the block.       itself does not route on
-           be routed.                                          crossing nets, packed by z3 as intervals.                                       poly and Metal1, finding
-                                                                                                                                               G1 of section 5
+R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal3 tracks over     idv_dfftmr_1 clean in drc, lvs and  partly: idv_dfftmr_1
+           had no free layer, so the cell could not            each flip-flop carries the crossing nets,   lef, and routed in the block.       passes drc, lvs,
+           be routed.                                          packed by z3 as intervals. The plan put                                         abutment, lef and pex,
+                                                               the band on Metal2, which the copies need                                       the block is not built
+                                                               themselves, finding G1 of section 5.                                            yet
 
 R3         A Metal1 solve that stopped at its limit  serious   Each cell is routed by a fixed sequence of  Unit tests with one case that       covered by
            gave unknown, which failed the cell                 solves. An unsat or stopped solve passes    routes only with Metal2 and one     tests/test_route.py
@@ -49,9 +50,12 @@ R7         The plan claimed that the block's tracks  minor     The platform's st
            pitch of 0.42 um meets a pin in one                                                             signoff's routed check.             check is not built yet
            placement of seven.
 
-R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        not built yet
-           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a
-           apart.                                    row       another copy.                               layout in tests/cases.
+R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        partly: the copies of
+           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a       idv_dfftmr_1 hold their
+           apart.                                    row       another copy.                               layout in tests/cases.              clock inverters and input
+                                                                                                                                               switch at their edges,
+                                                                                                                                               the spacing is not
+                                                                                                                                               measured yet
 
 R9         Icarus Verilog ignores specify blocks by  minor     The test is compiled with -gspecify,        The fault specify_delay_changed.    not built yet
            default, so a model with wrong delays               samples Q at Liberty times and has a
@@ -99,10 +103,10 @@ U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its
       a block with dont_touch flip-flops never          and the instances of the synthesised and routed   built, held by brief:review:dont_touch
       reaches routing.                                  netlists are compared.
 
-U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     partly: the crossing term, the split gate
-      the faults would take about 35 core-minutes at    again, mirrored where needed. The placement       lines and the CPU time of every solve in
-      the voters' rate of 90 s of one core each.        objective ranks the largest number of nets        the build report are built, and slices are
-                                                        across a column second, so that fewer orders      not
+U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     covered by the build report of
+      the faults would take about 35 core-minutes at    again, mirrored where needed. The placement       idv_dfftmr_1, whose three copies share
+      the voters' rate of 90 s of one core each.        objective ranks the largest number of nets        one routing, and by the CPU time of
+                                                        across a column second, so that fewer orders      every solve that each report gives
                                                         fail before one routes.
 
 U3    With clock slews up to 2.507 ns, the flip-flop    The CLK max_transition is 0.5 ns with the clock   not built yet, the flip-flops are not
@@ -119,11 +123,11 @@ U4    signoff runs each corner in its own folder and    Each corner searches the
 5. Findings of the generator runs
 =================================
 
-The findings below were not made by a review. They come from runs of the generator on the copy of idv_dfftmr_1 and on idv_tfilt_s_1. G1 has no fix in the plan yet, and G2 to G4 are fixed.
+The findings below were not made by a review. They come from runs of the generator on the copy of idv_dfftmr_1 and on idv_tfilt_s_1. G1 is met by moving the band to Metal3, and G2 to G5 are fixed.
 
 G1. A copy's switch pairs need a crossing layer (serious). Each copy has two pairs of transmission gates, the master pair XTN1 and XTN2 and the slave pair XTN3 and XTN4 with their PMOS halves. The two switches of a pair share their middle diffusion, and the NMOS half of one takes cn where the NMOS half of the other takes cp, so the two clocks cross between the columns. The middle diffusion joins its NMOS and PMOS contacts by a Metal1 strap through the middle channel, which blocks Metal1 there. The split gate pads, one row either side of the shared gate row, leave no room for a poly bridge between them. Metal1 alone cannot carry two nets across each other, so one clock must change to poly or Metal2 between the columns.
 
-The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:cell:idv_dfftmr_1. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions, in runs made before commit a178cc7 on its placement and routing code. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
+The case is kept as tests/test_route.py::test_switch_pair_routes, which places the master pair of cells/idv_dfftmr_1.spice alone and routes it. It fails with an unsatisfiable solve and is listed as an expected failure under the pending row brief:generator:split_switch_pairs. The whole copy, idv_dfftmr_copy, was also placed and routed with scratch scripts that call the generator's own functions, in runs made before commit a178cc7 on its placement and routing code. Its first six placement orders, each 11 columns wide with split switches, were unsatisfiable in 5 to 7 s of routing each. The first four orders were also unsatisfiable under a trial router that gave each net three or four trunk rows, which the project does not keep, and the first three with Metal2 straps allowed. The first eight orders without split gate lines, 12 columns wide, were unsatisfiable too.
 
 The ways out below each change the plan. A Metal2 jumper for one clock of each pair would cross the middle channel, where section 4.4 of the plan reserves the band over the middle copy for D, CLK and a copy output. A poly bridge for one clock fits between the split pads only when the switch contacts lie two rows from the gate row, which limits a switch to 0.27 um of NMOS and 0.52 um of PMOS, and the other clock must then still cross the middle strap. A crossing band on Metal3 would leave Metal2 free for jumpers inside the copies, at the cost of Metal3 over the cell.
 
@@ -131,8 +135,12 @@ Four generator changes were later tried on scratch copies of the generator at co
 
 A copy does route with the generator of commit 431d2c7 when split gate lines are off and the band trunks of section 4 are allowed inside the copy. This was run with a scratch script that calls the generator's own functions with those two settings, on the copy with its feedback PMOS XIP2 and XIP4 widened from 0.42 um to 0.64 um. The sixth placement order routed, 11.04 um wide, and its GDS passed drc, lvs, abutment, lef, original and pex of signoff in a scratch configuration. The copy then puts cn on the Metal2 track at 1.20 um, m and sb on the track at 1.88 um and cp on the track at 2.56 um, which are the three tracks that section 4.4 of the plan reserves for the nets that cross a copy. Only the Metal2 tracks at 0.52 um and 3.24 um stay free over a copy, enough for D and CLK but not for a copy output on its way to the voter. With the feedback PMOS at 0.42 um, the first eight orders did not route. The plan must therefore choose where the crossing nets run, for example the copy outputs on Metal3, before idv_dfftmr_1 can be drawn.
 
+The project has taken the band to Metal3. The copies keep the Metal2 band trunks of section 4 inside them and route with plain gate lines, and the nets between slices (D, CLK and the three copy outputs) run on horizontal Metal3 tracks over the cell, each reached from its slice through a Via1, a Metal2 pad and a Via2. Section 4 of the identicalvoter datasheet describes the taps and the z3 solves that place them. The cost is Metal3 over the cell, which the LEF marks as an obstruction on the band rows, so that the block's router has fewer Metal3 tracks over a flip-flop. Whether the block still routes is shown by the shuttle block, which is not built yet. The feedback PMOS XIP2 and XIP4 stay at 0.64 um, the width at which the copy routed. The split gate lines of a switch pair still do not route, which the pending row brief:generator:split_switch_pairs keeps open.
+
 G2. A strap could end on too little Metal1 (fixed). The lower end of a Metal2 strap stands on a contact, and its Metal1 was only the contact landing and the via landing, about 0.06 um2 against the 0.09 um2 of rule M1.d. The voters use no strap, so the fault first showed on a trial layout of idv_tfilt_s_1, where signoff's drc reported it. The via landing over a contact now runs 0.215 um above and below the row, enough for the area on its own. The router keeps the rows above and below every via free of other nets and counts the tall landing against the nodes of those rows in the next columns. The drc check of idv_tfilt_s_1 covers it.
 
 G3. A net could fill a square of nodes (fixed). z3 may give one net all four nodes of a square, and the drawn wires then merge into metal wider than 0.3 um. Rule M1.e then asks 0.22 um to any neighbour that runs beside it for more than 1 um, where the column pitch leaves 0.20 um beside a pin. A trial layout of idv_tfilt_s_1 failed M1.e in this way next to its pin X. The router now forbids the square, which tests/test_route.py::test_square_of_one_net_fails checks. The rule moved the routing of both voters, whose widths did not change.
 
 G4. The placer did not know the least contacted width (minor, fixed). A PMOS narrower than 0.61 um whose slot is not shared with a wider device has no contact row on the generator's grid, and an NMOS narrower than 0.30 um has none either. CP-SAT did not know this, so such an order stopped the floorplan with an error instead of passing to the next order. It was met with a keeper of 0.30 um in a first schematic of idv_tfilt_s_1 and with a lone PMOS of 0.42 um in a scratch placement of the flip-flop copy. The generator now works out which devices cannot hold a contact of their own, and CP-SAT places each of them between two devices of its row that can. tests/test_place.py holds the least widths, worked out from the rule values, and a NAND3 of tests/cases whose first order put its 0.42 um PMOS at the end of the row before the fix.
+
+G5. Metal2 of two nets could meet across a diagonal (fixed). The track model kept Metal2 of different nets apart in the next column of a row and in the next row of a column, but not on diagonal nodes. A strap of one net that ends on a row and a band trunk of another net that starts on the next row and the next column come 0.18 um apart there, under the 0.21 um of rule M2.b. signoff's drc found six such places in a scratch build of idv_dfftmr_1, two in each copy. Diagonal nodes of Metal2 now hold one net, which tests/test_route.py::test_diagonal_metal2_holds_one_net checks on a case whose strap and band stand so without the rule. The rule moved the routing of idv_tfilt_s_1, whose width did not change, and its views were rebuilt.
