@@ -408,7 +408,9 @@ class Model:
                                     z3.And(self.net_at(node, net), z3.If(flat, lying, rows))))
 
         # A tap pad runs past its vias to hold the Metal2 area, so it also keeps other
-        # Metal2 off the rows beside it one column further out.
+        # Metal2 off the rows beside it one column further out. The diagonal rule below
+        # implies these clauses, but z3 needs them: without them a build of idv_dfftmr_1
+        # ran past 20 minutes of CPU time, against 9 with them, and was stopped.
         for tap in self.taps:
             net = tap[0]
             for (column, row) in self.occupied:
