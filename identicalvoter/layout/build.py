@@ -29,16 +29,9 @@ class BuildError(Exception):
 # Layout
 # ------------------------------------------------------------------
 
-def generate(cell, cells_folder, rules, candidates=PLACEMENT_CANDIDATES, rlimit=route.RLIMIT):
-    schematic = netlist.read(cells_folder / f"{cell}.spice", cell)
-    recipe    = load_recipe(cells_folder / f"{cell}.py")
-    signal    = [port for port in schematic.ports if port not in route.SUPPLIES]
-    if sorted(signal) != sorted(recipe.DIRECTIONS):
-        raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
+def generate(cell, schematic, recipe, rules, candidates=PLACEMENT_CANDIDATES, rlimit=route.RLIMIT):
     settings = {name: getattr(recipe, name) for name in SETTINGS if hasattr(recipe, name)}
-    plan, routing, candidate, attempts, solves = solve(cell, schematic.devices, schematic.ports, settings, rules,
-                                                       candidates=candidates, rlimit=rlimit)
-    return plan, routing, recipe, candidate, attempts, solves
+    return solve(cell, schematic.devices, schematic.ports, settings, rules, candidates=candidates, rlimit=rlimit)
 
 
 # Generator settings that a recipe may give for a cell, or for each slice of a flip-flop.
@@ -145,15 +138,15 @@ def main(argv=None):
 # A cell whose schematic holds instances is a flip-flop, drawn from slices.
 def generate_cell(cell, cells_folder, rules):
     schematic, subckts = netlist.read_all(cells_folder / f"{cell}.spice", cell)
-    if not schematic.instances:
-        plan, routing, recipe, candidate, attempts, solves = generate(cell, cells_folder, rules)
-        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves)
-    if schematic.devices:
-        raise BuildError(f"{cell}: devices beside instances in the top subckt")
     recipe = load_recipe(cells_folder / f"{cell}.py")
     signal = [port for port in schematic.ports if port not in route.SUPPLIES]
     if sorted(signal) != sorted(recipe.DIRECTIONS):
         raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
+    if not schematic.instances:
+        plan, routing, candidate, attempts, solves = generate(cell, schematic, recipe, rules)
+        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves)
+    if schematic.devices:
+        raise BuildError(f"{cell}: devices beside instances in the top subckt")
     drawing, band, band_time, pieces, solved = slices.build_slices(cell, schematic, subckts, recipe, rules, solve,
                                                                    SETTINGS, build_grid(rules))
     return drawing, recipe, slices.report(cell, drawing, band, band_time, pieces, solved, PLACEMENT_CANDIDATES)

@@ -2,6 +2,8 @@
 # lef.py    abstract view from the drawn geometry
 # ------------------------------------------------------------------
 
+import klayout.db as db
+
 from identicalvoter.layout import template
 from identicalvoter.layout.draw import DBU
 
@@ -67,8 +69,10 @@ def write_lef(drawing, directions, path):
     inner = [region for net, region in sorted(drawing.nets.items()) if net not in directions and net not in ("VDD", "VSS")]
 
     # A flip-flop's pin net also runs in the other slices, apart from its pin.
-    inner += [drawing.nets[port] - drawing.pins[port] for port in directions
-              if port in drawing.nets and not (drawing.nets[port] - drawing.pins[port]).is_empty()]
+    for port in directions:
+        rest = drawing.nets.get(port, db.Region()) - drawing.pins[port]
+        if not rest.is_empty():
+            inner.append(rest)
     upper = [(layer, drawing.shapes.get(f"{layer}.drawing")) for layer in ("Metal2", "Metal3")]
     upper = [(layer, region) for layer, region in upper if region is not None]
     if inner or upper:

@@ -163,8 +163,8 @@ class Model:
 
         # Taps: a Via1 on the net's Metal1 and a Metal2 pad over two columns, where the
         # composer may stand a Via2 up to the Metal3 band. Two taps of one net lie on rows
-        # a band pitch apart, so that the net may take either of two band rows.
-        # Each set of rows that a net brings must hold the row of one of its taps.
+        # a band pitch apart, so that the net may take either of two band rows, and each
+        # set of rows that the net brings holds the row of one of its taps.
         for net, (count, covers) in problem.taps.items():
             rows = []
             for index in range(count):

@@ -74,7 +74,6 @@ class Piece:
 
 @dataclass
 class Band:
-    order:    list
     rows:     dict
     mirrored: dict
     taps:     dict
@@ -264,8 +263,7 @@ def solve_band(pieces, tapped, rules, rlimit=BAND_RLIMIT, improvements=IMPROVEME
     for (instance, net, index), pick in choice.items():
         if z3.is_true(value(pick)):
             taps[(instance, net)] = index
-    band = Band(order=[piece.instance for piece in pieces],
-                rows={net: value(row[net]).as_long() for net in nets},
+    band = Band(rows={net: value(row[net]).as_long() for net in nets},
                 mirrored={instance: z3.is_true(value(flag)) for instance, flag in mirrored.items()},
                 taps=taps, length=value(length).as_long() * DBU, status="sat")
     return band, "sat"
