@@ -231,6 +231,7 @@ def test_build_writes_the_same_views_twice(tmp_path):
     assert "LAYER Metal3 ;" in first[1].read_text()
     report = first[2].read_text()
     assert "band        " in report and "cell_slices_nand for xv" in report
+    assert "spacing     1.920 um between copies, at x1_n and x2_n" in report
 
 
 def test_unknown_slice_setting_fails(rules):

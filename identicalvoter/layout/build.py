@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from identicalvoter.layout import netlist, route, slices, template
+from identicalvoter.layout import netlist, route, slices, spacing, template
 from identicalvoter.layout.draw import draw, write_gds
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
@@ -121,7 +121,7 @@ def main(argv=None):
         for path in outputs.values():
             path.unlink(missing_ok=True)
         try:
-            drawing, recipe, text = generate_cell(cell, Path(arguments.cells_folder), rules)
+            drawing, recipe, text, copies = generate_cell(cell, Path(arguments.cells_folder), rules)
         except (BuildError, RecipeError, SliceError, netlist.NetlistError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -129,13 +129,23 @@ def main(argv=None):
         for path in outputs.values():
             path.parent.mkdir(parents=True, exist_ok=True)
         write_gds(drawing, outputs["gds"])
+
+        # copy spacing, measured from the GDS just written
+        if copies:
+            try:
+                text += spacing.measure(outputs["gds"], cell, copies).report()
+            except spacing.SpacingError as error:
+                outputs["gds"].unlink()
+                print(f"error: {error}", file=sys.stderr)
+                return 1
         write_lef(drawing, recipe.DIRECTIONS, outputs["lef"])
         outputs["report"].write_text(text)
         print(text, end="")
     return 0
 
 
-# A cell whose schematic holds instances is a flip-flop, drawn from slices.
+# A cell whose schematic holds instances is a flip-flop, drawn from slices. The
+# storage labels of its copies are returned for the spacing measurement.
 def generate_cell(cell, cells_folder, rules):
     schematic, subckts = netlist.read_all(cells_folder / f"{cell}.spice", cell)
     recipe = load_recipe(cells_folder / f"{cell}.py")
@@ -144,12 +154,14 @@ def generate_cell(cell, cells_folder, rules):
         raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
     if not schematic.instances:
         plan, routing, candidate, attempts, solves = generate(cell, schematic, recipe, rules)
-        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves)
+        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves), {}
     if schematic.devices:
         raise BuildError(f"{cell}: devices beside instances in the top subckt")
     drawing, band, band_time, pieces, solved = slices.build_slices(cell, schematic, subckts, recipe, rules, solve,
                                                                    SETTINGS, build_grid(rules))
-    return drawing, recipe, slices.report(cell, drawing, band, band_time, pieces, solved, PLACEMENT_CANDIDATES)
+    text   = slices.report(cell, drawing, band, band_time, pieces, solved, PLACEMENT_CANDIDATES)
+    copies = spacing.storage_labels(getattr(recipe, "LABELS", {}), schematic, subckts)
+    return drawing, recipe, text, copies
 
 
 if __name__ == "__main__":

@@ -142,6 +142,14 @@ def write_spiceinit(folder, pdk_root):
 # Runs
 # ------------------------------------------------------------------
 
+# A bench command takes its corner, folder and netlists from signoff's variables.
+def signoff_variable(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
 @dataclass(frozen=True)
 class Run:
     log:         str

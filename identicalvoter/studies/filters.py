@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -180,24 +179,18 @@ class Runner:
 # Command line
 # ------------------------------------------------------------------
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FilterError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="identicalvoter.studies.filters")
     parser.add_argument("bench")
     parser.add_argument("--width-parameter", required=True)
     arguments = parser.parse_args(argv)
 
+    variable = spice.signoff_variable
     try:
-        stated = float(environment(f"SIGNOFF_{arguments.width_parameter.upper()}"))
-        vdd    = float(environment("SIGNOFF_VDD"))
-        runner = Runner(arguments.bench, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                        Path(environment("SIGNOFF_DIR")) / "runs", vdd, environment("PDK_ROOT"))
+        stated = float(variable(f"SIGNOFF_{arguments.width_parameter.upper()}"))
+        vdd    = float(variable("SIGNOFF_VDD"))
+        runner = Runner(arguments.bench, variable("SIGNOFF_HEADER"), variable("SIGNOFF_NETLIST"),
+                        Path(variable("SIGNOFF_DIR")) / "runs", vdd, variable("PDK_ROOT"))
         for figures in measure(runner, stated, vdd):
             for name, value in figures.items():
                 print(f"{name} = {value}", flush=True)
