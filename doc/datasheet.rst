@@ -101,9 +101,9 @@ A flip-flop is drawn from slices. Each subcircuit instance of its schematic is o
 
 The nets between slices run on horizontal Metal3 tracks over the cell, the band. A slice gives each of its band nets a tap, which is a Via1 on the net's Metal1, a Metal2 pad over two columns that holds the 0.144 um2 of rule Mn.d, and a Via2 at the far end of the pad. The router places the taps with the rest of the slice. Two taps of nets that pass each other in the band stand at least two rows apart, since the Metal3 pitch of 0.41 um exceeds the row pitch of 0.34 um, and a port that meets different band nets in different instances, such as the slave output s of a copy, has two taps. The slices are routed one after the other, the slice of fewest devices first. z3 then works out the rows on which each band net can still fit beside the taps routed before, and a tap may take only those rows. When every slice is routed, z3 chooses one tap for each net in each slice, the row of each net and the mirroring of each slice. Nets on rows closer than the Metal3 pitch keep their spans 0.21 um apart, and eight more solves shorten the Metal3. Every tap offered to that solve was first checked against the shapes of its slice for the space rules of Metal1, Via1, Metal2 and Via2, with the Euclidean measure that the kit's deck uses. A tap on a lone contact landing runs 0.215 um along its column to hold the Metal1 area, as a strap's landing does. On the rows next to the rails the via landing lies flat along the row instead, so that it keeps its space to the rail, and the columns beside it are kept clear of other nets.
 
-The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first and their input switch last, the sides that face another copy in section 4.4 of the plan. The distance between the storage diffusions of two copies is not measured yet.
+The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first and their input switch last, the sides that face another copy in section 4.4 of the plan. The build measures the distance between the storage diffusions of two copies from the GDS that it writes, as section 5 describes.
 
-Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, and the Metal3 rows and length of the band. The CPU times are printed for the budget of the plan and are never compared.
+Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, the Metal3 rows and length of the band, and the copy spacing measured from its GDS. The CPU times are printed for the budget of the plan and are never compared.
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
 
@@ -153,7 +153,20 @@ x3           idv_dfftmr_copy     11.04 um  no
 
 The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 95.39 um of Metal3 in all, with x1_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its eleventh placement order, on poly, Metal1 and Metal2, in 535 s of CPU time for the whole cell. A copy uses split gate lines nowhere, and its clocks and the nets m and sb take Metal2 band trunks inside it. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of `make all` at commit 2764034, and signoff's drc, lvs, abutment, lef and pex checks passed on that GDS in `make signoff` at the same commit.
 
-The cell has no Liberty and no timing or power figures yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list. The copy spacing and the copies bench are not built yet.
+The voter hides one broken copy at Q, so each copy is proved on its own by the copies bench, benches/copies_dfftmr.sp. It runs on the netlist that `signoff extract` writes, at both corners. CLK has a period of 4 ns and rises first at 2 ns. D takes the values 1, 0, 0, 1, 1, 0, 1 and 0, each 0.5 ns into a low phase of CLK, so that all four transitions and both held values are clocked in. Both inputs reach the cell through sg13g2_buf_1 from sources with 50 ps edges, and Q carries 2 fF. The waveforms of the twelve labelled storage nodes, x1_m to x3_sb, are judged by identicalvoter/studies/copies.py at two points after each of the eight rising edges. 100 ps before the next falling edge of CLK, every node must hold the value clocked in. 100 ps before the next rising edge, or before the end of the run after the last edge, the slave nodes must still hold that value and the master nodes the value of D. m and s hold the value itself, and mb and sb its inverse. A node holds a value when it lies within 10 % of vdd of that value's rail. The bench prints `following`, the number of copies whose nodes pass all 64 of their judgements, and the number of judgements that each copy misses. The specification row copies_dfftmr asks for 3 at both corners. The results are listed below, from `make signoff` in a run of .ci/run on a clean clone of commit 1254208 with two cores.
+
+========  =========  ===========  ===========  ===========
+corner    following  misses, x1   misses, x2   misses, x3
+========  =========  ===========  ===========  ===========
+tt        3          0            0            0
+ss        3          0            0            0
+========  =========  ===========  ===========  ===========
+
+The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the D band track to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The master switch of x3 then takes D from an open net. In the same run, following was 2 at both corners. x3 missed 30 of its 64 judgements at tt and 34 at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault. The tt deck of that fault run was run again outside signoff with Q added to its waveforms. Q took the value clocked in after each of the eight edges, while x3_m stayed within 0.4 V of VSS, so Q alone does not show the cut.
+
+The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 in the same run measured 3.270 um, between x1_s and x2_s of the abutting copies x1 and x2, above the 2 um of the row. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
+
+The cell has no Liberty and no timing or power figures yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list.
 
 6. idv_tfilt_s_1
 ================

@@ -50,12 +50,15 @@ R7         The plan claimed that the block's tracks  minor     The platform's st
            pitch of 0.42 um meets a pin in one                                                             signoff's routed check.             check is not built yet
            placement of seven.
 
-R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        partly: the copies of
-           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a       idv_dfftmr_1 hold their
-           apart.                                    row       another copy.                               layout in tests/cases.              clock inverters and input
-                                                                                                                                               switch at their edges,
-                                                                                                                                               the spacing is not
-                                                                                                                                               measured yet
+R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        partly: the build report
+           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a       of idv_dfftmr_1 measures
+           apart.                                    row       another copy.                               layout in tests/cases.              3.270 um from its GDS
+                                                                                                                                               at commit 1254208, and
+                                                                                                                                               tests/test_spacing.py
+                                                                                                                                               checks the measurement
+                                                                                                                                               on hand-worked layouts,
+                                                                                                                                               the upset bench is not
+                                                                                                                                               built yet
 
 R9         Icarus Verilog ignores specify blocks by  minor     The test is compiled with -gspecify,        The fault specify_delay_changed.    not built yet
            default, so a model with wrong delays               samples Q at Liberty times and has a

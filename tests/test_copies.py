@@ -169,6 +169,15 @@ def test_clock_that_never_falls_fails():
         judge(waves)
 
 
+# The third high phase is cut to 50 ps, shorter than the 100 ps before its end at
+# which it would be judged.
+def test_phase_shorter_than_the_guard_fails():
+    waves = ideal_waves()
+    waves.vectors["clk"][(waves.time > 10.06e-9) & (waves.time < 12.005e-9)] = 0.0
+    with pytest.raises(CopiesError, match="shorter than"):
+        judge(waves)
+
+
 # ------------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------------
