@@ -102,14 +102,14 @@ def test_missing_edge():
 
 
 def test_missing_leakage_value():
-    lines = [f"y_{code} = {1.2 * (1 - level)}\nsupply_{code} = -1.5e-10" for code, level in enumerate(MAJORITY)]
-    log   = "\n".join(lines).replace("supply_5 = -1.5e-10", "")
-    with pytest.raises(spice.SimulationError, match="no value for supply_5"):
+    lines = [f"y_{code} = {1.2 * (1 - level)}\npower_{code} = 1.8e-10" for code, level in enumerate(MAJORITY)]
+    log   = "\n".join(lines).replace("power_5 = 1.8e-10", "")
+    with pytest.raises(spice.SimulationError, match="no value for power_5"):
         compare.read_leakage(log, compare.MAI3_KIT, 1.2)
 
 
 def test_wrong_logic_is_refused():
-    lines = [f"y_{code} = {1.2 * level}\nsupply_{code} = -1.5e-10" for code, level in enumerate(MAJORITY)]
+    lines = [f"y_{code} = {1.2 * level}\npower_{code} = 1.8e-10" for code, level in enumerate(MAJORITY)]
     with pytest.raises(compare.CompareError, match="input code 000"):
         compare.read_leakage("\n".join(lines), compare.MAI3_KIT, 1.2)
 

@@ -294,17 +294,20 @@ def leakage_deck(design, corner, extracted, pdk_root):
         *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in INPUTS),
         f".option {spice.OPERATING_POINT_OPTIONS}",
     ]
+    # Every source's power is counted, the inputs' too, as the Liberty counts it.
+    sources = [("vdd", "vdd"), *((f"v{pin.lower()}", pin.lower()) for pin in INPUTS)]
+    power   = " + ".join(f"-v({node})*i({name})" for name, node in sources)
     control = []
     for code in range(8):
         levels = input_levels(code)
         control += [f"alter v{pin.lower()} dc = {levels[pin] * corner.vdd:g}" for pin in INPUTS]
-        control += ["op", f"let y_{code} = v(y)", f"let supply_{code} = i(vdd)", f"print y_{code} supply_{code}"]
+        control += ["op", f"let y_{code} = v(y)", f"let power_{code} = {power}", f"print y_{code} power_{code}"]
     title = f"compare: {design.name}, leakage and logic at {corner.name}"
     return spice.deck(title, corner, pdk_root, body, control)
 
 
 def read_leakage(log, design, vdd):
-    names  = [f"{kind}_{code}" for code in range(8) for kind in ("y", "supply")]
+    names  = [f"{kind}_{code}" for code in range(8) for kind in ("y", "power")]
     values = spice.printed_values(log, names)
     levels, powers = [], []
     for code in range(8):
@@ -314,12 +317,11 @@ def read_leakage(log, design, vdd):
             raise CompareError(f"{design.name} gives Y = {level:.4g} V at input code {code:03b}, "
                                f"not {expected}")
 
-        # The supply current of vdd is negative while the supply delivers charge.
-        current = -values[f"supply_{code}"]
-        if current <= 0:
-            raise CompareError(f"{design.name} returns current to the supply at input code {code:03b}")
+        power = values[f"power_{code}"]
+        if power <= 0:
+            raise CompareError(f"{design.name} returns power to its sources at input code {code:03b}")
         levels.append(level)
-        powers.append(current * vdd)
+        powers.append(power)
     return Leakage(tuple(levels), tuple(powers))
 
 
@@ -553,9 +555,10 @@ def render(comparison, command, commit):
                          for pin in INPUTS]),
         "",
         "The energy per Y transition is the energy drawn from the supply over one rise and one fall of Y, "
-        "less the C V^2 that charges the load, divided by two. The leakage is the supply current times the "
-        "supply in each of the eight input states, each solved as an operating point, in which Y is also "
-        "checked against the cell's function. The area of a project cell is its LEF width times the row "
+        "less the C V^2 that charges the load, divided by two. The leakage is the power that every source "
+        "delivers, the supply and the three inputs, as the Liberty counts it, in each of the eight input "
+        "states. Each state is solved as an operating point, in which Y is also checked against the cell's "
+        "function. The area of a project cell is its LEF width times the row "
         "height of 3.78 um, and that of a composite is the sum of the SIZE of its cells in the kit's "
         "sg13g2_stdcell LEF. The whole comparison took "
         f"{comparison.runs} ngspice runs.",
