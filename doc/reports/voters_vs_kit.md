@@ -9,7 +9,7 @@ The voters idv_maj3_1 and idv_mai3_1 are compared with the composites that build
 | idv_maj3_1 | Y = majority(A, B, C) | Y = sg13g2_nand2_1(sg13g2_nand2_1(A, B), sg13g2_o21ai_1(A1 = A, A2 = B, B1 = C)) |
 | idv_mai3_1 | Y = not majority(A, B, C) | sg13g2_a21o_1 (A1 = B, A2 = C, B1 = A) driving B1 of sg13g2_o21ai_1 (A1 = B, A2 = C) |
 
-This report was written by `python -m identicalvoter.studies.compare --report doc/reports/voters_vs_kit.md` at commit 2764034. `make compare` extracts the netlists with `signoff extract` and then runs that command.
+This report was written by `python -m identicalvoter.studies.compare --report doc/reports/voters_vs_kit.md` at commit 74120a1. `make compare` extracts the netlists with `signoff extract` and then runs that command.
 
 ## 2. Benches
 
@@ -28,7 +28,7 @@ The switching input is a straight ramp whose 20 % to 80 % time is the stated sle
 | B | 0 | ramp | 1 |
 | C | 1 | 0 | ramp |
 
-The energy per Y transition is the energy drawn from the supply over one rise and one fall of Y, less the C V^2 that charges the load, divided by two. The leakage is the supply current times the supply in each of the eight input states, each solved as an operating point, in which Y is also checked against the cell's function. The area of a project cell is its LEF width times the row height of 3.78 um, and that of a composite is the sum of the SIZE of its cells in the kit's sg13g2_stdcell LEF. The whole comparison took 32 ngspice runs.
+The energy per Y transition is the energy drawn from the supply over one rise and one fall of Y, less the C V^2 that charges the load, divided by two. The leakage is the power that every source delivers, the supply and the three inputs, as the Liberty counts it, in each of the eight input states. Each state is solved as an operating point, in which Y is also checked against the cell's function. The area of a project cell is its LEF width times the row height of 3.78 um, and that of a composite is the sum of the SIZE of its cells in the kit's sg13g2_stdcell LEF. The whole comparison took 32 ngspice runs.
 
 ## 3. Corner tt
 
@@ -63,8 +63,8 @@ The figures at corner tt (1.2 V, 25 C) are listed below. Each project cell stand
 | energy per Y transition (fJ) | C | 0.02 ns | 1 fF | 8.17 | 8.22 | 0.99 | 3.18 | 3.47 | 0.92 |
 | energy per Y transition (fJ) | C | 0.1 ns | 10 fF | 8.03 | 8.12 | 0.99 | 3.19 | 3.44 | 0.93 |
 | energy per Y transition (fJ) | C | 0.5 ns | 50 fF | 8.60 | 9.20 | 0.93 | 3.38 | 3.62 | 0.93 |
-| leakage, mean of eight states (pW) |  |  |  | 146 | 221 | 0.66 | 88.8 | 200 | 0.44 |
-| leakage, worst state (pW) |  |  |  | 174 | 285 | 0.61 | 131 | 224 | 0.58 |
+| leakage, mean of eight states (pW) |  |  |  | 191 | 291 | 0.66 | 134 | 265 | 0.50 |
+| leakage, worst state (pW) |  |  |  | 228 | 353 | 0.65 | 191 | 314 | 0.61 |
 | area (um2) |  |  |  | 20.0 | 23.6 | 0.85 | 18.1 | 21.8 | 0.83 |
 
 ## 4. Corner ss
@@ -100,6 +100,6 @@ The figures at corner ss (1.08 V, 125 C) are listed below. Each project cell sta
 | energy per Y transition (fJ) | C | 0.02 ns | 1 fF | 6.71 | 6.67 | 1.01 | 2.68 | 2.85 | 0.94 |
 | energy per Y transition (fJ) | C | 0.1 ns | 10 fF | 6.65 | 6.57 | 1.01 | 2.69 | 2.82 | 0.95 |
 | energy per Y transition (fJ) | C | 0.5 ns | 50 fF | 6.69 | 6.91 | 0.97 | 2.66 | 2.77 | 0.96 |
-| leakage, mean of eight states (pW) |  |  |  | 823 | 1314 | 0.63 | 522 | 1176 | 0.44 |
-| leakage, worst state (pW) |  |  |  | 1242 | 1666 | 0.75 | 1114 | 1721 | 0.65 |
+| leakage, mean of eight states (pW) |  |  |  | 831 | 1327 | 0.63 | 530 | 1187 | 0.45 |
+| leakage, worst state (pW) |  |  |  | 1255 | 1696 | 0.74 | 1128 | 1742 | 0.65 |
 | area (um2) |  |  |  | 20.0 | 23.6 | 0.85 | 18.1 | 21.8 | 0.83 |
