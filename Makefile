@@ -23,8 +23,9 @@ CONFIG      := signoff/identicalvoter.toml
 PENDING     := signoff/pending
 SIGNOFF_LOG := build/signoff.log
 
-COMPARE_CELLS  := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1
-COMPARE_REPORT := doc/reports/voters_vs_kit.md
+COMPARE_CELLS   := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1 idv_dfftmr_1 sg13g2_dfrbp_1
+COMPARE_REPORT  := doc/reports/voters_vs_kit.md
+FLIPFLOP_REPORT := doc/reports/flipflop_vs_kit.md
 
 export STEP_TIMES := build/steps.txt
 
@@ -96,12 +97,13 @@ signoff:
 # Comparison with the kit
 # ------------------------------------------------------------------
 
-# Run after all, on the GDS that it leaves. The old report is removed first, so that a
+# Run after all, on the GDS that it leaves. The old reports are removed first, so that a
 # failed comparison leaves no report behind.
 compare: $(STAMP)
-	rm -f $(COMPARE_REPORT)
+	rm -f $(COMPARE_REPORT) $(FLIPFLOP_REPORT)
 	$(STEP) compare-extract signoff extract $(CONFIG) $(COMPARE_CELLS)
 	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
+	$(STEP) compare-flipflop $(PYTHON) -m identicalvoter.studies.compare_flipflop --report $(FLIPFLOP_REPORT)
 
 # ------------------------------------------------------------------
 # Whole test
@@ -115,13 +117,15 @@ test:
 	echo "open items, from $(PENDING)"; \
 	cat $(PENDING); \
 	echo; \
-	echo "comparison with the kit, from $(COMPARE_REPORT)"; \
-	if grep -q '^compare ' $(STEP_TIMES) 2> /dev/null; then \
-	    cat $(COMPARE_REPORT) 2> /dev/null || echo "compare wrote no report"; \
-	else \
-	    echo "compare did not run"; \
-	fi; \
-	echo; \
+	for step in compare:$(COMPARE_REPORT) compare-flipflop:$(FLIPFLOP_REPORT); do \
+	    echo "comparison with the kit, from $${step#*:}"; \
+	    if grep -q "^$${step%%:*} " $(STEP_TIMES) 2> /dev/null; then \
+	        cat $${step#*:} 2> /dev/null || echo "$${step%%:*} wrote no report"; \
+	    else \
+	        echo "$${step%%:*} did not run"; \
+	    fi; \
+	    echo; \
+	done; \
 	echo "step times"; \
 	cat $(STEP_TIMES) 2> /dev/null || echo "no step ran"; \
 	exit $${status:-0}

@@ -58,7 +58,7 @@ PLAN = (
     Item("study", "upsets",     benches=("upset_dfftmr", "upset_dfftmrr", "upset_dfftmrfb")),
     Item("study", "filters",    benches=("tfilt_s", "tfilt_l")),
     Item("study", "ring",       benches=("ring",)),
-    Item("study", "comparison", files=("benches/comparison.sp",)),
+    Item("study", "comparison", files=("identicalvoter/studies/compare_flipflop.py",)),
     Item("study", "gate_level", files=("benches/gate_level.v",)),
     Item("study", "shuttle",    files=("block/config.mk",)),
 

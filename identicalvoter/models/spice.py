@@ -2,6 +2,7 @@
 # spice.py    ngspice decks, runs and measurements
 # ------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -208,6 +209,22 @@ def printed_values(text, names):
     if not all(np.isfinite(list(found.values()))):
         raise SimulationError("ngspice printed a value that is not finite")
     return found
+
+
+# ------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------
+
+# A bracket whose low end fails and whose high end passes is halved a fixed count of
+# times, set by the bracket and the resolution, and the last bracket is returned.
+def halve(passes, low, high, resolution):
+    for _ in range(max(0, math.ceil(math.log2((high - low) / resolution)))):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
 
 
 # ------------------------------------------------------------------

@@ -2,26 +2,20 @@
 # compare.py    voters against the kit's own composites
 # ------------------------------------------------------------------
 
-import argparse
-import multiprocessing
-import os
-import shlex
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from identicalvoter.layout import template
 from identicalvoter.models import spice
+from identicalvoter.studies.reports import (CompareError, cell_area, chosen_corners, corner_table, figure,
+                                            markdown_table, pdk_folder, report_command, run_pool,
+                                            subcircuit_ports, worker_count)
 
 LIMITS       = Path("signoff/identicalvoter.limits.toml")
 EXTRACTED    = Path("build/extracted")
 PROJECT_LEF  = Path("build/lef")
 RUN_FOLDER   = Path("build/compare")
 REPORT       = Path("doc/reports/voters_vs_kit.md")
-KIT_LEF      = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 MODULE       = "identicalvoter.studies.compare"
 CORNERS      = ("tt", "ss")
 INPUTS       = ("A", "B", "C")
@@ -38,10 +32,6 @@ SETTLED      = 0.02
 
 # Y must sit within this fraction of the supply of its rail in the logic check.
 LOGIC_MARGIN = 0.1
-
-
-class CompareError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------
@@ -146,16 +136,6 @@ def needed_cells():
 # ------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------
-
-def subcircuit_ports(path, cell):
-    if not path.is_file():
-        raise CompareError(f"{path} is missing; run signoff extract for {cell} first")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CompareError(f"{path} holds no subcircuit {cell}")
-
 
 def netlist_lines(design, extracted):
     extracted = Path(extracted).resolve()
@@ -334,30 +314,8 @@ def leakage(design, corner, extracted, pdk_root, folder, stem):
 # Area
 # ------------------------------------------------------------------
 
-def lef_size(path, macro):
-    if not path.is_file():
-        raise CompareError(f"{path} is missing")
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", macro]:
-            inside = True
-        elif inside and words[:2] == ["END", macro]:
-            break
-        elif inside and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]), float(words[3])
-    raise CompareError(f"{path} gives no SIZE for {macro}")
-
-
 def area(design, project_lef, pdk_root):
-    total = 0.0
-    for instance in design.instances:
-        path = Path(pdk_root) / KIT_LEF if design.kit else Path(project_lef) / f"{instance.cell}.lef"
-        width, height = lef_size(path, instance.cell)
-        if abs(height - template.HEIGHT) > 1e-6:
-            raise CompareError(f"{instance.cell} is {height:g} um tall, not one row of {template.HEIGHT:g} um")
-        total += width * height
-    return total
+    return sum(cell_area(instance.cell, design.kit, project_lef, pdk_root) for instance in design.instances)
 
 
 # ------------------------------------------------------------------
@@ -378,29 +336,10 @@ class Job:
         return "_".join(part for part in (self.design.name, self.corner.name, self.kind, self.pin) if part)
 
 
-worker_folder = None
-
-
-def start_worker(folders, pdk_root):
-    global worker_folder
-    worker_folder = folders.get()
-    worker_folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(worker_folder, pdk_root)
-
-
-def run_job(job):
+def run_job(job, folder):
     if job.kind == "transient":
-        return transient(job.design, job.corner, job.pin, job.extracted, job.pdk_root, worker_folder, job.stem)
-    return leakage(job.design, job.corner, job.extracted, job.pdk_root, worker_folder, job.stem)
-
-
-def run_jobs(jobs, workers, run_folder, pdk_root):
-    shutil.rmtree(run_folder, ignore_errors=True)
-    folders = multiprocessing.Queue()
-    for number in range(workers):
-        folders.put(Path(run_folder) / f"worker_{number}")
-    with multiprocessing.Pool(workers, initializer=start_worker, initargs=(folders, pdk_root)) as pool:
-        return pool.map(run_job, jobs, chunksize=1)
+        return transient(job.design, job.corner, job.pin, job.extracted, job.pdk_root, folder, job.stem)
+    return leakage(job.design, job.corner, job.extracted, job.pdk_root, folder, job.stem)
 
 
 @dataclass(frozen=True)
@@ -416,11 +355,9 @@ class Comparison:
 
 def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_folder=RUN_FOLDER,
             pdk_root=None, workers=None):
-    pdk_root = str(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    corners  = spice.read_corners(limits)
-    missing  = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise CompareError(f"{limits} has no corner {', '.join(missing)}")
+    pdk_root = pdk_folder(pdk_root)
+    chosen   = chosen_corners(limits, CORNERS)
+    corners  = {corner.name: corner for corner in chosen}
 
     # netlists and areas first, so that a missing file fails before any run
     for cell in needed_cells():
@@ -433,8 +370,8 @@ def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_fol
         for design in DESIGNS:
             jobs += [Job("transient", design, corners[name], pin, str(extracted), pdk_root) for pin in INPUTS]
             jobs.append(Job("leakage", design, corners[name], "", str(extracted), pdk_root))
-    workers = min(workers or len(os.sched_getaffinity(0)), len(jobs))
-    results = run_jobs(jobs, workers, run_folder, pdk_root)
+    workers = worker_count(workers, jobs)
+    results = run_pool(run_job, jobs, workers, run_folder, pdk_root)
 
     # results by design, corner and input
     transitions, leakages = {}, {}
@@ -444,39 +381,12 @@ def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_fol
         else:
             leakages[job.design.name, job.corner.name] = result
     cpu_seconds = sum(seconds for _, seconds in results)
-    chosen = tuple(corners[name] for name in CORNERS)
     return Comparison(chosen, transitions, leakages, areas, len(jobs), cpu_seconds, workers)
 
 
 # ------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------
-
-def commit_name(root, report):
-    def git(*arguments):
-        try:
-            result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise CompareError("git is not installed") from None
-        if result.returncode != 0:
-            raise CompareError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout.strip()
-
-    # The report itself is left out, so that writing it again does not mark the tree dirty.
-    head  = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", f":(exclude){report}")
-    return f"{head} + changes" if dirty else head
-
-
-def figure(value):
-    if value >= 100:
-        return f"{value:.0f}"
-    if value >= 10:
-        return f"{value:.1f}"
-    if value >= 1:
-        return f"{value:.2f}"
-    return f"{value:.3f}"
-
 
 def table_rows(comparison, corner):
     rows = []
@@ -509,12 +419,6 @@ def table_rows(comparison, corner):
     return rows
 
 
-def markdown_table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return lines
-
-
 def render(comparison, command, commit):
     maj3, maj3_kit = PAIRS[0]
     mai3, mai3_kit = PAIRS[1]
@@ -542,9 +446,7 @@ def render(comparison, command, commit):
         "with their wire capacitors and the kit's device models, at the corners of the specification "
         "listed below.",
         "",
-        *markdown_table(["corner", "process", "supply", "temperature"],
-                        [[corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temperature:g} C"]
-                         for corner in comparison.corners]),
+        *corner_table(comparison.corners),
         "",
         "The switching input is a straight ramp whose 20 % to 80 % time is the stated slew, "
         "and Y carries the stated load to ground. Delays are measured at 50 % of the supply. "
@@ -581,40 +483,12 @@ def render(comparison, command, commit):
     return "\n".join(lines) + "\n"
 
 
-def write_report(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog=f"python -m {MODULE}")
-    parser.add_argument("--report", type=Path, default=REPORT)
-    parser.add_argument("--workers", type=int)
-    options = parser.parse_args(arguments)
-
-    command = shlex.join(["python", "-m", MODULE, *(sys.argv[1:] if arguments is None else arguments)])
-    commit  = commit_name(Path.cwd(), options.report)
-
-    start = time.monotonic()
-    try:
-        comparison = compare(workers=options.workers)
-    except (CompareError, spice.SimulationError, spice.MeasurementError) as error:
-        print(f"compare: {error}", file=sys.stderr)
-        return 1
-    wall = time.monotonic() - start
-
-    write_report(options.report, render(comparison, command, commit))
-    print(f"compare: {comparison.runs} runs, {comparison.cpu_seconds:.1f} core seconds in ngspice, "
-          f"{wall:.1f} s wall on {comparison.workers} workers")
-    print(f"compare: wrote {options.report}")
-    return 0
+    return report_command(MODULE, REPORT, compare, render, arguments)
 
 
 if __name__ == "__main__":

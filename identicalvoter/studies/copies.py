@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from identicalvoter.models import spice
+from identicalvoter.models.capture import HELD, level_of
 
 # Storage nodes of one copy, with their latch and their sense against the value clocked in
 NODES = {
@@ -17,9 +18,6 @@ NODES = {
     "s":  ("slave",  True),
     "sb": ("slave",  False),
 }
-
-# A node holds a value within this share of vdd from its rail.
-HELD = 0.1
 
 # Each phase is judged this long before CLK crosses half of vdd to end it, so that
 # the ramp of that edge, 50 ps at the source, has not yet moved a node.
@@ -34,21 +32,13 @@ class CopiesError(Exception):
 # Levels
 # ------------------------------------------------------------------
 
-def level(volts, vdd):
-    if volts >= (1 - HELD) * vdd:
-        return 1
-    if volts <= HELD * vdd:
-        return 0
-    return None
-
-
 def sample(waves, name, at):
     return float(np.interp(at, waves.time, waves[name]))
 
 
 def driven(waves, name, at, vdd):
     volts = sample(waves, name, at)
-    value = level(volts, vdd)
+    value = level_of(volts, vdd)
     if value is None:
         raise CopiesError(f"{name} is at {volts:.4g} V at {at:.4g} s, not within {HELD:.0%} of a rail")
     return value
@@ -102,7 +92,7 @@ def misses(waves, copies, vdd, edges):
                 for at, value in ((high_end, clocked), (low_end, clocked if latch == "slave" else next_d)):
                     expected = value if true else 1 - value
                     volts    = sample(waves, name, at)
-                    if level(volts, vdd) != expected:
+                    if level_of(volts, vdd) != expected:
                         missed[copy].append((name, at, expected, volts))
     if values != {0, 1}:
         raise CopiesError(f"D clocks in only {' '.join(str(value) for value in sorted(values))}, not both values")

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -70,14 +69,7 @@ def search(passes, low, high, resolution):
         raise FilterError(f"the search never brackets: a pulse of {low:.4g} ps already passes")
     if not passes(high):
         raise FilterError(f"the search never brackets: a pulse of {high:.4g} ps is still blocked")
-
-    # the count of halvings is fixed by the bracket and the resolution
-    for _ in range(max(0, math.ceil(math.log2((high - low) / resolution)))):
-        middle = (low + high) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
+    low, high = spice.halve(passes, low, high, resolution)
     return (low + high) / 2
 
 

@@ -17,7 +17,7 @@ The first builds the library, the GDS and the LEF of every cell, under build/. I
 
 The Liberty and Verilog views are built by `make lib`, which is run after `make` and which `make test` runs before the sign-off. It extracts every cell that has these views, which idv_dfftmr_1 does not have yet, characterises it in ngspice at each corner and writes build/lib/CORNER/identicalvoter_CORNER.lib and build/verilog/CELL.v. The committed copies in lib/ and verilog/ are compared with these files by the rebuilt check of the sign-off.
 
-The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs after the sign-off. It writes doc/reports/voters_vs_kit.md, which the test prints.
+The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs after the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
 
 ## 3. Tools
 
