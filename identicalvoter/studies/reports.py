@@ -121,9 +121,10 @@ def commit_name(root, report):
             raise CompareError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
         return result.stdout.strip()
 
-    # The report itself is left out, so that writing it again does not mark the tree dirty.
+    # The folder of reports is left out, so that writing a report again, or the one that
+    # make compare writes before it, does not mark the tree dirty.
     head  = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", f":(exclude){report}")
+    dirty = git("status", "--porcelain", "--", ".", f":(exclude){Path(report).parent}")
     return f"{head} + changes" if dirty else head
 
 
