@@ -166,7 +166,26 @@ The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2
 
 The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 in the same run measured 3.270 um, between x1_s and x2_s of the abutting copies x1 and x2, above the 2 um of the row. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
-The cell has no Liberty and no timing or power figures yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list.
+The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit d47452e, which gives the other slews and loads and the method.
+
+============================================  ========  ==========  ========  ==========
+figure                                        tt, cell  tt, kit     ss, cell  ss, kit
+============================================  ========  ==========  ========  ==========
+CLK to Q rise, 0.1 ns slew, 10 fF             346 ps    222 ps      538 ps    333 ps
+CLK to Q fall, 0.1 ns slew, 10 fF             319 ps    218 ps      483 ps    332 ps
+setup, D rising                               -12.9 ps  163 ps      -20.7 ps  274 ps
+setup, D falling                              32.0 ps   147 ps      45.7 ps   245 ps
+hold, D rising                                77.0 ps   -22.7 ps    106 ps    -18.8 ps
+hold, D falling                               -7.03 ps  -40.2 ps    -8.98 ps  -50.0 ps
+energy per clock cycle, Q unchanged           76.8 fJ   22.5 fJ     62.7 fJ   18.3 fJ
+energy per clock cycle, Q toggling            149 fJ    54.2 fJ     121 fJ    43.9 fJ
+leakage, mean of four states                  2520 pW   1493 pW     6707 pW   3519 pW
+area                                          154 um2   52.6 um2    154 um2   52.6 um2
+============================================  ========  ==========  ========  ==========
+
+The cell is 1.30 to 1.80 times slower from CLK to Q than the kit's flip-flop over the report's points, and its clock energy is 3.4 times the kit's. Its setup is shorter than the kit's by 115 ps to 295 ps, and its hold for D rising after CLK is 100 ps to 125 ps longer, so a path that meets the kit's hold may not meet this cell's. One CLK to Q point and the setup of the kit's cell for D rising are checked against decks of their own in tests/test_compare_flipflop.py, and the energy against the 72 fJ that a stand-in of 50 fF switched capacitance draws per cycle.
+
+The cell has no Liberty and no timing or power figures in it yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list.
 
 6. idv_tfilt_s_1
 ================

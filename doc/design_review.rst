@@ -74,7 +74,7 @@ not taken  The idv_mai3_1 area bound of 21.77 um2    none      No change. sg13g2
 3. Second review of the plan
 ============================
 
-A second review of the plan found three more cases, listed below. Only the Liberty part of case 2 is built, where each cell family has its own footprint and idv_tfilt_s_1 is dont_use, and each case is held by the pending row named in the table.
+A second review of the plan found three more cases, listed below. Only parts of cases 1 and 2 are built. The pass rule of case 1 is identicalvoter/models/capture.py, which tests/test_capture.py tests with a copy that misses while Q is right and with unequal settling delays in both orders. It judges the setup and hold of the flip-flop comparison, but idv_dfftmr_1 has no Liberty constraint tables found under it yet. In case 2 each cell family has its own footprint and idv_tfilt_s_1 is dont_use. Each case is held by the pending row named in the table.
 
 ====  ================================================  ================================================  ====================================
 case  failing case                                      fix                                               pending row
