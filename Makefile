@@ -9,7 +9,9 @@ PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-CELLS   := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1 idv_dfftmr_1
+# The flip-flop takes the longest to generate, so it comes first and starts at once
+# under make -j, beside the other cells in turn.
+CELLS   := idv_dfftmr_1 idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
 CORNERS := tt ss
 
 # cells with timing and power views, which idv_dfftmr_1 does not have yet
