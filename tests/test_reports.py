@@ -2,6 +2,7 @@
 # test_reports.py    shared parts of the comparisons with the kit
 # ------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -52,3 +53,27 @@ def test_report_names_its_command_and_commit(tmp_path, monkeypatch):
     assert reports.report_command("identicalvoter.studies.example", report, lambda workers: found, render,
                                   ["--report", str(report)]) == 0
     assert report.read_text() == f"python -m identicalvoter.studies.example --report {report} at 0000000, 2 runs\n"
+
+
+# A change outside the folder of reports marks the name, and a report in the folder does not.
+# A report in the root leaves out only itself, so a change elsewhere still marks it.
+def test_commit_name_sees_changes_outside_the_reports(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "--allow-empty", "-m", "start")
+    in_root   = tmp_path / "report.md"
+    in_folder = tmp_path / "reports" / "report.md"
+
+    in_root.write_text("report\n")
+    assert not reports.commit_name(tmp_path, in_root).endswith("+ changes")
+    in_root.unlink()
+
+    in_folder.parent.mkdir()
+    (in_folder.parent / "other.md").write_text("other\n")
+    assert not reports.commit_name(tmp_path, in_folder).endswith("+ changes")
+    assert reports.commit_name(tmp_path, in_root).endswith("+ changes")
+
+    (tmp_path / "source.py").write_text("x = 1\n")
+    assert reports.commit_name(tmp_path, in_folder).endswith("+ changes")

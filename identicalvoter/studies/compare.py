@@ -274,6 +274,7 @@ def leakage_deck(design, corner, extracted, pdk_root):
         *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in INPUTS),
         f".option {spice.OPERATING_POINT_OPTIONS}",
     ]
+
     # Every source's power is counted, the inputs' too, as the Liberty counts it.
     sources = [("vdd", "vdd"), *((f"v{pin.lower()}", pin.lower()) for pin in INPUTS)]
     power   = " + ".join(f"-v({node})*i({name})" for name, node in sources)

@@ -122,9 +122,12 @@ def commit_name(root, report):
         return result.stdout.strip()
 
     # The folder of reports is left out, so that writing a report again, or the one that
-    # make compare writes before it, does not mark the tree dirty.
-    head  = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--", ".", f":(exclude){Path(report).parent}")
+    # make compare writes before it, does not mark the tree dirty. A report written in
+    # the root leaves out only itself, since the root's exclusion would hide every change.
+    folder = Path(report).resolve().parent
+    left   = report if folder == Path(root).resolve() else folder
+    head   = git("rev-parse", "--short", "HEAD")
+    dirty  = git("status", "--porcelain", "--", ".", f":(exclude){left}")
     return f"{head} + changes" if dirty else head
 
 
