@@ -14,8 +14,8 @@ export PDK_ROOT FLOW_HOME
 CELLS   := idv_dfftmr_1 idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
 CORNERS := tt ss
 
-# cells with timing and power views, which idv_dfftmr_1 does not have yet
-MODEL_CELLS := idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
+# cells with timing and power views, the flip-flop first because its searches take longest
+MODEL_CELLS := idv_dfftmr_1 idv_mai3_1 idv_maj3_1 idv_tfilt_s_1
 
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python

@@ -74,12 +74,12 @@ not taken  The idv_mai3_1 area bound of 21.77 um2    none      No change. sg13g2
 3. Second review of the plan
 ============================
 
-A second review of the plan found three more cases, listed below. Only parts of cases 1 and 2 are built. The pass rule of case 1 is identicalvoter/models/capture.py, which tests/test_capture.py tests with a copy that misses while Q is right and with unequal settling delays in both orders. It judges the setup and hold of the flip-flop comparison, but idv_dfftmr_1 has no Liberty constraint tables found under it yet. In case 2 each cell family has its own footprint and idv_tfilt_s_1 is dont_use. Each case is held by the pending row named in the table.
+A second review of the plan found three more cases, listed below. Case 1 is built, and only a part of case 2. The pass rule of case 1 is identicalvoter/models/capture.py, which tests/test_capture.py tests with a copy that misses while Q is right and with unequal settling delays in both orders. The setup, hold and pulse-width searches of identicalvoter/models/sequential.py judge every point by it, so the constraint tables of idv_dfftmr_1 in lib/tt and lib/ss are found under it, and tests/test_sequential.py::test_setup_against_own_runs checks one such search against runs of its own deck. Recovery and removal have no cell yet, because no flip-flop of the library has a reset. In case 2 each cell family has its own footprint and idv_tfilt_s_1 is dont_use. Each open case is held by the pending row named in the table.
 
 ====  ================================================  ================================================  ====================================
 case  failing case                                      fix                                               pending row
 ====  ================================================  ================================================  ====================================
-1     Setup, hold, recovery, removal and pulse-width    Every copy must capture at each published limit.  brief:review:constraints_all_copies
+1     Setup, hold, recovery, removal and pulse-width    Every copy must capture at each published limit.  none, built
       limits judged only at Q pass while the voter
       hides a copy that failed to capture.
 

@@ -73,7 +73,7 @@ PLAN = (
     Item("next", "thick_oxide_row"),
     Item("next", "monte_carlo"),
 
-    Item("review", "constraints_all_copies"),
+    Item("review", "constraints_all_copies", files=("identicalvoter/models/sequential.py",)),
     Item("review", "dont_touch"),
     Item("review", "loop_voter_spacing"),
 

@@ -70,12 +70,12 @@ def test_register_with_an_undriven_port_fails(tmp_path):
 
 def test_search_that_always_passes_never_brackets():
     with pytest.raises(spice.MeasurementError, match="never brackets: -300 ps already passes"):
-        flipflop.least_passing(lambda value: True, *flipflop.BRACKET, flipflop.RESOLUTION)
+        spice.least_passing(lambda value: True, *flipflop.BRACKET, flipflop.RESOLUTION)
 
 
 def test_search_that_never_passes_never_brackets():
     with pytest.raises(spice.MeasurementError, match="never brackets: 700 ps still fails"):
-        flipflop.least_passing(lambda value: False, *flipflop.BRACKET, flipflop.RESOLUTION)
+        spice.least_passing(lambda value: False, *flipflop.BRACKET, flipflop.RESOLUTION)
 
 
 @pytest.mark.parametrize("threshold", [-0.2107e-9, 0.4433e-9])
@@ -86,7 +86,7 @@ def test_search_finds_the_least_passing_value(threshold):
         calls.append(value)
         return value >= threshold
 
-    found = flipflop.least_passing(passes, *flipflop.BRACKET, flipflop.RESOLUTION)
+    found = spice.least_passing(passes, *flipflop.BRACKET, flipflop.RESOLUTION)
     assert threshold <= found < threshold + flipflop.RESOLUTION
     halvings = math.ceil(math.log2((flipflop.BRACKET[1] - flipflop.BRACKET[0]) / flipflop.RESOLUTION))
     assert len(calls) == 2 + halvings

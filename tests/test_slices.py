@@ -11,7 +11,6 @@ import klayout.db as db
 import pytest
 
 from identicalvoter.layout import build, netlist, slices
-from identicalvoter.layout.draw import draw
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.recipe import load_recipe
 from identicalvoter.layout.rules import Rules

@@ -28,6 +28,15 @@ class Copy:
     nodes:  tuple
 
 
+# The storage nodes of one copy of a flip-flop, as its layout labels them. The slave
+# output s is the copy's output.
+STORAGE = (("m", True), ("mb", False), ("s", True), ("sb", False))
+
+
+def copy_of(name):
+    return Copy(name, f"{name}_s", tuple((f"{name}_{node}", true) for node, true in STORAGE))
+
+
 @dataclass(frozen=True)
 class Outcome:
     copy:    str

@@ -5,11 +5,9 @@
 import argparse
 import itertools
 import os
-import queue
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,17 +15,10 @@ import klayout.db as db
 import numpy as np
 
 from identicalvoter.layout.recipe import RecipeError, load_recipe
-from identicalvoter.models import liberty, spice, verilog
-
-# Table indices, fixed before any block exists. They span the kit's range and are
-# dense at the low end, where the ring and most short nets work.
-SLEWS = (0.0186, 0.04, 0.09, 0.22, 0.7, 2.5074)   # ns, 20 % to 80 %
-LOADS = (0.001, 0.004, 0.012, 0.035, 0.1, 0.3)    # pF, for a drive of one
-
-# thresholds of the library, as shares of vdd
-LOWER  = 0.2
-MIDDLE = 0.5
-UPPER  = 0.8
+from identicalvoter.models import liberty, sequential, spice, verilog
+from identicalvoter.models.tasks import (LOADS, LOWER, MIDDLE, SLEWS, SUPPLIES, UPPER, CharacterisationError,
+                                         OneDeck, Subject, alter_pwl, budget, circuit, load_name, node, run_tasks,
+                                         source, tran)
 
 # edge timing
 LEAD           = 0.1e-9    # s before the edge
@@ -38,27 +29,11 @@ SETTLED        = 0.02      # share of vdd from its rail that counts as settled
 HELD           = 0.1       # share of vdd within which a DC output holds its level
 
 BOUNDARY_LAYER = (189, 4)
-SUPPLIES       = ("VDD", "VSS")
-
-
-class CharacterisationError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------
-
-@dataclass(frozen=True, eq=False)
-class Subject:
-    name:      str
-    model:     verilog.Model
-    netlist:   Path
-    ports:     tuple
-    area:      float
-    footprint: str  = None
-    dont_use:  bool = False
-
 
 def subckt_ports(path, name):
     try:
@@ -88,7 +63,8 @@ def cell_area(path, name):
 
 
 def prepare(name, cells_folder, build):
-    model   = verilog.read_model(Path(cells_folder) / f"{name}.v", name)
+    source  = Path(cells_folder) / f"{name}.v"
+    model   = verilog.read_register(source, name) if verilog.is_register(source) else verilog.read_model(source, name)
     netlist = (Path(build) / "extracted" / f"{name}.spice").resolve()
     ports   = subckt_ports(netlist, name)
     if sorted(ports) != sorted(model.ports + SUPPLIES):
@@ -160,27 +136,6 @@ def slowest(arcs):
 # Deck parts
 # ------------------------------------------------------------------
 
-def node(pin):
-    return pin.lower()
-
-
-def source(pin):
-    return f"v{node(pin)}"
-
-
-def load_name(pin):
-    return f"cload_{node(pin)}"
-
-
-def circuit(subject, corner):
-    lines = [f'.include "{subject.netlist}"',
-             f"xdut {' '.join(node(port) for port in subject.ports)} {subject.name}",
-             f"{source('VDD')} {node('VDD')} 0 {corner.vdd:g}",
-             f"{source('VSS')} {node('VSS')} 0 0"]
-    lines += [f"{load_name(pin)} {node(pin)} 0 {LOADS[0]:g}p" for pin in subject.model.outputs]
-    return lines
-
-
 @dataclass(frozen=True)
 class Timing:
     ramp:    float
@@ -204,14 +159,6 @@ def steady(volts):
     return [(0, volts), (1e3, volts)]
 
 
-def alter_pwl(pin, points):
-    return f"alter @{source(pin)}[pwl] = [ " + " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points) + " ]"
-
-
-def tran(timing):
-    return f"tran {timing.longest / 10:.6g} {timing.stop:.12g} 0 {timing.longest:.6g}"
-
-
 # ------------------------------------------------------------------
 # Tasks
 # ------------------------------------------------------------------
@@ -221,7 +168,7 @@ EDGES = (1, 0)
 
 # one arc and side state at one slew, over every load
 @dataclass(frozen=True)
-class Row:
+class Row(OneDeck):
     subject:    Subject
     pin:        str
     output:     str
@@ -305,7 +252,7 @@ class Row:
 
 # every input in every side state and direction, at the first slew and load
 @dataclass(frozen=True)
-class Capacitance:
+class Capacitance(OneDeck):
     subject: Subject
 
     @property
@@ -366,7 +313,7 @@ class Capacitance:
 
 # every input state at its operating point
 @dataclass(frozen=True)
-class Leakage:
+class Leakage(OneDeck):
     subject: Subject
 
     @property
@@ -426,43 +373,9 @@ class Leakage:
 # Pool
 # ------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Done:
-    result:      object
-    cpu_seconds: float
-
-
-def perform(task, corner, pdk_root, folders):
-    folder = folders.get()
-    try:
-        for name in task.outputs():
-            (folder / name).unlink(missing_ok=True)
-        run = spice.run(task.deck(corner, pdk_root), folder, task.stem)
-        return Done(task.read(folder, run.log, corner), run.cpu_seconds)
-    except (spice.SimulationError, spice.MeasurementError) as error:
-        raise CharacterisationError(f"{task.subject.name} at corner {corner.name}, {task.arc}: {error}") from None
-    finally:
-        folders.put(folder)
-
-
-def run_tasks(tasks, corner, pdk_root, run_folder, workers):
-    folders = queue.Queue()
-    for index in range(workers):
-        folder = Path(run_folder) / f"worker{index}"
-        folder.mkdir(parents=True, exist_ok=True)
-        spice.write_spiceinit(folder, pdk_root)
-        folders.put(folder)
-
-    # The first failure in task order is reported, and the tasks not started are dropped.
-    pool = ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = [pool.submit(perform, task, corner, pdk_root, folders) for task in tasks]
-        return {task: future.result() for task, future in zip(tasks, futures)}
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-
-
 def tasks_of(subject):
+    if isinstance(subject.model, verilog.Register):
+        return sequential.tasks_of(subject)
     model = subject.model
     rows  = [Row(subject, pin, output, side, index)
              for output in model.outputs for pin in model.inputs
@@ -503,6 +416,8 @@ def with_default(arcs):
 
 
 def assemble(subject, done):
+    if isinstance(subject.model, verilog.Register):
+        return sequential.assemble(subject, done)
     model = subject.model
 
     # inputs
@@ -529,20 +444,6 @@ def assemble(subject, done):
                         footprint=subject.footprint, dont_use=subject.dont_use)
 
 
-# A run is one analysis, a transient or an operating point. A session is one ngspice
-# process, which loads the models once for its runs.
-def budget(subjects, tasks, done, corner):
-    lines = [f"{'cell':<16}{'corner':<8}{'sessions':>9}{'runs':>7}{'core-s':>9}"]
-    total = [0, 0, 0.0]
-    for subject in subjects:
-        own   = [task for task in tasks if task.subject == subject]
-        count = [len(own), sum(task.analyses for task in own), sum(done[task].cpu_seconds for task in own)]
-        total = [a + b for a, b in zip(total, count)]
-        lines.append(f"{subject.name:<16}{corner.name:<8}{count[0]:>9}{count[1]:>7}{count[2]:>9.1f}")
-    lines.append(f"{'total':<16}{corner.name:<8}{total[0]:>9}{total[1]:>7}{total[2]:>9.1f}")
-    return lines
-
-
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
@@ -558,7 +459,8 @@ def characterise(cells, corner, pdk_root, cells_folder, build, workers):
     wall     = time.monotonic() - started
 
     library = liberty.Library(f"identicalvoter_{corner.name}", corner.vdd, corner.temperature,
-                              SLEWS, LOADS, tuple(assemble(item, done) for item in subjects))
+                              SLEWS, LOADS, tuple(assemble(item, done) for item in subjects),
+                              sequential.CLOCK_SLEWS, (sequential.DATA_SLEWS, sequential.CONSTRAINT_CLOCK_SLEWS))
     liberty.write(library, path)
     return path, budget(subjects, tasks, done, corner), wall
 

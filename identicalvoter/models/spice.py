@@ -227,6 +227,16 @@ def halve(passes, low, high, resolution):
     return low, high
 
 
+# The least value in the bracket that passes, by a fixed count of halvings. The high
+# end is tried first, so that its run can serve as the search's reference.
+def least_passing(passes, low, high, resolution):
+    if not passes(high):
+        raise MeasurementError(f"the search never brackets: {high * 1e12:.4g} ps still fails")
+    if passes(low):
+        raise MeasurementError(f"the search never brackets: {low * 1e12:.4g} ps already passes")
+    return halve(passes, low, high, resolution)[1]
+
+
 # ------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------

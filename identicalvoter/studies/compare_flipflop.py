@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from identicalvoter.models import capture, spice
+from identicalvoter.models import capture, sequential, spice
 from identicalvoter.studies.reports import (CompareError, cell_area, chosen_corners, corner_table, figure,
                                             markdown_table, pdk_folder, report_command, run_pool,
                                             subcircuit_ports, worker_count)
@@ -40,9 +40,11 @@ TIME_STEP   = 5e-12
 
 # The energy window opens when D moves, this long before CLK, so that the nodes that
 # the writing pulse moved have settled for 0.8 ns before it. The leakage runs hold the
-# state for HOLD before the power is read.
+# state as long as the characterisation does, with its coarse time step, so that the
+# report and the Liberty give the same figure.
 ENERGY_SETUP = 0.5e-9
-HOLD         = 20e-9
+HOLD         = sequential.LEAKAGE_HOLD
+HOLD_STEP    = sequential.LEAKAGE_STEP
 
 # Constraint searches run at one point, with bisection over a fixed bracket to a fixed
 # resolution, so that the count of runs is fixed.
@@ -69,14 +71,9 @@ class Register:
         return sorted({node for copy in self.copies for node, _ in copy.nodes} | {copy.output for copy in self.copies})
 
 
-def copy_of(name):
-    return capture.Copy(name, f"{name}_s", ((f"{name}_m", True), (f"{name}_mb", False),
-                                            (f"{name}_s", True), (f"{name}_sb", False)))
-
-
 # Every copy of idv_dfftmr_1 is judged on its labelled storage nodes. The kit cell has
 # no copies and no labels, so it is judged at Q, with RESET_B held high.
-PROJECT = Register("idv_dfftmr_1", False, (), tuple(copy_of(name) for name in ("x1", "x2", "x3")))
+PROJECT = Register("idv_dfftmr_1", False, (), tuple(capture.copy_of(name) for name in ("x1", "x2", "x3")))
 KIT     = Register("sg13g2_dfrbp_1", True, (("RESET_B", "vdd"), ("Q_N", "q_n")),
                    (capture.Copy("Q", "q", (("q", True),)),))
 REGISTERS = (PROJECT, KIT)
@@ -120,6 +117,7 @@ class Stimulus:
     cycle:      bool  = False
     edge:       bool  = True
     stop:       float = None
+    longest:    float = TIME_STEP
 
     @property
     def end(self):
@@ -189,7 +187,7 @@ def deck(register, corner, stimulus, extracted, pdk_root, waves):
     # Every source's power is counted, the inputs' too, as the Liberty counts it.
     probes  = [probe for probe in register.probes if probe != "q"]
     control = ["set wr_singlescale", "set wr_vecnames",
-               f"tran {TIME_STEP:.6g} {stimulus.end:.12g}",
+               f"tran {TIME_STEP:.6g} {stimulus.end:.12g} 0 {stimulus.longest:.6g}",
                "let clk = v(clk)", "let d = v(d)", "let q = v(q)",
                *(f"let {probe} = v(xdut.{probe})" for probe in probes),
                "let power = -v(vdd)*i(vdd) - v(clk)*i(vclk) - v(d)*i(vd)",
@@ -232,15 +230,6 @@ def settled(register, waves, value, vdd):
     at    = clock_crossing(waves, vdd)
     delay = capture.outcome(waves, capture.Copy("Q", "q", ()), value, at, vdd).delay
     return delay, {outcome.copy: outcome.delay for outcome in found}
-
-
-# The least value in the bracket that passes, by a fixed count of halvings.
-def least_passing(passes, low, high, resolution):
-    if passes(low):
-        raise spice.MeasurementError(f"the search never brackets: {low * 1e12:.4g} ps already passes")
-    if not passes(high):
-        raise spice.MeasurementError(f"the search never brackets: {high * 1e12:.4g} ps still fails")
-    return spice.halve(passes, low, high, resolution)[1]
 
 
 # energy of all sources over a window, less the load's C V^2 where Q rises
@@ -312,8 +301,8 @@ def constraints(job, run, vdd):
     def passes(stimulus):
         return capture.captured(outcomes(job.register, run(stimulus), new, vdd), reference)
 
-    setup = least_passing(lambda value: passes(Stimulus(old, new, setup=value)), *BRACKET, RESOLUTION)
-    hold  = least_passing(lambda value: passes(Stimulus(old, new, hold=value)), *BRACKET, RESOLUTION)
+    setup = spice.least_passing(lambda value: passes(Stimulus(old, new, setup=value)), *BRACKET, RESOLUTION)
+    hold  = spice.least_passing(lambda value: passes(Stimulus(old, new, hold=value)), *BRACKET, RESOLUTION)
     return {"setup": setup, "hold": hold}
 
 
@@ -338,7 +327,7 @@ def leakages(job, run, vdd):
     found = {}
     for level in (0, 1):
         stop     = CLOCK_AT + HOLD if level else WRITE_AT + WRITE_HIGH + FAST_RAMP + HOLD
-        stimulus = Stimulus(job.value, job.value, edge=bool(level), stop=stop)
+        stimulus = Stimulus(job.value, job.value, edge=bool(level), stop=stop, longest=HOLD_STEP)
         waves    = run(stimulus, f"_clk{level}")
         if capture.level_of(float(waves["q"][-1]), vdd) != job.value:
             raise spice.MeasurementError(f"Q is at {waves['q'][-1]:.4g} V while {job.value} is held")
@@ -474,7 +463,8 @@ def render(comparison, command, commit):
         "toggling D moves to the other value as the window opens. The C V^2 that charges the load is left "
         "out, and each figure is the mean of both stored values. The leakage is the "
         "power that every source delivers, as the Liberty counts it, at the end of a run that holds each "
-        f"stored value for {HOLD * 1e9:g} ns with CLK low and with CLK high. The area is the LEF width times "
+        f"stored value for {HOLD * 1e6:g} us with CLK low and with CLK high, as the characterisation holds "
+        "it, because nodes that float behind an open clocked inverter settle slowly. The area is the LEF width times "
         f"the row height. The whole comparison took {comparison.runs} ngspice runs, "
         f"{comparison.cpu_seconds / 60:.1f} core-minutes.",
     ]
