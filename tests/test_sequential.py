@@ -179,6 +179,15 @@ def test_clock_energy_against_the_switched_capacitance(typical, pdk_root, tmp_pa
         assert found[stored, stored, "rise"]["energy"] < 0.3 * hand
 
 
+# A setup bracket whose bottom already passes stops the search after its two end runs.
+def test_search_that_never_brackets_fails(typical, pdk_root, tmp_path, monkeypatch):
+    monkeypatch.setattr(sequential, "SETUP_BRACKET", (0.3e-9, 0.6e-9))
+    folder = tmp_path / "search"
+    with pytest.raises(spice.MeasurementError, match="never brackets: 300 ps already passes"):
+        execute(Search(standin(), "setup", 1), typical, pdk_root, folder)
+    assert len(list(folder.glob("*.sp"))) == 2
+
+
 # The power at the end of a held state equals the operating point of the same inputs,
 # with the storage nodes set to that state by nodeset.
 def test_leakage_against_an_operating_point(typical, pdk_root, tmp_path):
