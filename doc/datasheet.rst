@@ -166,7 +166,7 @@ The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2
 
 The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 in the same run measured 3.270 um, between x1_s and x2_s of the abutting copies x1 and x2, above the 2 um of the row. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
-The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit d47452e, which gives the other slews and loads and the method.
+The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit abaf519, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 
 ============================================  ========  ==========  ========  ==========
 figure                                        tt, cell  tt, kit     ss, cell  ss, kit
@@ -179,13 +179,61 @@ hold, D rising                                77.0 ps   -22.7 ps    106 ps    -1
 hold, D falling                               -7.03 ps  -40.2 ps    -8.98 ps  -50.0 ps
 energy per clock cycle, Q unchanged           76.8 fJ   22.5 fJ     62.7 fJ   18.3 fJ
 energy per clock cycle, Q toggling            149 fJ    54.2 fJ     121 fJ    43.9 fJ
-leakage, mean of four states                  2520 pW   1493 pW     6707 pW   3519 pW
+leakage, mean of four states                  911 pW    520 pW      4897 pW   2626 pW
 area                                          154 um2   52.6 um2    154 um2   52.6 um2
 ============================================  ========  ==========  ========  ==========
 
 The cell is 1.30 to 1.80 times slower from CLK to Q than the kit's flip-flop over the report's points, and its clock energy is 3.4 times the kit's. Its setup is shorter than the kit's by 115 ps to 295 ps, and its hold for D rising after CLK is 100 ps to 125 ps longer, so a path that meets the kit's hold may not meet this cell's. One CLK to Q point and the setup of the kit's cell for D rising are checked against decks of their own in tests/test_compare_flipflop.py, and the energy against the 72 fJ that a stand-in of 50 fF switched capacitance draws per cycle.
 
-The cell has no Liberty and no timing or power figures in it yet, so signoff's logic, liberty and arcs checks of idv_dfftmr_1 are listed as open in the pending list.
+The timing and power views of the cell are lib/tt/identicalvoter_tt.lib, lib/ss/identicalvoter_ss.lib and verilog/idv_dfftmr_1.v. identicalvoter/models/sequential.py characterises the cell on the netlist that `signoff extract` writes, and `make lib` runs it beside the voters. Its ff group stores D on the rising edge of CLK, and Q is IQ. Every run first writes the starting state with a CLK pulse of 20 ps edges and 0.6 ns high, before the edge that it measures. The tables of the cell are listed below.
+
+==================================  ============================================  =====================================================
+table                               index                                         content
+==================================  ============================================  =====================================================
+CLK to Q delay and transition       clock slew by load                            6 by 6, rise and fall
+internal power of Q, related CLK    clock slew by load                            6 by 6, the whole energy of a clock edge that toggles
+                                                                                  Q, less the load's C V^2 when Q rises
+setup and hold of D                 data slew by clock slew                       2 by 2, D rising and falling
+min_pulse_width of CLK              none                                          scalar, high and low
+internal power of CLK               clock slew                                    one group for each state of D and Q before the edge,
+                                                                                  and the mean of the two that leave Q unchanged
+internal power of D                 data slew                                     with CLK low and with CLK high
+leakage                             state                                         CLK, D and Q at each level, eight states
+==================================  ============================================  =====================================================
+
+The clock slews are 0.0186, 0.04, 0.09, 0.22, 0.35 and 0.5 ns, and the loads are the library's six from 1 fF to 300 fF. The constraint tables take data and clock slews of 0.0186 and 0.5 ns at a load of 4 fF. CLK and D both have a max_transition of 0.5 ns, so that no run needs a longer ramp. A clock edge that leaves Q unchanged draws its energy from CLK's groups when D&Q and when !D&!Q. An edge that toggles Q has its whole energy in Q's table, so the groups when D&!Q and when !D&Q carry zero rise power, as the kit's flip-flops do, and their fall power is that of the falling edge that opens the master to the other value. Leakage is the power that every source delivers after the state has stood for 4 us. Nodes that float behind an open clocked inverter settle slowly, and the state with CLK, D and Q low drew 4.1 nW after 20 ns, 0.98 nW after 1 us and 0.93 nW after 4 us at tt.
+
+Setup, hold and pulse width are found by bisection over fixed brackets, from -0.3 ns to 0.6 ns for setup, from -0.15 ns to 0.6 ns for hold and from 0.04 ns to 0.6 ns for pulse width, halved nine times to 2 ps. A point passes only when the master and slave storage nodes of all three copies hold the captured value at the end of the run, and each copy's slave output settles at most 1.1 times later than in the run at the top of the bracket, which is far from the window. A search whose top fails or whose bottom passes stops with an error. A setup is named by the D edge before CLK and a hold by the D edge after it. A pulse width is the greater of the widths that capture 0 and 1. The main figures are listed below, from `make lib` at commit 8f6996d.
+
+============================================  ==========  ==========
+figure                                        tt          ss
+============================================  ==========  ==========
+CLK to Q rise, 0.0186 ns slew, 4 fF           291.5 ps    472.3 ps
+CLK to Q fall, 0.0186 ns slew, 4 fF           267.6 ps    420.0 ps
+setup, D rising, 0.0186 ns slews              -11.7 ps    -15.2 ps
+setup, D falling, 0.0186 ns slews             23.4 ps     41.0 ps
+hold, D rising, 0.0186 ns slews               52.1 ps     87.3 ps
+hold, D falling, 0.0186 ns slews              -2.1 ps     -6.4 ps
+least CLK high pulse                          129.7 ps    217.2 ps
+least CLK low pulse                           112.2 ps    181.1 ps
+CLK capacitance                               11.4 fF     11.1 fF
+D capacitance, CLK high and CLK low           9.2, 23.7   9.4, 23.8
+                                              fF          fF
+leakage, mean of eight states                 976 pW      5282 pW
+============================================  ==========  ==========
+
+D sees the three master switches and, while CLK is low, the storage capacitance of the three masters behind them, so its capacitance is about ten times the kit flip-flop's 1.5 fF. The constraints move strongly with the clock slew. At tt with a clock slew of 0.5 ns and a data slew of 0.0186 ns, the setup for D rising is -161 ps and the hold for D rising 194 ps. In `signoff run signoff/identicalvoter.toml --only models` at commit 8f6996d, the logic, liberty and arcs checks of idv_dfftmr_1 passed at tt and ss. For the setup of D rising at tt, for instance, the table gives -11.7 ps, and the arcs check found the cell working at -3.3 ps and disturbed at -39.8 ps. The characteriser's CLK to Q, setup, clock energy and leakage are checked on a one-copy stand-in, tests/cases/sequential_standin.spice, in tests/test_sequential.py, against a deck that measures CLK to Q with meas, three runs of a deck of its own around the setup, the 72 fJ that 50 fF of switched capacitance draws on each fall of CLK, and an operating point of the same state.
+
+The characterisation of the cell took the counts below at each corner, as `make lib` printed them at commit 8f6996d on eight cores. A session is one ngspice process and a run is one analysis.
+
+======  ========  ====  ============
+corner  sessions  runs  core-minutes
+======  ========  ====  ============
+tt      239       336   10.78
+ss      239       336   8.90
+======  ========  ====  ============
+
+Section 10 of the architecture counts 1,050 runs and 35 core-minutes for the three flip-flops at both corners, or about 350 runs and 11.7 core-minutes for each. idv_dfftmr_1 alone takes 672 runs and 19.7 core-minutes. Its 20 searches of eleven runs at each corner take 440 of the runs, and the lever of section 10 that cuts each search to four steps is not taken.
 
 6. idv_tfilt_s_1
 ================
