@@ -120,6 +120,16 @@ def test_clock_power_by_state():
         assert np.allclose(found[when][1], fall, rtol=1e-9, atol=1e-15)
 
 
+# Charge over swing, with the charge that a falling edge returns counted positive
+def test_capacitance_by_charge_over_swing():
+    assert sequential.capacitance(12e-15, True, 1.2, "D rising") == pytest.approx(10e-15)
+    assert sequential.capacitance(-12e-15, False, 1.2, "D falling") == pytest.approx(10e-15)
+    with pytest.raises(spice.MeasurementError, match="D rising draws no charge"):
+        sequential.capacitance(-1e-18, True, 1.2, "D rising")
+    with pytest.raises(spice.MeasurementError, match="D falling draws no charge"):
+        sequential.capacitance(0.0, False, 1.2, "D falling")
+
+
 # ------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------

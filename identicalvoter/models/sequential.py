@@ -202,6 +202,23 @@ def drawn(waves, probes, start, end, vdd):
     return -vdd * spice.charge(waves, probes.supply, start, end)
 
 
+# A task of one session whose runs() yields tuples that end in a drive and its file.
+class DriveDeck(OneDeck):
+    def deck(self, corner, pdk_root):
+        runs = list(self.runs())
+        return deck(self.subject, corner, pdk_root, [run[-2] for run in runs], [run[-1] for run in runs], self.arc)
+
+    def outputs(self):
+        return [run[-1] for run in self.runs()]
+
+
+def capacitance(charge, rising, vdd, what):
+    farads = charge / vdd if rising else -charge / vdd
+    if farads <= 0:
+        raise spice.MeasurementError(f"{what} draws no charge")
+    return farads
+
+
 # ------------------------------------------------------------------
 # CLK to Q
 # ------------------------------------------------------------------
@@ -211,7 +228,7 @@ EDGES = (1, 0)
 
 # one clock slew, every load and both output edges
 @dataclass(frozen=True)
-class ClockRow(OneDeck):
+class ClockRow(DriveDeck):
     subject:    object
     slew_index: int
 
@@ -237,13 +254,6 @@ class ClockRow(OneDeck):
                 data  = (Edge(WRITTEN + FAST / 2, value, FAST),)
                 drive = drive_of(1 - value, clock, data, load, SETTLE + SETTLE_PER_PF * load, clock_at)
                 yield value, load, drive, f"{self.stem}.load{index}.{'rise' if value else 'fall'}.txt"
-
-    def deck(self, corner, pdk_root):
-        runs = list(self.runs())
-        return deck(self.subject, corner, pdk_root, [run[2] for run in runs], [run[3] for run in runs], self.arc)
-
-    def outputs(self):
-        return [name for *_, name in self.runs()]
 
     def read(self, folder, log, corner):
         vdd    = corner.vdd
@@ -276,7 +286,7 @@ class ClockRow(OneDeck):
 # both of its edges are measured. With D moved away from Q while CLK is high, only the
 # falling edge is measured, which opens the master to the other value.
 @dataclass(frozen=True)
-class ClockPower(OneDeck):
+class ClockPower(DriveDeck):
     subject:    object
     slew_index: int
 
@@ -306,13 +316,6 @@ class ClockPower(OneDeck):
             drive = drive_of(stored, clock, data, LOADS[0], SETTLE, rise_at)
             yield "fall", 1 - stored, stored, drive, f"{self.stem}.fall{stored}.txt"
 
-    def deck(self, corner, pdk_root):
-        runs = list(self.runs())
-        return deck(self.subject, corner, pdk_root, [run[3] for run in runs], [run[4] for run in runs], self.arc)
-
-    def outputs(self):
-        return [name for *_, name in self.runs()]
-
     # energy and input charge of each measured edge, by the state (D, Q) before it
     def read(self, folder, log, corner):
         vdd    = corner.vdd
@@ -326,16 +329,17 @@ class ClockPower(OneDeck):
                 end   = edges[number + 1].at - edges[number + 1].ramp / 2 if number + 1 < len(edges) else drive.stop
                 spice.settled(waves, probes.output, end, stored * vdd, SETTLED * vdd)
                 charge = -spice.charge(waves, probes.clock_current, start, end)
+                what   = f"CLK {'rising' if edge.level else 'falling'} when D={data} and Q={stored}"
                 found[data, stored, "rise" if edge.level else "fall"] = {
                     "energy":      drawn(waves, probes, start, end, vdd),
-                    "capacitance": charge / vdd if edge.level else -charge / vdd,
+                    "capacitance": capacitance(charge, edge.level, vdd, what),
                 }
         return found
 
 
 # D edges at one slew with CLK held low or high, and the stored value 0
 @dataclass(frozen=True)
-class DataPower(OneDeck):
+class DataPower(DriveDeck):
     subject:    object
     slew_index: int
 
@@ -360,13 +364,6 @@ class DataPower(OneDeck):
             drive = drive_of(0, writing(stays_high=bool(level)), data, LOADS[0], SETTLE, rise_at)
             yield level, drive, f"{self.stem}.clock{level}.txt"
 
-    def deck(self, corner, pdk_root):
-        runs = list(self.runs())
-        return deck(self.subject, corner, pdk_root, [run[1] for run in runs], [run[2] for run in runs], self.arc)
-
-    def outputs(self):
-        return [name for *_, name in self.runs()]
-
     def read(self, folder, log, corner):
         vdd    = corner.vdd
         probes = probes_of(self.subject)
@@ -378,9 +375,10 @@ class DataPower(OneDeck):
                 end   = drive.data[1].at - drive.data[1].ramp / 2 if number == 0 else drive.stop
                 spice.settled(waves, probes.output, end, 0.0, SETTLED * vdd)
                 charge = -spice.charge(waves, probes.data_current, start, end)
+                what   = f"D {'rising' if edge.level else 'falling'} when CLK={level}"
                 found[level, "rise" if edge.level else "fall"] = {
                     "energy":      drawn(waves, probes, start, end, vdd),
-                    "capacitance": charge / vdd if edge.level else -charge / vdd,
+                    "capacitance": capacitance(charge, edge.level, vdd, what),
                 }
         return found
 
@@ -392,7 +390,7 @@ class DataPower(OneDeck):
 # Each stored value with CLK and D at each level. With CLK high the writing pulse
 # stays high, and D moves afterwards, so the stored value stands.
 @dataclass(frozen=True)
-class Leakage(OneDeck):
+class Leakage(DriveDeck):
     subject: object
 
     @property
@@ -417,13 +415,6 @@ class Leakage(OneDeck):
             drive = drive_of(stored, writing(stays_high=bool(clock)), moves, LOADS[0], LEAKAGE_HOLD, 0.0)
             drive = dataclasses.replace(drive, longest=LEAKAGE_STEP)
             yield (clock, data, stored), drive, f"{self.stem}.{clock}{data}{stored}.txt"
-
-    def deck(self, corner, pdk_root):
-        runs = list(self.runs())
-        return deck(self.subject, corner, pdk_root, [run[1] for run in runs], [run[2] for run in runs], self.arc)
-
-    def outputs(self):
-        return [name for *_, name in self.runs()]
 
     # The power that every source delivers at the end of the run, inputs included.
     def read(self, folder, log, corner):

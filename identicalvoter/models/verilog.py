@@ -140,36 +140,47 @@ class Model:
     functions:   dict
 
 
-def read_model(path, name):
-    path = Path(path)
+# The module's ports and body, with comments removed
+def module_of(path, name):
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"{path}: cannot be read: {error}") from None
-    text = re.sub(r"(?s)/\*.*?\*/|//[^\n]*", " ", text)
-
-    # module
+    text   = re.sub(r"(?s)/\*.*?\*/|//[^\n]*", " ", text)
     module = re.search(rf"(?s)\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", text)
     if not module:
         raise ModelError(f"{path}: no module {name}")
-    ports, body = tuple(word.strip() for word in module.group(1).split(",")), module.group(2)
-    if re.search(r"\b(always|reg|initial|specify)\b", body):
-        raise ModelError(f"{path}: only a combinational model of assign statements is read here")
+    return tuple(word.strip() for word in module.group(1).split(",")), module.group(2)
 
-    # directions
-    inputs, outputs = [], []
-    for direction, names in re.findall(r"\b(input|output)\b([^;]*);", body):
-        (inputs if direction == "input" else outputs).extend(word.strip() for word in names.split(","))
-    if sorted(inputs + outputs) != sorted(ports):
-        raise ModelError(f"{path}: declared pins {inputs + outputs} differ from ports {list(ports)}")
 
-    # assignments
+# declarations of the kinds given, each as a list of names
+def declared(path, body, ports, kinds):
+    found = {kind: [] for kind in kinds}
+    for kind, names in re.findall(rf"\b({'|'.join(kinds)})\b([^;]*);", body):
+        found[kind].extend(word.strip() for word in names.split(","))
+    if sorted(found["input"] + found["output"]) != sorted(ports):
+        raise ModelError(f"{path}: declared pins {found['input'] + found['output']} differ from ports {list(ports)}")
+    return found
+
+
+def assigned(path, body, outputs):
     assignments, functions = {}, {}
     for output, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]*);", body):
         assignments[output] = " ".join(expression.split())
         functions[output]   = parse_expression(expression)
     if sorted(functions) != sorted(outputs):
         raise ModelError(f"{path}: outputs {outputs} need one assign each, found {sorted(functions)}")
+    return assignments, functions
+
+
+def read_model(path, name):
+    path = Path(path)
+    ports, body = module_of(path, name)
+    if re.search(r"\b(always|reg|initial|specify)\b", body):
+        raise ModelError(f"{path}: only a combinational model of assign statements is read here")
+    pins = declared(path, body, ports, ("input", "output"))
+    inputs, outputs = pins["input"], pins["output"]
+    assignments, functions = assigned(path, body, outputs)
     for output, function in functions.items():
         if not pins_of(function) <= set(inputs):
             raise ModelError(f"{path}: {output} depends on {sorted(pins_of(function) - set(inputs))}, which are no inputs")
@@ -205,26 +216,13 @@ def is_register(path):
 
 def read_register(path, name):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot be read: {error}") from None
-    text = re.sub(r"(?s)/\*.*?\*/|//[^\n]*", " ", text)
-
-    # module
-    module = re.search(rf"(?s)\bmodule\s+{re.escape(name)}\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", text)
-    if not module:
-        raise ModelError(f"{path}: no module {name}")
-    ports, body = tuple(word.strip() for word in module.group(1).split(",")), module.group(2)
+    ports, body = module_of(path, name)
     if re.search(r"\b(initial|specify)\b", body):
         raise ModelError(f"{path}: a register model has no initial or specify block")
 
     # directions and regs
-    inputs, outputs, states = [], [], []
-    for kind, names in re.findall(r"\b(input|output|reg)\b([^;]*);", body):
-        {"input": inputs, "output": outputs, "reg": states}[kind].extend(word.strip() for word in names.split(","))
-    if sorted(inputs + outputs) != sorted(ports):
-        raise ModelError(f"{path}: declared pins {inputs + outputs} differ from ports {list(ports)}")
+    pins = declared(path, body, ports, ("input", "output", "reg"))
+    inputs, outputs, states = pins["input"], pins["output"], pins["reg"]
     if not states:
         raise ModelError(f"{path}: a register model needs at least one reg")
 
@@ -242,12 +240,7 @@ def read_register(path, name):
         raise ModelError(f"{path}: every reg must store the same data input on the clock {clock}")
 
     # outputs from the regs
-    assignments, functions = {}, {}
-    for output, expression in re.findall(r"\bassign\s+(\w+)\s*=\s*([^;]*);", body):
-        assignments[output] = " ".join(expression.split())
-        functions[output]   = parse_expression(expression)
-    if sorted(functions) != sorted(outputs):
-        raise ModelError(f"{path}: outputs {outputs} need one assign each, found {sorted(functions)}")
+    assignments, functions = assigned(path, body, outputs)
     for output, function in functions.items():
         if not pins_of(function) <= set(states):
             raise ModelError(f"{path}: {output} depends on {sorted(pins_of(function) - set(states))}, which are no regs")
