@@ -25,6 +25,11 @@ CONFIG      := signoff/identicalvoter.toml
 PENDING     := signoff/pending
 SIGNOFF_LOG := build/signoff.log
 
+BLOCK_CONFIG  := block/config.mk
+BLOCK_WORK    := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/shuttle/base
+BLOCK_SLACK   := $(BLOCK_WORK)/slack.txt
+
 COMPARE_CELLS   := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1 idv_dfftmr_1 sg13g2_dfrbp_1
 COMPARE_REPORT  := doc/reports/voters_vs_kit.md
 FLIPFLOP_REPORT := doc/reports/flipflop_vs_kit.md
@@ -33,7 +38,7 @@ export STEP_TIMES := build/steps.txt
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all lib unit signoff compare test $(CELL_TARGETS)
+.PHONY: all lib block unit signoff compare test $(CELL_TARGETS)
 
 # ------------------------------------------------------------------
 # Library
@@ -57,6 +62,20 @@ lib: $(STAMP)
 	    $(STEP) characterise-$$corner $(PYTHON) -m identicalvoter.models.characterise --corner $$corner $(MODEL_CELLS); \
 	done
 	$(STEP) verilog $(PYTHON) -m identicalvoter.models.verilog $(MODEL_CELLS)
+
+# ------------------------------------------------------------------
+# Shuttle block
+# ------------------------------------------------------------------
+
+# Run after lib, on the LEF, GDS and Liberty that all and lib leave. The flow starts from
+# an empty folder, so that a failed run leaves no routed block behind.
+block: $(STAMP)
+	rm -rf $(BLOCK_WORK)
+	$(STEP) block $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK))
+	$(STEP) instances $(PYTHON) -m identicalvoter.block.instances $(BLOCK_RESULTS)/1_2_yosys.v \
+	    $(BLOCK_RESULTS)/6_final.v --liberty build/lib/tt/identicalvoter_tt.lib --top shuttle
+	$(STEP) slack bash -o pipefail -c '$(PYTHON) -m identicalvoter.block.slack $(BLOCK_RESULTS) \
+	    --flow-home $(FLOW_HOME) --top shuttle | tee $(BLOCK_SLACK)'
 
 # ------------------------------------------------------------------
 # Python environment
@@ -111,10 +130,15 @@ compare: $(STAMP)
 # Whole test
 # ------------------------------------------------------------------
 
+# The unit tests run beside the cells under -j. The flip-flop's generation holds one
+# core for longest, and the tests take the other while it does.
 test:
 	mkdir -p $(dir $(STEP_TIMES))
 	rm -f $(STEP_TIMES)
-	$(MAKE) unit && $(MAKE) all && $(MAKE) lib && $(MAKE) signoff && $(MAKE) compare || status=$$?; \
+	$(MAKE) unit all && $(MAKE) lib && $(MAKE) block && $(MAKE) signoff && $(MAKE) compare || status=$$?; \
+	echo; \
+	echo "worst slack of the shuttle block, from $(BLOCK_SLACK)"; \
+	cat $(BLOCK_SLACK) 2> /dev/null || echo "the block was not timed"; \
 	echo; \
 	echo "open items, from $(PENDING)"; \
 	cat $(PENDING); \

@@ -21,7 +21,7 @@ class Item:
     cells:   tuple = ()
     benches: tuple = ()
     files:   tuple = ()
-    patch:   str   = ""
+    fault:   str   = ""
 
     @property
     def key(self):
@@ -29,15 +29,16 @@ class Item:
 
     @property
     def has_signs(self):
-        return bool(self.cells or self.benches or self.files or self.patch)
+        return bool(self.cells or self.benches or self.files or self.fault)
 
 
 def cell(name):
     return Item("cell", name, cells=(name,))
 
 
+# A fault is named by its name key, or else by the file name of its patch.
 def fault(name):
-    return Item("fault", name, patch=f"tests/faults/{name}.patch")
+    return Item("fault", name, fault=name)
 
 
 # An item is built when every sign it has is present. An item with no sign stays
@@ -74,7 +75,7 @@ PLAN = (
     Item("next", "monte_carlo"),
 
     Item("review", "constraints_all_copies", files=("identicalvoter/models/sequential.py",)),
-    Item("review", "dont_touch"),
+    Item("review", "dont_touch", files=("block/dont_touch.tcl", "identicalvoter/block/instances.py")),
     Item("review", "loop_voter_spacing"),
 
     Item("generator", "split_switch_pairs"),
@@ -127,7 +128,7 @@ def tables(config, key, what):
 
 
 def read_configuration(config_path, root):
-    built = {"cells": set(), "benches": set(), "patches": set()}
+    built = {"cells": set(), "benches": set(), "faults": set()}
     has_library = False
     queue, seen = [Path(config_path)], set()
 
@@ -150,8 +151,10 @@ def read_configuration(config_path, root):
         for entry in tables(config, "bench", path):
             built["benches"].add(str(entry.get("name", "")))
         for entry in tables(config, "fault", path):
-            if "patch" in entry:
-                built["patches"].add(normal_path(entry["patch"]))
+            if "name" in entry:
+                built["faults"].add(str(entry["name"]))
+            elif "patch" in entry:
+                built["faults"].add(Path(str(entry["patch"])).stem)
 
         for include in as_list(config.get("include", []), f"{path}: include"):
             queue.append(Path(root) / include)
@@ -161,17 +164,13 @@ def read_configuration(config_path, root):
     return built
 
 
-def normal_path(path):
-    return Path(str(path)).as_posix().removeprefix("./")
-
-
 def is_built(item, built, root):
     if not item.has_signs:
         return False
     return (all(name in built["cells"] for name in item.cells)
             and all(name in built["benches"] for name in item.benches)
             and all((Path(root) / name).is_file() for name in item.files)
-            and (not item.patch or item.patch in built["patches"]))
+            and (not item.fault or item.fault in built["faults"]))
 
 
 # ------------------------------------------------------------------

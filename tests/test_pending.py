@@ -58,6 +58,18 @@ def test_malformed_rows():
     ]
 
 
+# A fault with a name and a build that damages a built file, and no patch, is built.
+def test_named_fault_without_patch(tmp_path):
+    config = tmp_path / "library.toml"
+    config.write_text(LIBRARY.read_text() + '\n[[fault]]\nname = "ring_delay_halved"\nbuild = "true"\n'
+                      'fails = "spec:ring_period"\n')
+    pending = tmp_path / "clean.pending"
+    pending.write_text((CASES / "clean.pending").read_text())
+    assert check(pending, config, root=CASES) == [
+        "brief:fault:ring_delay_halved: the item is built, so its row must be removed",
+    ]
+
+
 def test_missing_pending(tmp_path):
     problems = check(tmp_path / "pending", LIBRARY, root=CASES)
     assert len(problems) == 1 and "there is no such file" in problems[0]

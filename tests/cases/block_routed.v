@@ -1,0 +1,16 @@
+// ------------------------------------------------------------------
+// block_routed.v    the same block after routing, kit buffers added
+// ------------------------------------------------------------------
+
+module case_block (a, b, c, clk, y, q, x);
+  input a, b, c, clk;
+  output y, q, x;
+  wire n1;
+
+  (* src = "case.v:9" *)
+  idv_maj3_1 vote (.A(a), .B(b), .C(c), .Y(y));
+  idv_dfftmr_1 \chain_stage[0].register  (.D(a), .CLK(clk), .Q(q));
+  idv_tfilt_s_1 filter (.A(b), .X(n1));
+  sg13g2_buf_1 _4_ (.A(n1), .X(x));
+  sg13g2_buf_4 clkbuf_0_clk (.A(clk), .X(clk_buffered));
+endmodule
