@@ -283,9 +283,63 @@ The limits are 0.9 and 1.1 times the stated width, between which the measured wi
 
 The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 153.4 ps and 147.0 ps at tt and 252.5 ps and 235.1 ps at ss, so spec:tfilt_s_blocked catches it.
 
-A filter has the function and pins of sg13g2_buf_1, so a flow could remove it, swap it or insert it. The Liberty therefore gives it the footprint idv_tfilt_s, which no kit cell has, and marks it dont_use. The ihp-sg13g2 platform sets MATCH_CELL_FOOTPRINT, so that repair steps swap a cell only for one of the same footprint, and dont_use keeps every repair step from inserting a filter. A flow must also apply set_dont_touch to every filter instance before its floorplan step, because remove_buffers, which the floorplan and global placement steps call, treats a filter as a buffer. In OpenROAD this is the command below, which the project does not run yet. The block of the shuttle test structure will apply it.
+A filter has the function and pins of sg13g2_buf_1, so a flow could remove it, swap it or insert it. The Liberty therefore gives it the footprint idv_tfilt_s, which no kit cell has, and marks it dont_use. The ihp-sg13g2 platform sets MATCH_CELL_FOOTPRINT, so that repair steps swap a cell only for one of the same footprint, and dont_use keeps every repair step from inserting a filter. A flow must also apply set_dont_touch to every filter instance before its floorplan step, because remove_buffers, which the floorplan and global placement steps call, treats a filter as a buffer. In OpenROAD this is the command below, which the shuttle block of section 7 runs from block/dont_touch.tcl.
 
 ::
 
+    set_dont_touch [get_cells -hierarchical -filter "ref_name == idv_tfilt_s_1"]
+
+global_connect, which the platform's power grid step calls, leaves out every instance that is dont_touch, so the supply pins of a filter stay unconnected and the block fails LVS. The hook therefore joins the supply pins with add_global_connection and global_connect before it sets dont_touch.
+
+7. Shuttle test block
+=====================
+
+The shuttle test block, shuttle in block/shuttle.v, places and routes the row cells with OpenROAD-flow-scripts on the kit's stock ihp-sg13g2 platform. `make block` runs the flow into build/block, and `make test` runs it after `make lib` and before the sign-off. The flow takes the LEF and GDS of build/ and the project's Liberty of build/lib, and its settings are in block/config.mk. The contents of the block are listed below.
+
+===============================  ==============  =====  ==========================================================
+part                             cell            count  connection
+===============================  ==============  =====  ==========================================================
+ring, first stage                idv_mai3_1      1      A from the last stage, B from ring_enable, C tied low
+ring, other stages               idv_mai3_1      10     A from the stage before, B tied high, C tied low
+ring output buffer               sg13g2_buf_1    1      from the last stage to ring_out
+register chain                   idv_dfftmr_1    32     chain_d to chain_q, each Q to the next D, CLK on chain_clk
+voter                            idv_maj3_1      1      vote_a, vote_b and vote_c to vote_y
+filter                           idv_tfilt_s_1   1      filter_a to filter_x
+===============================  ==============  =====  ==========================================================
+
+The platform's settings are kept, tracks and MATCH_CELL_FOOTPRINT included. block/config.mk sets only the design's files, the project's views, a core utilisation of 30 %, a placement density of 0.6 and the hook PRE_FLOORPLAN_TCL, block/dont_touch.tcl. The hook sets dont_touch on the filter and on the ring's stages and output nets, so that the ring bench finds the wires that each stage drives as routed. The flip-flops are left free, because clock tree synthesis must move their CLK pins. The clock chain_clk has a period of 5 ns in block/shuttle.sdc, and the voter and filter paths are bounded to 2 ns. Kit cells are added by the flow only for the clock tree, the ties, the port buffers and the fill.
+
+After the flow, identicalvoter/block/instances.py compares the project's instances of the synthesised netlist with those of the routed one, by instance name and master, and fails on any difference. identicalvoter/block/slack.py then times the routed netlist with OpenSTA, the kit's Liberty and the project's at each corner, with the routed parasitics. signoff's routed check runs the kit's DRC deck and LVS on the routed GDS. The results are listed below, from `make block` and `signoff run signoff/identicalvoter.toml --only routed,spec` at commit 71bac55.
+
+=====================================  ===========================
+figure                                 value
+=====================================  ===========================
+die area                               27,927 um2
+core area                              16,903 um2
+core utilisation                       32.1 %
+project instances kept                 45 of 45
+worst setup slack, tt and ss           1.518 ns and 1.217 ns
+worst hold slack, tt and ss            0.256 ns and 0.407 ns
+routed check                           no DRC violation, LVS match
+=====================================  ===========================
+
+The ring bench, identicalvoter/studies/ring.py, simulates the ring from the netlist of idv_mai3_1 that `signoff extract` writes, with the resistors and capacitors of the ring's nets from the routed SPEF. A coupling capacitor to another net of the ring joins the two nets, and one to any other net goes to ground. The last stage also drives the kit's sg13g2_buf_1 from its SPICE netlist. The enable rises at 0.5 ns, and the period is the mean of the last four periods of the first stage's output within 30 ns. The prediction is 2N t_p, the sum of the rise and fall delays of every stage, from the arc A to Y when B&!C of the project's Liberty of the corner. Each stage's load is its net's wire capacitance and the capacitance of the pins on it, and its input slew is the output slew of the stage before, found by iterating round the ring to a fixed point. The bench prints period_error_pct, the distance of the prediction from the simulated period as a share of it, which the specification row ring_period holds within 5 %. The results of the same run are listed below.
+
+======  ==============  ===============  =================
+corner  period          predicted        period_error_pct
+======  ==============  ===============  =================
+tt      2.431 ns        2.371 ns         2.48
+ss      3.970 ns        3.852 ns         2.95
+======  ==============  ===============  =================
+
+The fault ring_delay_halved, tests/faults/ring_delay_halved.py, halves the A to Y delay tables of idv_mai3_1 in the built Liberty of both corners. With the fault's build run on build/lib at commit 71bac55, `signoff sim signoff/identicalvoter.toml ring --corner tt` gave a prediction of 1.185 ns against the simulated 2.431 ns, an error of 51.2 %, so spec:ring_period catches it. tests/test_ring.py checks the prediction against hand calculations of a three-stage ring, one with constant slews and one at the fixed point of slews that depend on each other.
+
+A user's flow keeps the project's instances with the platform's MATCH_CELL_FOOTPRINT and the hook below before the floorplan step, as block/dont_touch.tcl has it.
+
+::
+
+    add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+    add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+    global_connect
     set_dont_touch [get_cells -hierarchical -filter "ref_name == idv_tfilt_s_1"]
 

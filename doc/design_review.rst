@@ -21,11 +21,11 @@ R1         The characterisation and upset searches   serious   Runs and core-min
                                                                5 %, and each search loads the models
                                                                once.
 
-R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal3 tracks over     idv_dfftmr_1 clean in drc, lvs and  partly: idv_dfftmr_1
-           had no free layer, so the cell could not            each flip-flop carries the crossing nets,   lef, and routed in the block.       passes drc, lvs,
-           be routed.                                          packed by z3 as intervals. The plan put                                         abutment, lef and pex,
-                                                               the band on Metal2, which the copies need                                       the block is not built
-                                                               themselves, finding G1 of section 5.                                            yet
+R2         Nets that cross a copy of idv_dfftmr_1    serious   A band of horizontal Metal3 tracks over     idv_dfftmr_1 clean in drc, lvs and  covered by drc, lvs,
+           had no free layer, so the cell could not            each flip-flop carries the crossing nets,   lef, and routed in the block.       abutment, lef, pex and
+           be routed.                                          packed by z3 as intervals. The plan put                                         the routed check of the
+                                                               the band on Metal2, which the copies need                                       shuttle block
+                                                               themselves, finding G1 of section 5.
 
 R3         A Metal1 solve that stopped at its limit  serious   Each cell is routed by a fixed sequence of  Unit tests with one case that       covered by
            gave unknown, which failed the cell                 solves. An unsat or stopped solve passes    routes only with Metal2 and one     tests/test_route.py
@@ -36,18 +36,18 @@ R4         One voter closing the slave loops of all  serious   Each copy closes 
            three copies of idv_dfftmrfb_1 flipped              of its own, Q comes from a fourth voter,    and upset_dfftmrfb_corrected.
            every copy on a single strike.                      and every loop voter is struck.
 
-R5         Interpolation over a coarse first table   serious   The table indices are dense at the low      Spec row ring_period, the halved-   not built yet
+R5         Interpolation over a coarse first table   serious   The table indices are dense at the low      Spec row ring_period, the halved-   covered by
            interval missed a ring stage's delay by             end, and only the first stage is gated,     delay fault and a unit test of the
            8 % to 12 %, and the ring started from              with the other B inputs high.               prediction.
            its symmetric state.
 
-R6         Liberty ranges taken from a block that    minor     The indices are fixed in the source over    signoff's liberty and arcs checks.  not built yet
+R6         Liberty ranges taken from a block that    minor     The indices are fixed in the source over    signoff's liberty and arcs checks.  covered by
            does not exist on a clean clone, and far            the kit's range, with max_transition and
            below the loads of idv_maj3_4.                      max_capacitance at the top indices.
 
-R7         The plan claimed that the block's tracks  minor     The platform's stock tracks are kept, and   The template test, which reads the  partly: the template
-           met the pins, but the platform's Metal2             pins are at least as wide as the kit's.     tracks from the platform, and       test runs, the routed
-           pitch of 0.42 um meets a pin in one                                                             signoff's routed check.             check is not built yet
+R7         The plan claimed that the block's tracks  minor     The platform's stock tracks are kept, and   The template test, which reads the  covered by
+           met the pins, but the platform's Metal2             pins are at least as wide as the kit's.     tracks from the platform, and
+           pitch of 0.42 um meets a pin in one                                                             signoff's routed check.
            placement of seven.
 
 R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        partly: the build report
@@ -74,7 +74,7 @@ not taken  The idv_mai3_1 area bound of 21.77 um2    none      No change. sg13g2
 3. Second review of the plan
 ============================
 
-A second review of the plan found three more cases, listed below. Case 1 is built, and only a part of case 2. The pass rule of case 1 is identicalvoter/models/capture.py, which tests/test_capture.py tests with a copy that misses while Q is right and with unequal settling delays in both orders. The setup, hold and pulse-width searches of identicalvoter/models/sequential.py judge every point by it, so the constraint tables of idv_dfftmr_1 in lib/tt and lib/ss are found under it, and tests/test_sequential.py::test_setup_against_own_runs checks one such search against runs of its own deck. Recovery and removal have no cell yet, because no flip-flop of the library has a reset. In case 2 each cell family has its own footprint and idv_tfilt_s_1 is dont_use. Each open case is held by the pending row named in the table.
+A second review of the plan found three more cases, listed below. Cases 1 and 2 are built. The pass rule of case 1 is identicalvoter/models/capture.py, which tests/test_capture.py tests with a copy that misses while Q is right and with unequal settling delays in both orders. The setup, hold and pulse-width searches of identicalvoter/models/sequential.py judge every point by it, so the constraint tables of idv_dfftmr_1 in lib/tt and lib/ss are found under it, and tests/test_sequential.py::test_setup_against_own_runs checks one such search against runs of its own deck. Recovery and removal have no cell yet, because no flip-flop of the library has a reset. In case 2 each cell family has its own footprint and idv_tfilt_s_1 is dont_use, the shuttle block sets dont_touch on the filter before its floorplan, and identicalvoter/block/instances.py compares the project's instances of its synthesised and routed netlists, which tests/test_instances.py tests with a missing filter and a swapped voter. Each open case is held by the pending row named in the table.
 
 ====  ================================================  ================================================  ====================================
 case  failing case                                      fix                                               pending row
@@ -83,7 +83,7 @@ case  failing case                                      fix                     
       limits judged only at Q pass while the voter
       hides a copy that failed to capture.
 
-2     The Liberty presents a filter as a plain buffer   The filters and hardened flip-flops are marked    brief:review:dont_touch
+2     The Liberty presents a filter as a plain buffer   The filters and hardened flip-flops are marked    none, built
       and a hardened flip-flop as a plain one, so the   dont_use and dont_touch in the Liberty and the
       flow may remove, swap or insert them.             block.
 
@@ -100,10 +100,10 @@ A fourth review, of the plan as updated after the second review and the first tw
 ====  ================================================  ================================================  ========================================
 case  failing case                                      fix                                               state
 ====  ================================================  ================================================  ========================================
-U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      partly: the voters and idv_tfilt_s_1
-      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     have their own footprints and the
-      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,    filter is dont_use, the block is not
-      a block with dont_touch flip-flops never          and the instances of the synthesised and routed   built, held by brief:review:dont_touch
+U1    Clock tree synthesis on the installed OpenROAD    Each cell family has its own cell_footprint,      covered by the shuttle block, whose
+      stops with ODB-0370 on a dont_touch flip-flop,    which MATCH_CELL_FOOTPRINT makes every repair     flow sets dont_touch on the filter and
+      and hold repair with RSZ-3009 on its output, so   step respect. Only the filters are dont_touch,    the ring, not on the flip-flops, and
+      a block with dont_touch flip-flops never          and the instances of the synthesised and routed   whose instances are compared
       reaches routing.                                  netlists are compared.
 
 U2    Generating the ten cells and the rebuilds under   Each distinct slice is solved once and placed     covered by the build report of
@@ -138,7 +138,7 @@ Four generator changes were later tried on scratch copies of the generator at co
 
 A copy does route with the generator of commit 431d2c7 when split gate lines are off and the band trunks of section 4 are allowed inside the copy. This was run with a scratch script that calls the generator's own functions with those two settings, on the copy with its feedback PMOS XIP2 and XIP4 widened from 0.42 um to 0.64 um. The sixth placement order routed, 11.04 um wide, and its GDS passed drc, lvs, abutment, lef, original and pex of signoff in a scratch configuration. The copy then puts cn on the Metal2 track at 1.20 um, m and sb on the track at 1.88 um and cp on the track at 2.56 um, which are the three tracks that section 4.4 of the plan reserves for the nets that cross a copy. Only the Metal2 tracks at 0.52 um and 3.24 um stay free over a copy, enough for D and CLK but not for a copy output on its way to the voter. With the feedback PMOS at 0.42 um, the first eight orders did not route. The plan must therefore choose where the crossing nets run, for example the copy outputs on Metal3, before idv_dfftmr_1 can be drawn.
 
-The project has taken the band to Metal3. The copies keep the Metal2 band trunks of section 4 inside them and route with plain gate lines, and the nets between slices (D, CLK and the three copy outputs) run on horizontal Metal3 tracks over the cell, each reached from its slice through a Via1, a Metal2 pad and a Via2. Section 4 of the identicalvoter datasheet describes the taps and the z3 solves that place them. The cost is Metal3 over the cell, which the LEF marks as an obstruction on the band rows, so that the block's router has fewer Metal3 tracks over a flip-flop. Whether the block still routes is shown by the shuttle block, which is not built yet. The feedback PMOS XIP2 and XIP4 stay at 0.64 um, the width at which the copy routed. The split gate lines of a switch pair still do not route, which the pending row brief:generator:split_switch_pairs keeps open.
+The project has taken the band to Metal3. The copies keep the Metal2 band trunks of section 4 inside them and route with plain gate lines, and the nets between slices (D, CLK and the three copy outputs) run on horizontal Metal3 tracks over the cell, each reached from its slice through a Via1, a Metal2 pad and a Via2. Section 4 of the identicalvoter datasheet describes the taps and the z3 solves that place them. The cost is Metal3 over the cell, which the LEF marks as an obstruction on the band rows, so that the block's router has fewer Metal3 tracks over a flip-flop. The shuttle block of section 7 of the datasheet routes 32 of these flip-flops with the platform's stock settings, and its GDS passes the routed check. The feedback PMOS XIP2 and XIP4 stay at 0.64 um, the width at which the copy routed. The split gate lines of a switch pair still do not route, which the pending row brief:generator:split_switch_pairs keeps open.
 
 G2. A strap could end on too little Metal1 (fixed). The lower end of a Metal2 strap stands on a contact, and its Metal1 was only the contact landing and the via landing, about 0.06 um2 against the 0.09 um2 of rule M1.d. The voters use no strap, so the fault first showed on a trial layout of idv_tfilt_s_1, where signoff's drc reported it. The via landing over a contact now runs 0.215 um above and below the row, enough for the area on its own. The router keeps the rows above and below every via free of other nets and counts the tall landing against the nodes of those rows in the next columns. The drc check of idv_tfilt_s_1 covers it.
 

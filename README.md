@@ -13,9 +13,11 @@ make
 make test
 ```
 
-The first builds the library, the GDS and the LEF of every cell, under build/. It creates the virtual environment .venv and installs the pinned Python packages of pyproject.toml on its first run. The second is the test command that continuous integration calls. It runs the unit tests, rebuilds every cell and runs the sign-off. It then prints the open items and the wall time and core count of every step. The kit is taken from PDK_ROOT, which defaults to /opt/pdk.
+The first builds the library, the GDS and the LEF of every cell, under build/. It creates the virtual environment .venv and installs the pinned Python packages of pyproject.toml on its first run. The second is the test command that continuous integration calls. It runs the unit tests, rebuilds every cell, characterises it, routes the shuttle test block and runs the sign-off. It then prints the open items and the wall time and core count of every step. The kit is taken from PDK_ROOT, which defaults to /opt/pdk.
 
 The Liberty and Verilog views are built by `make lib`, which is run after `make` and which `make test` runs before the sign-off. It extracts every cell, characterises it in ngspice at each corner and writes build/lib/CORNER/identicalvoter_CORNER.lib and build/verilog/CELL.v. Each corner's characterisation prints its ngspice sessions, runs and core-minutes for every cell. The committed copies in lib/ and verilog/ are compared with these files by the rebuilt check of the sign-off.
+
+The shuttle test block, block/shuttle.v, is placed and routed by `make block`, which `make test` runs after `make lib` and before the sign-off. It runs OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow, into build/block. It then compares the project's instances of the synthesised and the routed netlists and prints the worst setup and hold slack at each corner. The sign-off's routed check and its ring bench read the routed block.
 
 The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs after the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
 
@@ -30,6 +32,8 @@ The tools below are used where they are installed and are not installed by the p
 | Magic | extraction for LVS and parasitics |
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck |
+| OpenROAD-flow-scripts, Yosys, OpenROAD | placement and routing of the shuttle test block |
+| OpenSTA | timing of the routed shuttle test block |
 
 The Python packages (ortools, z3-solver, klayout, liberty-parser and pytest) are pinned in pyproject.toml and need Python 3.11 or newer.
 
