@@ -95,7 +95,78 @@ def test_period_of_a_square_wave():
     assert ring.period_of(spice.Waves(time, {"first": first}), 1.2) == pytest.approx(1.3e-9, rel=1e-3)
 
 
+# PERIODS whole periods need PERIODS + 2 rising crossings after the enable, the first
+# of which may come from the start.
+@pytest.mark.parametrize("rises, passes", [(ring.PERIODS + 2, True), (ring.PERIODS + 1, False)])
+def test_crossings_just_at_and_short_of_the_count(rises, passes):
+    time  = np.linspace(0, ring.STOP, 30001)
+    since = time - ring.ENABLE_AT - 0.5e-9
+    first = np.where((since > 0) & (since < rises * 1e-9 - 0.25e-9) & ((since % 1e-9) > 0.5e-9), 1.2, 0.0)
+    waves = spice.Waves(time, {"first": first})
+    if passes:
+        assert ring.period_of(waves, 1.2) == pytest.approx(1e-9, rel=1e-3)
+    else:
+        with pytest.raises(RingError, match=f"rises {rises} times"):
+            ring.period_of(waves, 1.2)
+
+
+def test_swing_short_of_a_rail_fails():
+    time  = np.linspace(0, 10e-9, 10001)
+    first = np.where((time % 1.3e-9) < 0.65e-9, 1.07, 0.0)
+    with pytest.raises(RingError, match="rail to rail"):
+        ring.period_of(spice.Waves(time, {"first": first}), 1.2)
+
+
 def test_ring_that_does_not_oscillate_fails():
     time = np.linspace(0, ring.STOP, 1001)
     with pytest.raises(RingError, match="does not oscillate"):
         ring.period_of(spice.Waves(time, {"first": np.full_like(time, 1.2)}), 1.2)
+
+
+# ------------------------------------------------------------------
+# The bench's deck against a deck of its own
+# ------------------------------------------------------------------
+
+STAND_IN = """.subckt idv_mai3_1 A B C Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+.ends idv_mai3_1
+"""
+
+
+# The three-stage case ring, with an inverter standing in for each stage, is simulated
+# from the bench's deck and from a deck of its own that lumps each net's capacitance
+# and measures the period with meas. The two gave 304.9 ps and 300.4 ps when the test
+# was written, and the bench's deck without the wire capacitance gave 180.4 ps.
+def test_deck_against_an_own_deck(pdk_root, tmp_path):
+    corner = spice.read_corners(ROOT / "signoff" / "identicalvoter.limits.toml")["tt"]
+    vdd    = corner.vdd
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(spice.model_lines(corner, pdk_root) + [f".temp {corner.temperature:g}",
+                                                                     f".param vdd={vdd:g}"]) + "\n")
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(STAND_IN)
+    kit = pdk_root / ring.KIT_SPICE
+
+    # the bench's deck
+    nets   = spef.read(CASE)
+    stages = ring.ring_of(nets, "ring", "ring_0")
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    spice.write_spiceinit(folder, pdk_root)
+    spice.run(ring.deck_text(stages, nets, header, netlist, kit, "ring_0", vdd), folder, "ring")
+    found = ring.period_of(spice.read_waves(folder / "ring.txt", ["first"], ring.STOP), vdd)
+
+    # the own deck: 3, 2 and 4 fF on the nets, and the buffer on the last
+    folder = tmp_path / "own"
+    folder.mkdir()
+    spice.write_spiceinit(folder, pdk_root)
+    body = [f".include {netlist}", f".include {kit}", f"vdd vdd 0 {vdd}",
+            "x0 n2 vdd 0 n0 vdd 0 idv_mai3_1", "x1 n0 vdd 0 n1 vdd 0 idv_mai3_1", "x2 n1 vdd 0 n2 vdd 0 idv_mai3_1",
+            "xb out n2 vdd 0 sg13g2_buf_1", "c0 n0 0 3f", "c1 n1 0 2f", "c2 n2 0 4f", ".ic v(n0)=0",
+            spice.transient_options(vdd)]
+    control = [f"tran {ring.TIME_STEP} {ring.STOP}",
+               f"meas tran first when v(n0)={vdd / 2} rise=3", f"meas tran last when v(n0)={vdd / 2} rise=7",
+               "let period = (last - first) / 4", "print period"]
+    log = spice.run(spice.deck("own ring deck", corner, pdk_root, body, control), folder, "own").log
+    assert found == pytest.approx(spice.printed_values(log, ["period"])["period"], rel=0.03)
