@@ -38,7 +38,7 @@ export STEP_TIMES := build/steps.txt
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all lib block unit signoff compare test $(CELL_TARGETS)
+.PHONY: all lib block unit signoff compare bench-generate test $(CELL_TARGETS)
 
 # ------------------------------------------------------------------
 # Library
@@ -125,6 +125,15 @@ compare: $(STAMP)
 	$(STEP) compare-extract signoff extract $(CONFIG) $(COMPARE_CELLS)
 	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
 	$(STEP) compare-flipflop $(PYTHON) -m identicalvoter.studies.compare_flipflop --report $(FLIPFLOP_REPORT)
+
+# ------------------------------------------------------------------
+# Generator benchmark
+# ------------------------------------------------------------------
+
+# Not run by make test. Every cell is built with this tree's generator and with that of
+# the baseline commit, one build a core, and doc/reports/generator_speed.md is written.
+bench-generate: $(STAMP)
+	$(STEP) bench-generate $(PYTHON) -m identicalvoter.studies.generator_speed
 
 # ------------------------------------------------------------------
 # Whole test
