@@ -13,8 +13,8 @@ from identicalvoter.studies.reports import CompareError
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-# The two build reports in tests/cases were written by identicalvoter.layout.build in a
-# `make all` of this tree at commit 077c03d, and copied there unchanged.
+# The two build reports in tests/cases were written by identicalvoter.layout.build for
+# this tree in `make bench-generate` at commit 507097d, and copied there unchanged.
 
 
 # ------------------------------------------------------------------
@@ -23,13 +23,13 @@ CASES = ROOT / "tests" / "cases"
 
 def test_report_of_a_cell():
     found = generator_speed.read_report(CASES / "build_report_maj3.txt", "idv_maj3_1")
-    assert found == Build("idv_maj3_1", 5.28, 5, 98.6, None, 81)
+    assert found == Build("idv_maj3_1", 5.28, 5, 107.5, None, 81)
 
 
 # Orders are counted over the slices, and the costs of the slices are summed.
 def test_report_of_a_cell_of_slices():
     found = generator_speed.read_report(CASES / "build_report_dfftmr.txt", "idv_dfftmr_1")
-    assert (found.orders, found.seconds, found.final_cost) == (12, 712.4, 74 + 245)
+    assert (found.orders, found.seconds, found.final_cost) == (12, 701.1, 74 + 245)
 
 
 def test_first_cost_is_read_where_given(tmp_path):
@@ -39,8 +39,8 @@ def test_first_cost_is_read_where_given(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("all solves                          98.6 s", "all solves                          x s", "as 'x'"),
-    ("cpu time    all solves                          98.6 s\n", "", "0 values of the CPU time"),
+    ("all solves                         107.5 s", "all solves                         x s", "as 'x'"),
+    ("cpu time    all solves                         107.5 s\n", "", "0 values of the CPU time"),
     ("cost 81", "cost none", "no routing cost"),
 ])
 def test_garbled_report_fails(tmp_path, old, new, message):
