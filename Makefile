@@ -68,10 +68,12 @@ lib: $(STAMP)
 # ------------------------------------------------------------------
 
 # Run after lib, on the LEF, GDS and Liberty that all and lib leave. The flow starts from
-# an empty folder, so that a failed run leaves no routed block behind.
+# an empty folder, so that a failed run leaves no routed block behind. Its own make runs
+# one job at a time, because under -j it looks for a floorplan file before writing it.
+# Its tools take the cores that NUM_CORES gives them.
 block: $(STAMP)
 	rm -rf $(BLOCK_WORK)
-	$(STEP) block $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK))
+	$(STEP) block $(MAKE) -j 1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK))
 	$(STEP) instances $(PYTHON) -m identicalvoter.block.instances $(BLOCK_RESULTS)/1_2_yosys.v \
 	    $(BLOCK_RESULTS)/6_final.v --liberty build/lib/tt/identicalvoter_tt.lib --top shuttle
 	$(STEP) slack bash -o pipefail -c '$(PYTHON) -m identicalvoter.block.slack $(BLOCK_RESULTS) \

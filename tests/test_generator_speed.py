@@ -32,9 +32,10 @@ def test_report_of_a_cell_of_slices():
     assert (found.orders, found.seconds, found.final_cost) == (12, 701.1, 74 + 245)
 
 
-def test_first_cost_is_read_where_given(tmp_path):
+@pytest.mark.parametrize("line", ["first cost  95\n", "first cost  95, the sum over the solved slices\n"])
+def test_first_cost_is_read_where_given(tmp_path, line):
     path = tmp_path / "report.txt"
-    path.write_text((CASES / "build_report_maj3.txt").read_text() + "first cost  95\n")
+    path.write_text((CASES / "build_report_maj3.txt").read_text() + line)
     assert generator_speed.read_report(path, "idv_maj3_1").first_cost == 95
 
 

@@ -25,7 +25,7 @@ ORDER = re.compile(r"^cpu time\s+(?:slice \d+ )?order \d+ placement\s", re.MULTI
 COST  = re.compile(r"\bcost (\d+)\b")
 SOLVES = re.compile(r"^cpu time\s+all solves\s+(\S+) s\s*$", re.MULTILINE)
 WIDTH  = re.compile(r"^width\s+(\S+) um", re.MULTILINE)
-FIRST  = re.compile(r"^first cost\s+(\d+)\s*$", re.MULTILINE)
+FIRST  = re.compile(r"^first cost\s+(\d+)\b", re.MULTILINE)
 
 
 # ------------------------------------------------------------------
