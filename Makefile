@@ -38,7 +38,8 @@ export STEP_TIMES := build/steps.txt
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all lib block unit signoff compare bench-generate test $(CELL_TARGETS)
+.PHONY: all lib block unit signoff routed-signoff compare compare-netlists compare-reports bench-generate test \
+        $(CELL_TARGETS)
 
 # ------------------------------------------------------------------
 # Library
@@ -116,15 +117,24 @@ signoff:
 	    *)                               exit 1 ;; \
 	esac
 
+# The block and then the sign-off that reads it
+routed-signoff:
+	$(MAKE) block && $(MAKE) signoff
+
 # ------------------------------------------------------------------
 # Comparison with the kit
 # ------------------------------------------------------------------
 
 # Run after all, on the GDS that it leaves. The old reports are removed first, so that a
 # failed comparison leaves no report behind.
-compare: $(STAMP)
+compare: compare-netlists
+	$(MAKE) compare-reports
+
+compare-netlists: $(STAMP)
 	rm -f $(COMPARE_REPORT) $(FLIPFLOP_REPORT)
 	$(STEP) compare-extract signoff extract $(CONFIG) $(COMPARE_CELLS)
+
+compare-reports: $(STAMP)
 	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
 	$(STEP) compare-flipflop $(PYTHON) -m identicalvoter.studies.compare_flipflop --report $(FLIPFLOP_REPORT)
 
@@ -141,12 +151,16 @@ bench-generate: $(STAMP)
 # Whole test
 # ------------------------------------------------------------------
 
-# The unit tests run beside the cells under -j. The flip-flop's generation holds one
-# core for longest, and the tests take the other while it does.
+# Steps run side by side under -j where one of them leaves a core idle. The flip-flop's
+# generation holds one core for longest, and the unit tests take the other while it does.
+# The comparisons run beside the block and the sign-off, whose faults rebuild the
+# flip-flop on one core. The comparisons' netlists are extracted before the sign-off
+# starts, so that no two signoff commands run at once.
 test:
 	mkdir -p $(dir $(STEP_TIMES))
 	rm -f $(STEP_TIMES)
-	$(MAKE) unit all && $(MAKE) lib && $(MAKE) block && $(MAKE) signoff && $(MAKE) compare || status=$$?; \
+	$(MAKE) unit all && $(MAKE) lib && $(MAKE) compare-netlists && \
+	    $(MAKE) routed-signoff compare-reports || status=$$?; \
 	echo; \
 	echo "worst slack of the shuttle block, from $(BLOCK_SLACK)"; \
 	cat $(BLOCK_SLACK) 2> /dev/null || echo "the block was not timed"; \
