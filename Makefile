@@ -38,8 +38,7 @@ export STEP_TIMES := build/steps.txt
 
 CELL_TARGETS := $(addprefix cell-,$(CELLS))
 
-.PHONY: all lib block unit signoff routed-signoff compare compare-netlists compare-reports bench-generate test \
-        $(CELL_TARGETS)
+.PHONY: all lib block unit signoff compare compare-netlists compare-reports bench-generate test $(CELL_TARGETS)
 
 # ------------------------------------------------------------------
 # Library
@@ -117,10 +116,6 @@ signoff:
 	    *)                               exit 1 ;; \
 	esac
 
-# The block and then the sign-off that reads it
-routed-signoff:
-	$(MAKE) block && $(MAKE) signoff
-
 # ------------------------------------------------------------------
 # Comparison with the kit
 # ------------------------------------------------------------------
@@ -153,14 +148,14 @@ bench-generate: $(STAMP)
 
 # Steps run side by side under -j where one of them leaves a core idle. The flip-flop's
 # generation holds one core for longest, and the unit tests take the other while it does.
-# The comparisons run beside the block and the sign-off, whose faults rebuild the
-# flip-flop on one core. The comparisons' netlists are extracted before the sign-off
-# starts, so that no two signoff commands run at once.
+# The comparisons run beside the sign-off, whose faults rebuild the flip-flop on one
+# core, and not beside the block, which keeps both cores busy. Their netlists are
+# extracted before the sign-off starts, so that no two signoff commands run at once.
 test:
 	mkdir -p $(dir $(STEP_TIMES))
 	rm -f $(STEP_TIMES)
-	$(MAKE) unit all && $(MAKE) lib && $(MAKE) compare-netlists && \
-	    $(MAKE) routed-signoff compare-reports || status=$$?; \
+	$(MAKE) unit all && $(MAKE) lib && $(MAKE) block && $(MAKE) compare-netlists && \
+	    $(MAKE) signoff compare-reports || status=$$?; \
 	echo; \
 	echo "worst slack of the shuttle block, from $(BLOCK_SLACK)"; \
 	cat $(BLOCK_SLACK) 2> /dev/null || echo "the block was not timed"; \

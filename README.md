@@ -19,7 +19,7 @@ The Liberty and Verilog views are built by `make lib`, which is run after `make`
 
 The shuttle test block, block/shuttle.v, is placed and routed by `make block`, which `make test` runs after `make lib` and before the sign-off. It runs OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow, into build/block. It then compares the project's instances of the synthesised and the routed netlists and prints the worst setup and hold slack at each corner. The sign-off's routed check and its ring bench read the routed block.
 
-The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the shuttle block and the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
+The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
 
 ## 3. Tools
 
