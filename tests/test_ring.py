@@ -49,6 +49,13 @@ def test_pins_not_joined_by_resistors_fail():
         ring.wires(nets, stages, ring.NodeNames())
 
 
+def test_load_of_another_master_fails(pdk_root):
+    stages = [ring.Stage("ring_0", "ring[0]", (("other:A", "sg13g2_inv_1"),))]
+    with pytest.raises(RingError, match="other:A on net ring\\[0\\] is no load that the bench models"):
+        ring.stage_loads(stages, spef.read(CASE), ROOT / "lib" / "tt" / "identicalvoter_tt.lib",
+                         pdk_root / ring.KIT_LIB / ring.KIT_LIBERTY["tt"])
+
+
 # ------------------------------------------------------------------
 # Prediction against a hand calculation
 # ------------------------------------------------------------------

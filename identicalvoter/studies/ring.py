@@ -13,13 +13,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from identicalvoter.block import spef
+from identicalvoter.block.slack import KIT_LIBERTY
 from identicalvoter.models import spice
 
 STAGE_CELL  = "idv_mai3_1"
 SIDE_STATE  = "B&!C"
 KIT_SPICE   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LIB     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 # The enable rises at ENABLE_AT. The period is the mean of the last PERIODS whole
 # periods of the first stage's output, by its rising crossings of half of vdd.
@@ -289,6 +289,9 @@ def stage_loads(stages, nets, liberty_path, kit_liberty_path):
                    "sg13g2_buf_1": pin_capacitance(kit_liberty_path, "sg13g2_buf_1", "A")}
     loads = []
     for stage in stages:
+        unknown = [node for node, master in stage.loads if master not in capacitance]
+        if unknown:
+            raise RingError(f"{', '.join(unknown)} on net {stage.net} is no load that the bench models")
         pins = [capacitance[master] for _, master in stage.loads]
         loads.append(nets[stage.net].wire_capacitance * 1e12 + sum(pins))
     return loads
