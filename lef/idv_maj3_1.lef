@@ -18,7 +18,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.315 0.78 3.315 1.96 3.745 1.96 3.745 2.01 3.905 2.01 3.905 1.96 4.535 1.96 4.535 2.01 4.695 2.01 4.695 1.75 4.535 1.75 4.535 1.8 3.905 1.8 3.905 1.75 3.745 1.75 3.745 1.8 3.545 1.8 3.545 0.78 ;
+        POLYGON 1.735 0.78 1.735 1.8 1.325 1.8 1.325 2.14 0.795 2.14 0.795 1.8 0.535 1.8 0.535 1.96 0.585 1.96 0.585 2.3 1.535 2.3 1.535 1.96 1.965 1.96 1.965 0.78 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.34 0.44 1.34 1.8 1.325 1.8 1.325 1.96 1.585 1.96 1.585 1.62 2.325 1.62 2.325 0.94 2.955 0.94 2.955 2.01 3.115 2.01 3.115 0.78 2.165 0.78 2.165 1.46 1.57 1.46 1.57 0.44 ;
+        POLYGON 3.71 0.44 3.71 1.46 3.115 1.46 3.115 0.78 2.165 0.78 2.165 2.01 2.325 2.01 2.325 0.94 2.955 0.94 2.955 1.62 3.695 1.62 3.695 1.96 3.955 1.96 3.955 1.8 3.94 1.8 3.94 0.44 ;
     END
   END B
   PIN C
@@ -34,7 +34,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.55 0.44 0.55 1.62 0.98 1.62 0.98 2.3 2.325 2.3 2.325 1.96 2.375 1.96 2.375 1.8 2.115 1.8 2.115 2.14 1.14 2.14 1.14 1.46 0.78 1.46 0.78 0.44 ;
+        POLYGON 4.5 0.44 4.5 1.46 4.14 1.46 4.14 2.14 3.165 2.14 3.165 1.8 2.905 1.8 2.905 1.96 2.955 1.96 2.955 2.3 4.3 2.3 4.3 1.62 4.73 1.62 4.73 0.44 ;
     END
   END C
   PIN Y
@@ -42,7 +42,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.19 1.07 0.19 2.14 0.155 2.14 0.155 3.32 0.385 3.32 0.385 2.14 0.35 2.14 0.35 1.07 ;
+        POLYGON 4.93 0.73 4.93 2.14 4.895 2.14 4.895 3.32 5.125 3.32 5.125 2.14 5.09 2.14 5.09 0.73 ;
     END
   END Y
   PIN VDD
@@ -63,15 +63,15 @@ MACRO idv_maj3_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 5.28 0.22 ;
-        POLYGON 4.14 0 4.14 0.78 4.09 0.78 4.09 0.94 4.35 0.94 4.35 0.78 4.3 0.78 4.3 0 ;
-        RECT 0.98 0 1.14 0.99 ;
+        POLYGON 0.98 0 0.98 0.78 0.93 0.78 0.93 0.94 1.19 0.94 1.19 0.78 1.14 0.78 1.14 0 ;
+        RECT 4.14 0 4.3 0.99 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 1.77 0.44 1.77 0.99 1.93 0.99 1.93 0.6 3.745 0.6 3.745 1.28 4.93 1.28 4.93 1.33 5.09 1.33 5.09 1.07 4.93 1.07 4.93 1.12 3.905 1.12 3.905 0.44 ;
-      POLYGON 4.93 2.43 4.93 2.48 2.955 2.48 2.955 2.82 1.72 2.82 1.72 2.98 3.115 2.98 3.115 2.64 4.93 2.64 4.93 2.69 5.09 2.69 5.09 2.43 ;
-      POLYGON 2.51 1.12 2.51 1.28 2.56 1.28 2.56 2.48 0.745 2.48 0.745 1.96 0.795 1.96 0.795 1.8 0.535 1.8 0.535 1.96 0.585 1.96 0.585 2.64 2.77 2.64 2.77 2.48 2.72 2.48 2.72 1.28 2.77 1.28 2.77 1.12 ;
+      POLYGON 1.375 0.44 1.375 1.46 0.35 1.46 0.35 1.07 0.19 1.07 0.19 1.62 1.535 1.62 1.535 0.6 3.35 0.6 3.35 0.99 3.51 0.99 3.51 0.44 ;
+      POLYGON 0.19 2.43 0.19 2.69 0.35 2.69 0.35 2.64 2.165 2.64 2.165 2.98 3.56 2.98 3.56 2.82 2.325 2.82 2.325 2.48 0.35 2.48 0.35 2.43 ;
+      POLYGON 2.51 1.12 2.51 1.28 2.56 1.28 2.56 2.48 2.51 2.48 2.51 2.64 4.695 2.64 4.695 1.96 4.745 1.96 4.745 1.8 4.485 1.8 4.485 1.96 4.535 1.96 4.535 2.48 2.72 2.48 2.72 1.28 2.77 1.28 2.77 1.12 ;
   END
 END idv_maj3_1
 

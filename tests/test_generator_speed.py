@@ -66,8 +66,23 @@ def test_ratio_is_the_tree_over_the_baseline():
     results = {("idv_maj3_1", "tree"): Build("idv_maj3_1", 5.28, 1, 20.0, 95, 81),
                ("idv_maj3_1", "baseline"): Build("idv_maj3_1", 5.28, 5, 80.0, None, 81)}
     text = generator_speed.render(results, ["idv_maj3_1"], "b028d98", "python -m x", "077c03d")
-    assert "| idv_maj3_1 | 5.28 / 5.28 | 1 / 5 | 20.0 / 80.0 | 0.25 | 95 / not reported | 81 / 81 |" in text
+    assert "| idv_maj3_1 | 5.28 / 5.28 | 1 / 5 | 20.0 / 80.0 | 0.25 | 20 | yes | 95 / not reported | 81 / 81 |" in text
     assert "at commit 077c03d" in text
+
+
+# The target of idv_maj3_1 is 20 s, so 20.1 s misses it.
+def test_time_just_past_the_target_is_a_miss():
+    results = {("idv_maj3_1", "tree"): Build("idv_maj3_1", 5.28, 1, 20.1, 95, 81),
+               ("idv_maj3_1", "baseline"): Build("idv_maj3_1", 5.28, 5, 80.0, None, 81)}
+    text = generator_speed.render(results, ["idv_maj3_1"], "b028d98", "python -m x", "077c03d")
+    assert "| 20.1 / 80.0 | 0.25 | 20 | no |" in text
+
+
+def test_cell_without_target_fails():
+    results = {("cell_nand2", "tree"): Build("cell_nand2", 2.40, 1, 1.0, 5, 5),
+               ("cell_nand2", "baseline"): Build("cell_nand2", 2.40, 1, 1.0, None, 5)}
+    with pytest.raises(CompareError, match="no target"):
+        generator_speed.render(results, ["cell_nand2"], "b028d98", "python -m x", "077c03d")
 
 
 def test_unknown_baseline_fails(tmp_path):

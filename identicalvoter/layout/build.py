@@ -12,7 +12,7 @@ from identicalvoter.layout.draw import draw, write_gds
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.lef import write_lef
-from identicalvoter.layout.place import CONFLICT_LIMIT, PlacementError, fold, place
+from identicalvoter.layout.place import CONFLICT_LIMIT, Capacity, PlacementError, fold, learn, place
 from identicalvoter.layout.recipe import RecipeError, load_recipe
 from identicalvoter.layout.rules import Rules
 from identicalvoter.layout.slices import SliceError
@@ -47,9 +47,14 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
 
     # devices whose own active holds no contact row
     narrow = {device.name for device in devices if not grid.holds_contact(device.is_pmos, device.w)}
+    band   = settings.get("METAL2_BAND", False)
+    signal = [port for port in ports if port not in route.SUPPLIES]
+    capacity = tracks(grid, devices, settings.get("MAX_COLUMNS"), band, signal, signal if pins is None else pins,
+                      taps)
 
     # placements in turn until one routes
     tried    = []
+    learnt   = []
     failures = []
     solves   = []
     for candidate in range(candidates):
@@ -59,7 +64,7 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
                               split_widths=split_widths,
                               conflict_limit=settings.get("CONFLICT_LIMIT", CONFLICT_LIMIT),
                               linearization=settings.get("LINEARIZATION_LEVEL"), narrow=narrow,
-                              edges=settings.get("EDGES", ()))
+                              edges=settings.get("EDGES", ()), capacity=capacity, learnt=learnt)
         except PlacementError as error:
             failures.append(str(error))
             break
@@ -75,14 +80,48 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
         except route.RoutingError as error:
             solves.append((f"order {candidate + 1} routing, failed", time.process_time() - start))
             failures.append(f"order {candidate}: {error}")
+            if error.core is not None:
+                learnt.append(learn(placement, problem, error.core, reach_of(problem)))
             continue
         solves.append((f"order {candidate + 1} routing", time.process_time() - start))
-        return plan, routing, candidate, attempts, solves
+        return plan, routing, candidate, attempts, solves, learnt
     raise BuildError(f"{name}: no placement of {len(tried)} routed; last: {failures[-1] if failures else 'none'}")
 
 
+# ------------------------------------------------------------------
+# Capacity and learning
+# ------------------------------------------------------------------
+
+# Tracks of the last solve of the sequence. Its Metal2 holds a passing net only where
+# the band is open, on every second row, since Metal2 of two nets keeps a row apart.
+def tracks(grid, devices, max_columns, band, ports, pins, taps):
+    rows    = len(grid.rows)
+    top     = rows - 1
+    nmos    = grid.rows_within(grid.nmos_bottom, grid.nmos_top_max)
+    pmos    = grid.rows_within(grid.pmos_bottom, grid.pmos_top_max)
+    if not nmos or not pmos:
+        raise BuildError("the device rows hold no contact row")
+    strap   = 2
+    vss     = min(min(nmos) + 1, strap if max(nmos) >= route.STRAP_ROWS else rows)
+    vdd     = min(top - max(pmos) + 1, strap if top - min(pmos) >= route.STRAP_ROWS else rows)
+    columns = grid.columns_for(max_columns or len(devices))[1]
+    return Capacity(rows=rows, metal2_tracks=(rows + 1) // 2 if band else 0, vss_rows=vss, vdd_rows=vdd,
+                    columns=columns, ports=tuple(ports), pins=tuple(pins),
+                    taps=tuple((net, count) for net, (count, _) in sorted((taps or {}).items())))
+
+
+# A net with a pin may reach every column, any other net only its span.
+def reach_of(problem):
+    def reach(net):
+        if net in problem.ports:
+            return range(problem.columns)
+        low, high = problem.spans[net]
+        return range(low, high + 1)
+    return reach
+
+
 # CPU times are printed for the budget of the plan and are never compared or gated.
-def report(cell, plan, routing, candidate, attempts, solves):
+def report(cell, plan, routing, candidate, attempts, solves, learnt):
     rows = [
         f"cell        {cell}",
         f"width       {plan.width:.2f} um ({round(plan.width / template.SITE_WIDTH)} sites)",
@@ -91,8 +130,11 @@ def report(cell, plan, routing, candidate, attempts, solves):
         f"{plan.placement.crossing} nets at most across a column, {len(plan.placement.split_columns())} split "
         f"gate columns, CP-SAT {plan.placement.status}",
         f"routed by   {routing.solve}, rlimit {routing.rlimit}, cost {routing.cost}",
+        f"first cost  {routing.first}, {routing.improved} of at most {route.IMPROVEMENTS} improvements within rlimit "
+        f"{route.IMPROVEMENT_RLIMIT}",
     ]
     rows += [f"not routed  {attempt}" for attempt in attempts]
+    rows += [f"learnt      {len(learnt)} conflicts from failed orders"]
     rows += [f"cpu time    {name:<32} {seconds:7.1f} s" for name, seconds in solves]
     rows += [f"cpu time    {'all solves':<32} {sum(seconds for _, seconds in solves):7.1f} s"]
     return "\n".join(rows) + "\n"
@@ -153,8 +195,9 @@ def generate_cell(cell, cells_folder, rules):
     if sorted(signal) != sorted(recipe.DIRECTIONS):
         raise BuildError(f"{cell}: recipe directions {sorted(recipe.DIRECTIONS)} differ from ports {sorted(signal)}")
     if not schematic.instances:
-        plan, routing, candidate, attempts, solves = generate(cell, schematic, recipe, rules)
-        return draw(plan, routing, rules), recipe, report(cell, plan, routing, candidate, attempts, solves), {}
+        plan, routing, candidate, attempts, solves, learnt = generate(cell, schematic, recipe, rules)
+        text = report(cell, plan, routing, candidate, attempts, solves, learnt)
+        return draw(plan, routing, rules), recipe, text, {}
     if schematic.devices:
         raise BuildError(f"{cell}: devices beside instances in the top subckt")
     drawing, band, band_time, pieces, solved = slices.build_slices(cell, schematic, subckts, recipe, rules, solve,

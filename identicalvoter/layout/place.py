@@ -11,11 +11,38 @@ from ortools.sat.python import cp_model
 CONFLICT_LIMIT = 200_000
 SEED           = 1
 SUPPLY_NETS    = ("VDD", "VSS")
+PIN_ROWS       = 4
 FINGER         = re.compile(r"_f\d+$")
 
 
 class PlacementError(Exception):
     pass
+
+
+# Tracks that the last solve of the routing sequence offers at a column, and the
+# resources that take them there. A supply contact takes its rows down to the rail,
+# a pin takes PIN_ROWS rows, and a tap takes a Metal2 track beside its net's Metal1.
+@dataclass(frozen=True)
+class Capacity:
+    rows:          int
+    metal2_tracks: int
+    vss_rows:      int
+    vdd_rows:      int
+    columns:       int
+    ports:         tuple = ()
+    pins:          tuple = ()
+    taps:          tuple = ()
+
+
+# A conflict of the last routing solve over some columns: the cell width, the device of
+# each row at every device column that touches them (None where the column is empty)
+# and the span of every net that reaches them. An order that repeats all of it is
+# excluded.
+@dataclass(frozen=True)
+class Learnt:
+    width:   int
+    devices: tuple
+    spans:   tuple
 
 
 @dataclass(frozen=True)
@@ -106,7 +133,7 @@ def is_switch_pair(nmos, pmos, split_widths):
 # ------------------------------------------------------------------
 
 def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, excluded=(), split_widths=None,
-          linearization=None, narrow=(), edges=()):
+          linearization=None, narrow=(), edges=(), capacity=None, learnt=(), given=None):
     nmos = [device for device in devices if not device.is_pmos]
     pmos = [device for device in devices if device.is_pmos]
     if not nmos and not pmos:
@@ -193,6 +220,11 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
             differs.append(other)
         model.AddBoolOr(differs)
 
+    # an order given in full
+    for name, (position, flip) in (given or {}).items():
+        model.Add(column[name] == position)
+        model.Add(flipped[name] == int(flip))
+
     # width
     width = model.NewIntVar(1, limit, "width")
     for device in devices:
@@ -219,6 +251,11 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
         model.AddMaxEquality(high, points)
         spans.append(high - low)
         bounds[net] = (low, high)
+
+    if capacity is not None:
+        add_capacity(model, capacity, devices, column, flipped, terminals, bounds, limit)
+    for index, conflict in enumerate(learnt):
+        add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds, limit)
 
     # routability: the most nets that pass any half column
     crossing = model.NewIntVar(0, len(bounds), "crossing")
@@ -263,3 +300,143 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
         placed = Placed(device, solver.Value(column[device.name]), bool(solver.Value(flipped[device.name])))
         placement.row(device.is_pmos)[placed.column] = placed
     return placement
+
+
+# ------------------------------------------------------------------
+# Capacity
+# ------------------------------------------------------------------
+
+# Every net that reaches a column holds one of its tracks, on Metal1 or, where the
+# band is open, on Metal2. Supplies, pins and taps hold more. Each term counts what
+# any routing must use, so the test never excludes an order that routes.
+def add_capacity(model, capacity, devices, column, flipped, terminals, bounds, limit):
+    positions = range(max(2 * limit + 1, capacity.columns))
+    demand    = {position: [] for position in positions}
+
+    def indicators(name):
+        return [model.NewBoolVar(f"{name}_{position}") for position in positions]
+
+    # nets across a column, or at their one terminal
+    for net, points in sorted(terminals.items()):
+        if net in SUPPLY_NETS or (len(points) < 2 and net not in capacity.ports):
+            continue
+        if net in bounds:
+            low, high = bounds[net]
+            for position in positions:
+                reached = model.NewBoolVar(f"reached_{net}_{position}")
+                left    = model.NewBoolVar(f"from_{net}_{position}")
+                right   = model.NewBoolVar(f"to_{net}_{position}")
+                model.Add(low >= position + 1).OnlyEnforceIf(left.Not())
+                model.Add(high <= position - 1).OnlyEnforceIf(right.Not())
+                model.AddBoolOr([left.Not(), right.Not(), reached])
+                demand[position].append(reached)
+            continue
+        present = indicators(f"at_{net}")
+        model.AddElement(points[0], present, 1)
+        for position in positions:
+            demand[position].append(present[position])
+
+    # supply contacts, NMOS to VSS and PMOS to VDD
+    for supply, pmos, rows in (("VSS", False, capacity.vss_rows), ("VDD", True, capacity.vdd_rows)):
+        present = indicators(f"contact_{supply}")
+        for device in devices:
+            if device.is_pmos != pmos:
+                continue
+            position = column[device.name]
+            flip     = flipped[device.name]
+            if device.source == supply:
+                model.AddElement(2 * position + 2 * flip, present, 1)
+            if device.drain == supply:
+                model.AddElement(2 * position + 2 - 2 * flip, present, 1)
+        for position in positions:
+            demand[position].append(rows * present[position])
+
+    # pins
+    for net in capacity.pins:
+        at  = indicators(f"pin_{net}")
+        pin = model.NewIntVar(0, len(positions) - 1, f"pin_column_{net}")
+        model.AddElement(pin, at, 1)
+        for position in positions:
+            demand[position].append((PIN_ROWS - 1) * at[position])
+
+    # taps, counted once a net where its taps share a column
+    tracks = capacity.rows
+    if capacity.metal2_tracks:
+        tracks += capacity.metal2_tracks
+        for net, count in capacity.taps:
+            at = indicators(f"tap_{net}")
+            for index in range(count):
+                tap = model.NewIntVar(0, len(positions) - 1, f"tap_column_{net}_{index}")
+                model.AddElement(tap, at, 1)
+            for position in positions:
+                demand[position].append(at[position])
+
+    for position in positions:
+        model.Add(sum(demand[position]) <= tracks)
+
+
+# ------------------------------------------------------------------
+# Learnt conflicts
+# ------------------------------------------------------------------
+
+def add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds, limit):
+    differs = []
+
+    def literal(name):
+        return model.NewBoolVar(f"learnt_{index}_{name}_{len(differs)}")
+
+    changed = literal("width")
+    model.Add(width != conflict.width).OnlyEnforceIf(changed)
+    differs.append(changed)
+
+    rows = {False: nmos, True: pmos}
+    for pmos_row, position, held in conflict.devices:
+        if held is None:
+            for device in rows[pmos_row]:
+                there = literal(device.name)
+                model.Add(column[device.name] == position).OnlyEnforceIf(there)
+                differs.append(there)
+            continue
+        name, flip = held
+        moved = literal(name)
+        model.Add(column[name] != position).OnlyEnforceIf(moved)
+        differs.append(moved)
+        turned = literal(name)
+        model.Add(flipped[name] != int(flip)).OnlyEnforceIf(turned)
+        differs.append(turned)
+
+    for net, (low, high) in conflict.spans:
+        if net not in bounds:
+            raise PlacementError(f"a learnt conflict names the net {net}, which has no span in this model")
+        for bound, value in zip(bounds[net], (low, high)):
+            other = literal(net)
+            model.Add(bound != value).OnlyEnforceIf(other)
+            differs.append(other)
+    model.AddBoolOr(differs)
+
+
+# The conflict that an unsat core over routing columns stands for in this placement.
+# A net of one terminal has no span in the model, so its device is held instead.
+def learn(placement, problem, core, reach):
+    points  = {}
+    holders = {}
+    for row in (placement.nmos, placement.pmos):
+        for placed in row.values():
+            for net in (placed.device.gate, placed.device.source, placed.device.drain):
+                points[net] = points.get(net, 0) + 1
+                holders[net] = placed
+    held = set()
+    for net in problem.spans:
+        if net not in SUPPLY_NETS and points.get(net, 0) < 2 and set(core) & set(reach(net)):
+            held.add(holders[net].column)
+
+    touched = {column // 2 for column in core} | {column // 2 - 1 for column in core if column % 2 == 0} | held
+    devices = []
+    for position in sorted(touched):
+        if 0 <= position < placement.columns:
+            for pmos in (False, True):
+                placed = placement.row(pmos).get(position)
+                devices.append((pmos, position, (placed.device.name, placed.flipped) if placed else None))
+    spans = tuple((net, problem.spans[net]) for net in sorted(problem.spans)
+                  if net not in SUPPLY_NETS and points.get(net, 0) >= 2 and set(core) & set(reach(net)))
+    return Learnt(width=placement.columns, devices=tuple(devices), spans=spans)

@@ -47,6 +47,7 @@ class Solved:
     drawing:   object
     taps:      dict = field(default_factory=dict)
     clashes:   set  = field(default_factory=set)
+    learnt:    list = field(default_factory=list)
 
 
 @dataclass
@@ -601,12 +602,13 @@ def build_slices(cell, top, subckts, recipe, rules, solve, settings_names, grid)
                           for members, count in groups if sum(net in local for net in members) > count]
             apart, ordered = port_pairs(order, tapped, pieces, subckt.name)
             ports = [port for port in subckt.ports if port not in SUPPLIES]
-            plan, routing, candidate, attempts, solves = solve(subckt.name, subckt.devices, ports,
+            plan, routing, candidate, attempts, solves, learnt = solve(subckt.name, subckt.devices, ports,
                                                                settings_of(subckt.name), rules, pins=list(pins),
                                                                taps=taps, tap_apart=apart, tap_order=ordered,
                                                                tap_groups=tap_groups)
             result = Solved(subckt=subckt.name, pins=pins, plan=plan, routing=routing, candidate=candidate,
-                            attempts=attempts, solves=solves, drawing=draw(plan, routing, rules, row_template=False))
+                            attempts=attempts, solves=solves, drawing=draw(plan, routing, rules, row_template=False),
+                            learnt=learnt)
             result.taps, result.clashes = find_taps(result, sorted(taps), rules)
             solved[key] = result
         piece.solved = solved[key]
@@ -668,6 +670,10 @@ def report(cell, drawing, band, band_time, pieces, solved, candidates):
             f"most across a column, CP-SAT {plan.placement.status}, routed by {routing.solve}, cost {routing.cost}",
         ]
         rows += [f"not routed  slice {number} {attempt}" for attempt in result.attempts]
+        rows += [f"learnt      slice {number} {len(result.learnt)} conflicts from failed orders"]
+    routed = [result.routing for result in solved if result.subckt != PIN_SLICE]
+    rows += [f"first cost  {sum(routing.first for routing in routed)}, the sum over the solved slices, "
+             f"{sum(routing.improved for routing in routed)} improvements in all"]
     rows += [f"cpu time    {'band':<32} {band_time:7.1f} s"]
     for number, result in enumerate(solved, 1):
         rows += [f"cpu time    slice {number} {name:<24} {seconds:7.1f} s" for name, seconds in result.solves]

@@ -16,6 +16,9 @@ from pathlib import Path
 from identicalvoter.studies.reports import CompareError, commit_name, markdown_table, write_report
 
 CELLS    = ("idv_dfftmr_1", "idv_mai3_1", "idv_maj3_1", "idv_tfilt_s_1")
+
+# CPU time of all solves that each cell is to keep within, in seconds
+TARGETS  = {"idv_dfftmr_1": 120, "idv_mai3_1": 20, "idv_maj3_1": 20, "idv_tfilt_s_1": 40}
 BASELINE = "b028d98"
 FOLDER   = Path("build/bench_generate")
 REPORT   = Path("doc/reports/generator_speed.md")
@@ -133,15 +136,20 @@ def render(results, cells, baseline, command, commit):
         "",
         "## 2. Results",
         "",
-        f"The figures are listed below, with the ratio of this tree's CPU time to that of {baseline}.",
+        f"The figures are listed below, with the ratio of this tree's CPU time to that of {baseline} and the "
+        "target of each cell for this tree's CPU time.",
         "",
     ]
-    header = ["cell", "width (um)", "orders", "CPU time of solves (s)", "ratio", "first cost", "final cost"]
+    header = ["cell", "width (um)", "orders", "CPU time of solves (s)", "ratio", "target (s)", "met",
+              "first cost", "final cost"]
     rows = []
     for cell in cells:
         tree, base = results[cell, "tree"], results[cell, "baseline"]
+        if cell not in TARGETS:
+            raise CompareError(f"{cell} has no target CPU time")
         rows.append([cell, f"{tree.width:.2f} / {base.width:.2f}", f"{tree.orders} / {base.orders}",
                      f"{tree.seconds:.1f} / {base.seconds:.1f}", f"{tree.seconds / base.seconds:.2f}",
+                     str(TARGETS[cell]), "yes" if tree.seconds <= TARGETS[cell] else "no",
                      f"{cost_text(tree.first_cost)} / {cost_text(base.first_cost)}",
                      f"{tree.final_cost} / {base.final_cost}"])
     lines += [f"Each pair of figures is this tree's and then {baseline}'s.", ""]
