@@ -142,10 +142,9 @@ MACRO idv_dfftmr_1
       POLYGON 24.67 0.73 24.67 1.28 26.46 1.28 26.46 1.12 24.83 1.12 24.83 0.73 ;
       POLYGON 24.67 1.46 24.67 2.48 24.62 2.48 24.62 2.64 24.88 2.64 24.88 2.48 24.83 2.48 24.83 1.62 25.46 1.62 25.46 2.3 26.2 2.3 26.2 2.64 26.46 2.64 26.46 2.48 26.41 2.48 26.41 2.14 25.62 2.14 25.62 1.46 ;
       POLYGON 26.99 1.12 26.99 1.28 27.04 1.28 27.04 2.48 26.99 2.48 26.99 2.64 27.25 2.64 27.25 2.48 27.2 2.48 27.2 1.28 27.83 1.28 27.83 2.64 29.175 2.64 29.175 1.96 29.225 1.96 29.225 1.8 28.965 1.8 28.965 1.96 29.015 1.96 29.015 2.48 27.99 2.48 27.99 1.12 ;
-      POLYGON 1.45 3.135 1.45 3.345 1.74 3.345 1.74 3.135 1.71 3.135 1.71 3.32 1.48 3.32 1.48 3.135 ;
-      POLYGON 3.495 0.73 3.495 0.78 2.705 0.78 2.705 3.135 2.64 3.135 2.64 3.345 2.93 3.345 2.93 3.135 2.865 3.135 2.865 0.94 3.495 0.94 3.495 0.99 3.655 0.99 3.655 0.73 ;
-      POLYGON 14.535 0.73 14.535 0.78 13.745 0.78 13.745 3.135 13.68 3.135 13.68 3.345 13.97 3.345 13.97 3.135 13.905 3.135 13.905 0.94 14.535 0.94 14.535 0.99 14.695 0.99 14.695 0.73 ;
-      POLYGON 39.545 0.73 39.545 0.99 39.705 0.99 39.705 0.94 40.335 0.94 40.335 3.135 40.27 3.135 40.27 3.345 40.56 3.345 40.56 3.135 40.495 3.135 40.495 0.78 39.705 0.78 39.705 0.73 ;
+      POLYGON 3.495 0.73 3.495 0.78 2.705 0.78 2.705 2.755 2.68 2.755 2.68 3.045 2.705 3.045 2.705 3.32 2.865 3.32 2.865 3.045 2.89 3.045 2.89 2.755 2.865 2.755 2.865 0.94 3.495 0.94 3.495 0.99 3.655 0.99 3.655 0.73 ;
+      POLYGON 14.535 0.73 14.535 0.78 13.745 0.78 13.745 2.755 13.72 2.755 13.72 3.045 13.745 3.045 13.745 3.32 13.905 3.32 13.905 3.045 13.93 3.045 13.93 2.755 13.905 2.755 13.905 0.94 14.535 0.94 14.535 0.99 14.695 0.99 14.695 0.73 ;
+      POLYGON 39.545 0.73 39.545 0.99 39.705 0.99 39.705 0.94 40.335 0.94 40.335 2.755 40.31 2.755 40.31 3.045 40.335 3.045 40.335 3.32 40.495 3.32 40.495 3.045 40.52 3.045 40.52 2.755 40.495 2.755 40.495 0.78 39.705 0.78 39.705 0.73 ;
       POLYGON 12.58 1.12 12.58 1.395 12.555 1.395 12.555 1.685 12.58 1.685 12.58 3.32 12.74 3.32 12.74 1.685 12.765 1.685 12.765 1.395 12.74 1.395 12.74 1.12 ;
       POLYGON 23.62 1.12 23.62 1.395 23.595 1.395 23.595 1.685 23.62 1.685 23.62 3.32 23.78 3.32 23.78 1.685 23.805 1.685 23.805 1.395 23.78 1.395 23.78 1.12 ;
       POLYGON 30.46 1.12 30.46 1.395 30.435 1.395 30.435 1.685 30.46 1.685 30.46 3.32 30.62 3.32 30.62 1.685 30.645 1.685 30.645 1.395 30.62 1.395 30.62 1.12 ;
@@ -169,19 +168,19 @@ MACRO idv_dfftmr_1
       RECT 26.56 2.12 27.285 2.32 ;
       RECT 31.165 2.12 31.89 2.32 ;
       RECT 32.37 2.12 40.165 2.32 ;
+      RECT 1.43 2.8 2.155 3 ;
+      RECT 2.62 2.8 3.345 3 ;
       RECT 3.825 2.8 13.2 3 ;
+      RECT 13.66 2.8 14.385 3 ;
       RECT 14.865 2.8 24.24 3 ;
       RECT 30 2.8 39.375 3 ;
-      RECT 1.43 3.14 2.155 3.34 ;
-      RECT 2.62 3.14 3.345 3.34 ;
-      RECT 13.66 3.14 14.385 3.34 ;
-      RECT 39.855 3.14 40.58 3.34 ;
+      RECT 39.855 2.8 40.58 3 ;
     LAYER Metal3 ;
       RECT 11.725 0.76 26.475 0.96 ;
       RECT 1.055 1.44 30.29 1.64 ;
       RECT 22.765 2.12 24.895 2.32 ;
       RECT 26.975 2.12 31.475 2.32 ;
-      RECT 1.845 3.14 40.165 3.34 ;
+      RECT 1.845 2.8 40.165 3 ;
   END
 END idv_dfftmr_1
 

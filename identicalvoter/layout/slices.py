@@ -227,7 +227,7 @@ def solve_band(pieces, tapped, rules, rlimit=BAND_RLIMIT, improvements=IMPROVEME
                 solver.add(z3.Implies(pick, z3.And(row[net] == tap.row, low[net] <= x, high[net] >= x)))
                 ends.setdefault(net, []).append((pick, x))
             solver.add(z3.PbEq([(pick, 1) for pick in picks], 1))
-        for (first, one), (second, two) in piece.solved.clashes:
+        for (first, one), (second, two) in sorted(piece.solved.clashes):
             a = choice.get((piece.instance, piece.nets[first], one))
             b = choice.get((piece.instance, piece.nets[second], two))
             if a is not None and b is not None:
