@@ -71,7 +71,7 @@ The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape a
 
 The Liberty gives idv_maj3_1 the footprint idv_maj3 and idv_mai3_1 the footprint idv_mai3, which the other drives of each voter will share, so that footprint matching in a flow swaps a voter only for another drive of itself.
 
-The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make all` at commit 2764034, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `make signoff` on the same layouts. The routing of both voters changed at commit a72ede8 under the generator's rule against same-net squares, and again at commit 2764034. Neither voter uses Metal2, but the solves of the orders that fail before one routes now carry the rule on diagonal Metal2 nodes of section 4, and z3 keeps state from one solve to the next within a build, so the routed order took another path. Their widths did not change.
+The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make all` at commit 2764034, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `make signoff` on the same layouts. The routing of both voters changed at commit a72ede8 under the generator's rule against same-net squares, and again at commit 2764034. Neither voter uses Metal2, but the solves of the orders that fail before one routes now carry the rule on diagonal Metal2 nodes of section 4, and z3 keeps state from one solve to the next within a build, so the routed order took another path. It changed once more at commit 15cb607, whose improvement solves are bounded as section 4 describes. Their widths did not change.
 
 ==========  ========  =====  ===========  ==========  ===========
 cell        width     sites  area         bound       routed by
@@ -89,6 +89,12 @@ CP-SAT orders the transistors of each row. Its objective ranks the cell width fi
 
 z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
 
+CP-SAT also holds capacity constraints for the last solve of the sequence. At every column, each net whose span reaches it takes a track, a VSS or VDD contact takes its rows to the rail, two rows on this grid, and a pin takes four rows somewhere in the cell. The column offers the nine Metal1 rows. Where the recipe opens the band, it offers five Metal2 tracks more, since Metal2 of two nets keeps a row apart, and each tap then takes a Metal2 track beside its net's Metal1. Every term counts what any routing must use, so the constraints exclude no order that routes.
+
+The last solve is also tracked by column. Each constraint that concerns a few columns is guarded by a literal of each of them, so that an unsat result names the columns of its conflict. The cell width, the devices at every device column that touches those columns and the spans of the nets that reach them are added to CP-SAT as a conflict, and no later order repeats it. Nothing is learnt from the first solve or from a solve that stops at its limit, because the copy of idv_dfftmr_1 is unsat on Metal1 at every order and routes with Metal2 (finding F2 of the identicalvoter design review). The conflict keeps the columns that z3 names without minimising them, since z3 took longer to minimise a core of the copy than to fail the order, and removed few of its columns.
+
+Up to eight more solves shorten the wires of a routed order, at its width. They share a resource limit of 10,000,000, and a solve that reaches it keeps the best routing found. The routing model keeps each net to the columns that it can reach, makes each term that many constraints share once, and makes its conjunctions through z3's C interface, which skips the Python interface's checks of every argument.
+
 A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its second solve on one horizontal Metal2 track, with a via at every branch, so that the net passes over the Metal1 straps of other nets. Ports keep their trunks on Metal1 beside the pin, and a net on Metal2 spans at least two columns. Metal2 of different nets keeps one free column between its ends and one free row between its tracks, and two diagonal nodes hold Metal2 of one net only, since the ends of two nets there would come 0.18 um apart, under the 0.21 um of rule M2.b. idv_tfilt_s_1 uses this for the nets that pass its delay line.
 
 Two rules keep the routing within rules that the track model does not see by itself. No net fills all four nodes of a square, because the merged wires would be wider than 0.3 um, and rule M1.e would then ask 0.22 um of every neighbour running beside them for more than 1 um. A via that stands on a contact has no other Metal1 of its net, so its landing runs 0.215 um above and below the row to meet the 0.09 um2 of rule M1.d. The rows above and below every via are kept free of other nets, and the tall landing is counted against the nodes of those rows in the next columns.
@@ -103,9 +109,22 @@ The nets between slices run on horizontal Metal3 tracks over the cell, the band.
 
 The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first and their input switch last, the sides that face another copy in section 4.4 of the plan. The build measures the distance between the storage diffusions of two copies from the GDS that it writes, as section 5 describes.
 
-Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, the Metal3 rows and length of the band, and the copy spacing measured from its GDS. The CPU times are printed for the budget of the plan and are never compared.
+Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the cost of the first routing and the final cost, the number of improvements and of learnt conflicts, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, the Metal3 rows and length of the band, and the copy spacing measured from its GDS. The CPU times are printed for the budget of the plan and are never compared.
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
+
+`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, one build a core, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit 15cb607, with the target of each cell. idv_tfilt_s_1 meets its target, and the others miss theirs, as the pending list records with the reasons. Failed placement orders take most of the time of the voters and of the copy of idv_dfftmr_1, and the capacity constraints exclude none of them.
+
+=============  ======  =================  ==============  ==========
+cell           orders  this tree (s)      b028d98 (s)     target (s)
+=============  ======  =================  ==============  ==========
+idv_dfftmr_1   11      275.8              479.3           120
+idv_mai3_1     9       88.1               116.4           20
+idv_maj3_1     5       42.3               71.6            20
+idv_tfilt_s_1  1       33.2               113.0           40
+=============  ======  =================  ==============  ==========
+
+The bounded improvements leave longer wires. In the same run the final routing cost of idv_dfftmr_1 was 333 against 319, of idv_mai3_1 67 against 58, of idv_maj3_1 86 against 81 and of idv_tfilt_s_1 230 against 221, and no cell changed its width.
 
 5. idv_dfftmr_1
 ===============
@@ -139,19 +158,19 @@ VSS    ground     0 V rail
 
 The feedback PMOS XIP2 and XIP4 are 0.64 um wide, the width at which a copy routes. With 0.42 um the first eight placement orders of a copy did not route, as finding G1 of the identicalvoter design review records.
 
-The layout is drawn from five slices, listed below from left to right as the build at commit 2764034 placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
+The layout is drawn from five slices, listed below from left to right as the build at commit 8652f75 placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
 
 ===========  ==================  ========  ========
 slice        subcircuit          width     mirrored
 ===========  ==================  ========  ========
 pins         none, drawn         2.40 um   yes
 x1           idv_dfftmr_copy     11.04 um  yes
-x2           idv_dfftmr_copy     11.04 um  no
-xv           idv_dfftmr_voter    5.28 um   yes
+x2           idv_dfftmr_copy     11.04 um  yes
+xv           idv_dfftmr_voter    5.28 um   no
 x3           idv_dfftmr_copy     11.04 um  no
 ===========  ==================  ========  ========
 
-The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 95.39 um of Metal3 in all, with x1_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its eleventh placement order, on poly, Metal1 and Metal2, in 535 s of CPU time for the whole cell. A copy uses split gate lines nowhere, and its clocks and the nets m and sb take Metal2 band trunks inside it. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of `make all` at commit 2764034, and signoff's drc, lvs, abutment, lef and pex checks passed on that GDS in `make signoff` at the same commit.
+The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 87.48 um of Metal3 in all, with x2_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its tenth placement order, on poly, Metal1 and Metal2, after each of the nine failed orders had added a learnt conflict. A copy uses split gate lines nowhere. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of idv_dfftmr_1 at commit 8652f75, and signoff's drc, lvs, abutment and lef checks passed on that GDS in `signoff run signoff/identicalvoter.toml --only drc,abutment,lvs,lef` at the same commit.
 
 The voter hides one broken copy at Q, so each copy is proved on its own by the copies bench, benches/copies_dfftmr.sp. It runs on the netlist that `signoff extract` writes, at both corners. CLK has a period of 4 ns and rises first at 2 ns. D takes the values 1, 0, 0, 1, 1, 0, 1 and 0, each 0.5 ns into a low phase of CLK, so that all four transitions and both held values are clocked in. Both inputs reach the cell through sg13g2_buf_1 from sources with 50 ps edges, and Q carries 2 fF. The waveforms of the twelve labelled storage nodes, x1_m to x3_sb, are judged by identicalvoter/studies/copies.py at two points after each of the eight rising edges. 100 ps before the next falling edge of CLK, every node must hold the value clocked in. 100 ps before the next rising edge, or before the end of the run after the last edge, the slave nodes must still hold that value and the master nodes the value of D. m and s hold the value itself, and mb and sb its inverse. A node holds a value when it lies within 10 % of vdd of that value's rail. The bench prints `following`, the number of copies whose nodes pass all 64 of their judgements, and the number of judgements that each copy misses. The specification row copies_dfftmr asks for 3 at both corners. The results are listed below, from `make signoff` in a run of .ci/run on a clean clone of commit 1254208 with two cores.
 
@@ -164,7 +183,7 @@ ss        3          0            0            0
 
 The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the D band track to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The master switch of x3 then takes D from an open net. In the same run, following was 2 at both corners. x3 missed 30 of its 64 judgements at tt and 34 at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault. The tt deck of that fault run was run again outside signoff with Q added to its waveforms. Q took the value clocked in after each of the eight edges, while x3_m stayed within 0.4 V of VSS, so Q alone does not show the cut.
 
-The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 in the same run measured 3.270 um, between x1_s and x2_s of the abutting copies x1 and x2, above the 2 um of the row. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
+The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit 8652f75 measured 2.480 um, between x1_s and x2_m of the abutting copies x1 and x2, above the 2 um of the row. The build at commit 2764034 measured 3.270 um, with the clock inverters of x1 and x2 facing each other. The band solve now mirrors x2 as well, so that its input switch faces the clock inverters of x1. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
 The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit abaf519, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 

@@ -5,7 +5,7 @@ identicalvoter design review
 1. Design
 =========
 
-identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator and the cells idv_mai3_1, idv_maj3_1, idv_tfilt_s_1 and idv_dfftmr_1, of which idv_dfftmr_1 has no timing view yet, so most findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
+identicalvoter is a library of triplicated flip-flops, majority voters and transient filters for the IHP SG13G2 process, generated in Python from the transistor netlist of each cell. This document keeps the findings against its plan, the fix taken for each and the test or run that covers it. The project now holds the row template, the cell generator and the cells idv_mai3_1, idv_maj3_1, idv_tfilt_s_1 and idv_dfftmr_1, and the shuttle block, so some findings are not covered yet. Each part that covers one stays open in the pending list until it is built.
 
 2. Findings against the plan
 ============================
@@ -147,3 +147,27 @@ G3. A net could fill a square of nodes (fixed). z3 may give one net all four nod
 G4. The placer did not know the least contacted width (minor, fixed). A PMOS narrower than 0.61 um whose slot is not shared with a wider device has no contact row on the generator's grid, and an NMOS narrower than 0.30 um has none either. CP-SAT did not know this, so such an order stopped the floorplan with an error instead of passing to the next order. It was met with a keeper of 0.30 um in a first schematic of idv_tfilt_s_1 and with a lone PMOS of 0.42 um in a scratch placement of the flip-flop copy. The generator now works out which devices cannot hold a contact of their own, and CP-SAT places each of them between two devices of its row that can. tests/test_place.py holds the least widths, worked out from the rule values, and a NAND3 of tests/cases whose first order put its 0.42 um PMOS at the end of the row before the fix.
 
 G5. Metal2 of two nets could meet across a diagonal (fixed). The track model kept Metal2 of different nets apart in the next column of a row and in the next row of a column, but not on diagonal nodes. A strap of one net that ends on a row and a band trunk of another net that starts on the next row and the next column come 0.18 um apart there, under the 0.21 um of rule M2.b. signoff's drc found six such places in a scratch build of idv_dfftmr_1, two in each copy. Diagonal nodes of Metal2 now hold one net, which tests/test_route.py::test_diagonal_metal2_holds_one_net checks on a case whose strap and band stand so without the rule. The rule moved the routing of idv_tfilt_s_1, whose width did not change, and its views were rebuilt.
+
+6. Review of the generator levers
+=================================
+
+A fifth review, of the plan's shared input stage, generator levers and upset study, found the cases F1 to F4 of section 5 of the Design review. F2 and F3 concern the generator and are listed below with the fix that the generator now carries. F1 and F4 belong to the re-sizing of idv_dfftmr_1 and are not built yet.
+
+====  ================================================  ================================================  ========================================
+case  failing case                                      fix                                               state
+====  ================================================  ================================================  ========================================
+F2    Every order of the copy of idv_dfftmr_1 is        The last solve of the sequence is tracked by      covered by tests/test_capacity.py, whose
+      unsat in the Metal1 solve and routes only with    column, and only its unsat core is learnt: the    case cell_strap is unsat on Metal1 and
+      Metal2, so a conflict learnt from the first       cell width, the devices at every device column    routes with Metal2 after a conflict of
+      solve removes the routable order.                 that touches the core and the spans of the nets   another order is learnt, and whose
+                                                        that reach it. A stopped solve and the first      Metal1 conflict would remove it, and by
+                                                        solve teach nothing.                              idv_dfftmr_1, routed in CI
+
+F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: idv_tfilt_s_1 meets its target,
+      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   and the voters and idv_dfftmr_1 miss
+      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     theirs, as the pending list records. The
+      improvement solves took most of a routed          routing model keeps each net to the columns it    Boolean encoding is not built.
+      order's time.                                     can reach and makes its shared terms once.
+====  ================================================  ================================================  ========================================
+
+The capacity constraints count what any routing must use, so they exclude no order that routes. The failed orders of the voters fail on the room for their input pins, and those of the copy on its taps, which the counts do not see. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh.
