@@ -71,7 +71,7 @@ The pins A, B and C are inputs and Y is the output. Each pin is a Metal1 shape a
 
 The Liberty gives idv_maj3_1 the footprint idv_maj3 and idv_mai3_1 the footprint idv_mai3, which the other drives of each voter will share, so that footprint matching in a flow swaps a voter only for another drive of itself.
 
-The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make all` at commit 2764034, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `make signoff` on the same layouts. The routing of both voters changed at commit a72ede8 under the generator's rule against same-net squares, and again at commit 2764034. Neither voter uses Metal2, but the solves of the orders that fail before one routes now carry the rule on diagonal Metal2 nodes of section 4, and z3 keeps state from one solve to the next within a build, so the routed order took another path. It changed again at commit 15cb607, whose improvement solves are bounded as section 4 describes, and at commit 4fcbbea, which routes in the Boolean encoding of section 4. Their widths did not change.
+The size of each cell and its bound from the specification are listed below. The widths and the routing solve are from the build reports of `make all` at commit 2764034, and the areas are the figures idv_mai3_1.area_um2 and idv_maj3_1.area_um2 of `make signoff` on the same layouts. The routing of both voters changed at commit a72ede8 under the generator's rule against same-net squares, and again at commit 2764034. Neither voter uses Metal2, but the solves of the orders that fail before one routes now carry the rule on diagonal Metal2 nodes of section 4, and z3 keeps state from one solve to the next within a build, so the routed order took another path. It changed once more at commit 15cb607, whose improvement solves are bounded as section 4 describes. Their widths did not change.
 
 ==========  ========  =====  ===========  ==========  ===========
 cell        width     sites  area         bound       routed by
@@ -115,18 +115,18 @@ Each build writes a report in build/reports/ with the order and the solve that r
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
 
-`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, on half the cores, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit 9d79415, with the target of each cell. idv_tfilt_s_1 meets its target, and the others miss theirs, as the pending list records with the reasons. Failed placement orders take most of the time of the voters and of the copy of idv_dfftmr_1, and the capacity constraints exclude none of them. The placements of the copy, about 10 s of one core each, are now the larger part of its time.
+`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, one build a core, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit 15cb607, with the target of each cell. idv_tfilt_s_1 meets its target, and the others miss theirs, as the pending list records with the reasons. Failed placement orders take most of the time of the voters and of the copy of idv_dfftmr_1, and the capacity constraints exclude none of them.
 
 =============  ======  =================  ==============  ==========
 cell           orders  this tree (s)      b028d98 (s)     target (s)
 =============  ======  =================  ==============  ==========
-idv_dfftmr_1   11      218.0              491.2           120
-idv_mai3_1     9       28.2               117.1           20
-idv_maj3_1     5       21.2               76.1            20
-idv_tfilt_s_1  1       24.0               109.2           40
+idv_dfftmr_1   11      275.8              479.3           120
+idv_mai3_1     9       88.1               116.4           20
+idv_maj3_1     5       42.3               71.6            20
+idv_tfilt_s_1  1       33.2               113.0           40
 =============  ======  =================  ==============  ==========
 
-The bounded improvements leave the wires of the voters a little longer. In the same run the final routing cost of idv_dfftmr_1 was 319 as in b028d98, of idv_mai3_1 61 against 58, of idv_maj3_1 84 against 81 and of idv_tfilt_s_1 225 against 221, and no cell changed its width.
+The bounded improvements leave longer wires. In the same run the final routing cost of idv_dfftmr_1 was 333 against 319, of idv_mai3_1 67 against 58, of idv_maj3_1 86 against 81 and of idv_tfilt_s_1 230 against 221, and no cell changed its width.
 
 5. idv_dfftmr_1
 ===============
@@ -160,7 +160,7 @@ VSS    ground     0 V rail
 
 The feedback PMOS XIP2 and XIP4 are 0.64 um wide, the width at which a copy routes. With 0.42 um the first eight placement orders of a copy did not route, as finding G1 of the identicalvoter design review records.
 
-The layout is drawn from five slices, listed below from left to right as the build at commit 4fcbbea placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
+The layout is drawn from five slices, listed below from left to right as the build at commit 8652f75 placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
 
 ===========  ==================  ========  ========
 slice        subcircuit          width     mirrored
@@ -168,11 +168,11 @@ slice        subcircuit          width     mirrored
 pins         none, drawn         2.40 um   yes
 x1           idv_dfftmr_copy     11.04 um  yes
 x2           idv_dfftmr_copy     11.04 um  yes
-xv           idv_dfftmr_voter    5.28 um   yes
+xv           idv_dfftmr_voter    5.28 um   no
 x3           idv_dfftmr_copy     11.04 um  no
 ===========  ==================  ========  ========
 
-The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 87.48 um of Metal3 in all, with x2_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its tenth placement order, on poly, Metal1 and Metal2, after each of the nine failed orders had added a learnt conflict. A copy uses split gate lines nowhere. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of idv_dfftmr_1 at commit 4fcbbea, and signoff's drc, lvs, abutment and lef checks passed on that GDS in `signoff run signoff/identicalvoter.toml --only drc,abutment,lvs,lef` at the same commit.
+The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 87.48 um of Metal3 in all, with x2_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its tenth placement order, on poly, Metal1 and Metal2, after each of the nine failed orders had added a learnt conflict. A copy uses split gate lines nowhere. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of idv_dfftmr_1 at commit 8652f75, and signoff's drc, lvs, abutment and lef checks passed on that GDS in `signoff run signoff/identicalvoter.toml --only drc,abutment,lvs,lef` at the same commit.
 
 The voter hides one broken copy at Q, so each copy is proved on its own by the copies bench, benches/copies_dfftmr.sp. It runs on the netlist that `signoff extract` writes, at both corners. CLK has a period of 4 ns and rises first at 2 ns. D takes the values 1, 0, 0, 1, 1, 0, 1 and 0, each 0.5 ns into a low phase of CLK, so that all four transitions and both held values are clocked in. Both inputs reach the cell through sg13g2_buf_1 from sources with 50 ps edges, and Q carries 2 fF. The waveforms of the twelve labelled storage nodes, x1_m to x3_sb, are judged by identicalvoter/studies/copies.py at two points after each of the eight rising edges. 100 ps before the next falling edge of CLK, every node must hold the value clocked in. 100 ps before the next rising edge, or before the end of the run after the last edge, the slave nodes must still hold that value and the master nodes the value of D. m and s hold the value itself, and mb and sb its inverse. A node holds a value when it lies within 10 % of vdd of that value's rail. The bench prints `following`, the number of copies whose nodes pass all 64 of their judgements, and the number of judgements that each copy misses. The specification row copies_dfftmr asks for 3 at both corners. The results are listed below, from `make signoff` in a run of .ci/run on a clean clone of commit 1254208 with two cores.
 
@@ -185,7 +185,7 @@ ss        3          0            0            0
 
 The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the D band track to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The master switch of x3 then takes D from an open net. In the same run, following was 2 at both corners. x3 missed 30 of its 64 judgements at tt and 34 at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault. The tt deck of that fault run was run again outside signoff with Q added to its waveforms. Q took the value clocked in after each of the eight edges, while x3_m stayed within 0.4 V of VSS, so Q alone does not show the cut.
 
-The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit 4fcbbea measured 2.480 um, between x1_s and x2_m of the abutting copies x1 and x2, above the 2 um of the row. The build at commit 2764034 measured 3.270 um, with the clock inverters of x1 and x2 facing each other. The band solve now mirrors x2 as well, so that its input switch faces the clock inverters of x1. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
+The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit 8652f75 measured 2.480 um, between x1_s and x2_m of the abutting copies x1 and x2, above the 2 um of the row. The build at commit 2764034 measured 3.270 um, with the clock inverters of x1 and x2 facing each other. The band solve now mirrors x2 as well, so that its input switch faces the clock inverters of x1. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
 The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit abaf519, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 

@@ -163,11 +163,11 @@ F2    Every order of the copy of idv_dfftmr_1 is        The last solve of the se
                                                         that reach it. A stopped solve and the first      Metal1 conflict would remove it, and by
                                                         solve teach nothing.                              idv_dfftmr_1, routed in CI
 
-F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: in the generator benchmark at
-      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   commit 9d79415, idv_tfilt_s_1 meets its
-      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     target, and idv_mai3_1, idv_maj3_1 and
-      improvement solves took most of a routed          model is solved in a Boolean encoding on z3's     idv_dfftmr_1 miss theirs, as the
-      order's time.                                     finite-domain solver.                             pending list records
+F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: idv_tfilt_s_1 meets its target,
+      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   and the voters and idv_dfftmr_1 miss
+      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     theirs, as the pending list records. The
+      improvement solves took most of a routed          routing model keeps each net to the columns it    Boolean encoding is not built.
+      order's time.                                     can reach and makes its shared terms once.
 ====  ================================================  ================================================  ========================================
 
-The capacity constraints count what any routing must use, so they exclude no order that routes. The failed orders of the voters fail on the room for their input pins, and those of the copy on its taps, which the counts do not see. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh. Before the Boolean encoding replaced the integer model, both were run outside the project's commands on order 5 of idv_maj3_1, order 1 of idv_tfilt_s_1 and the first order of the copy, and the checks of the Boolean encoding took between a third and two thirds of the time of the integer model's.
+The capacity constraints count what any routing must use, so they exclude no order that routes. The failed orders of the voters fail on the room for their input pins, and those of the copy on its taps, which the counts do not see. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh.

@@ -4,7 +4,7 @@
 
 Every cell is built by the generator of this tree and by that of commit b028d98, each from its own recipes and schematics, and the figures are taken from the build reports. The orders are the placement orders tried over all slices of a cell, and the CPU time is that of all its solves. The routing cost is the cost of the cell or the sum over its slices. A first cost is the cost of the first routing before improvement, where the build report gives it.
 
-This report was written by `python -m identicalvoter.studies.generator_speed --workers 4` at commit 9d79415.
+This report was written by `python -m identicalvoter.studies.generator_speed` at commit 15cb607.
 
 ## 2. Results
 
@@ -14,7 +14,7 @@ Each pair of figures is this tree's and then b028d98's.
 
 | cell | width (um) | orders | CPU time of solves (s) | ratio | target (s) | met | first cost | final cost |
 |---|---|---|---|---|---|---|---|---|
-| idv_dfftmr_1 | 40.80 / 40.80 | 11 / 12 | 218.0 / 491.2 | 0.44 | 120 | no | 358 / not reported | 319 / 319 |
-| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 28.2 / 117.1 | 0.24 | 20 | no | 69 / not reported | 61 / 58 |
-| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 21.2 / 76.1 | 0.28 | 20 | no | 91 / not reported | 84 / 81 |
-| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 24.0 / 109.2 | 0.22 | 40 | yes | 239 / not reported | 225 / 221 |
+| idv_dfftmr_1 | 40.80 / 40.80 | 11 / 12 | 275.8 / 479.3 | 0.58 | 120 | no | 368 / not reported | 333 / 319 |
+| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 88.1 / 116.4 | 0.76 | 20 | no | 71 / not reported | 67 / 58 |
+| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 42.3 / 71.6 | 0.59 | 20 | no | 89 / not reported | 86 / 81 |
+| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 33.2 / 113.0 | 0.29 | 40 | yes | 247 / not reported | 230 / 221 |
