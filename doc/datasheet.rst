@@ -93,8 +93,6 @@ CP-SAT also holds capacity constraints for the last solve of the sequence. At ev
 
 The last solve is also tracked by column. Each constraint that concerns a few columns is guarded by a literal of each of them, so that an unsat result names the columns of its conflict. The cell width, the devices at every device column that touches those columns and the spans of the nets that reach them are added to CP-SAT as a conflict, and no later order repeats it. Nothing is learnt from the first solve or from a solve that stops at its limit, because the copy of idv_dfftmr_1 is unsat on Metal1 at every order and routes with Metal2 (finding F2 of the identicalvoter design review). The conflict keeps the columns that z3 names without minimising them, since z3 took longer to minimise a core of the copy than to fail the order, and removed few of its columns.
 
-z3 solves this model in a Boolean encoding, identicalvoter/layout/boolean.py. Each integer of the model, such as a trunk row, a jog column, an access row or the position of a pin or a tap, is held by one literal for each of its values, exactly one of which is true, and each comparison is a disjunction of those literals. The extensions and the routing cost are pseudo-Boolean sums. The solver is z3's finite-domain solver, which works in its Boolean core alone. tests/test_route.py::test_encodings_agree checks that the integer model and the Boolean encoding give the same result on every routing case of tests/cases, in both solves.
-
 Up to eight more solves shorten the wires of a routed order, at its width. They share a resource limit of 10,000,000, and a solve that reaches it keeps the best routing found. The routing model keeps each net to the columns that it can reach, makes each term that many constraints share once, and makes its conjunctions through z3's C interface, which skips the Python interface's checks of every argument.
 
 A cell whose recipe sets METAL2_BAND may also put the trunk of a net in its second solve on one horizontal Metal2 track, with a via at every branch, so that the net passes over the Metal1 straps of other nets. Ports keep their trunks on Metal1 beside the pin, and a net on Metal2 spans at least two columns. Metal2 of different nets keeps one free column between its ends and one free row between its tracks, and two diagonal nodes hold Metal2 of one net only, since the ends of two nets there would come 0.18 um apart, under the 0.21 um of rule M2.b. idv_tfilt_s_1 uses this for the nets that pass its delay line.

@@ -151,7 +151,7 @@ G5. Metal2 of two nets could meet across a diagonal (fixed). The track model kep
 6. Review of the generator levers
 =================================
 
-The review of the flip-flop's input stage, the generator levers and the upset study, section 5 of the Design review of the architecture, found the cases F1 to F4. F2 and F3 concern the generator and are listed below with the fix that the generator now carries. F1 and F4 belong to the re-sizing of idv_dfftmr_1 and are not built yet.
+A fifth review, of the plan's shared input stage, generator levers and upset study, found the cases F1 to F4 of section 5 of the Design review. F2 and F3 concern the generator and are listed below with the fix that the generator now carries. F1 and F4 belong to the re-sizing of idv_dfftmr_1 and are not built yet.
 
 ====  ================================================  ================================================  ========================================
 case  failing case                                      fix                                               state

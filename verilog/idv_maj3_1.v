@@ -17,6 +17,6 @@ module idv_maj3_1 (A, B, C, Y);
   specify
     (A => Y) = (0.106, 0.130);
     (B => Y) = (0.105, 0.133);
-    (C => Y) = (0.095, 0.112);
+    (C => Y) = (0.096, 0.112);
   endspecify
 endmodule

@@ -15,6 +15,6 @@ module idv_tfilt_s_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.487, 0.464);
+    (A => X) = (0.496, 0.470);
   endspecify
 endmodule
