@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from identicalvoter.layout import netlist
-from identicalvoter.layout.build import reach_of, tracks
+from identicalvoter.layout.build import BuildError, reach_of, tracks
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.place import Learnt, PlacementError, learn, place
@@ -144,3 +145,28 @@ def test_conflict_of_an_unknown_net_fails(strap):
     conflict = Learnt(width=10, devices=(), spans=(("W", (0, 4)),))
     with pytest.raises(PlacementError, match="the net W"):
         place(cell.name, cell.devices, capacity=capacity, learnt=[conflict])
+
+
+# A contact that may stand three rows or more from its rail may be strapped, and then
+# holds two Metal1 rows, so the lesser of the two counts stands in either order.
+@pytest.mark.parametrize("nmos, pmos, vss, vdd", [
+    ([1, 2], [5, 6, 7], 2, 2),
+    ([4, 5], [2, 3],    2, 2),
+    ([0],    [8],       1, 1),
+])
+def test_supply_rows_take_the_lesser_count(grid, nmos, pmos, vss, vdd):
+    rows = {(grid.nmos_bottom, grid.nmos_top_max): nmos, (grid.pmos_bottom, grid.pmos_top_max): pmos}
+    stub = SimpleNamespace(rows=grid.rows, nmos_bottom=grid.nmos_bottom, nmos_top_max=grid.nmos_top_max,
+                           pmos_bottom=grid.pmos_bottom, pmos_top_max=grid.pmos_top_max,
+                           rows_within=lambda bottom, top: rows[(bottom, top)], columns_for=grid.columns_for)
+    cell = netlist.read(CASES / "cell_bus.spice")
+    capacity = tracks(stub, cell.devices, None, False, [], [], None)
+    assert (capacity.vss_rows, capacity.vdd_rows) == (vss, vdd)
+
+
+def test_grid_without_contact_rows_fails(grid):
+    stub = SimpleNamespace(rows=grid.rows, nmos_bottom=0, nmos_top_max=0, pmos_bottom=0, pmos_top_max=0,
+                           rows_within=lambda bottom, top: [], columns_for=grid.columns_for)
+    cell = netlist.read(CASES / "cell_bus.spice")
+    with pytest.raises(BuildError, match="no contact row"):
+        tracks(stub, cell.devices, None, False, [], [], None)
