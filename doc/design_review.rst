@@ -163,13 +163,14 @@ F2    Every order of the copy of idv_dfftmr_1 is        The last solve of the se
                                                         that reach it. A stopped solve and the first      Metal1 conflict would remove it, and by
                                                         solve teach nothing.                              idv_dfftmr_1, routed in CI
 
-F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: idv_tfilt_s_1 meets its target,
-      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   and the voters and idv_dfftmr_1 miss
-      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     theirs, as the pending list records. The
-      improvement solves took most of a routed          routing model keeps each net to the columns it    Boolean encoding is not in use, as
-      order's time.                                     can reach and makes its shared terms once.        the text below says.
+F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: in the generator benchmark at
+      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   commit 15cb607 idv_tfilt_s_1 meets its
+      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     target, and the voters and idv_dfftmr_1
+      improvement solves took most of a routed          routing model keeps each net to the columns it    miss theirs, as the pending list
+      order's time.                                     can reach and makes its shared terms once.        records. The Boolean encoding is not in
+                                                                                                          use, as the text below says.
 ====  ================================================  ================================================  ========================================
 
-The capacity constraints count what any routing must use, so they exclude no order that routes. The failed orders of the voters fail on the room for their input pins, and those of the copy on its taps, which the counts do not see. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh.
+The capacity constraints count what any routing must use, so they exclude no order that routes. In scratch runs on the orders that the placement gave before the capacity constraints, most failed orders of the voters routed when the pin of C was left out, and the first failed order of the copy routed without its taps. The counts do not see that room. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh.
 
-A Boolean encoding of the routing model, one literal for each value of each integer and pseudo-Boolean sums on z3's finite-domain solver, was built at commit 4fcbbea and routed every cell of the same widths. In the CI run of commit 485032f on two cores the cell steps took 199.1 s for idv_dfftmr_1, 25.4 s for idv_mai3_1, 19.7 s for idv_maj3_1 and 21.9 s for idv_tfilt_s_1. Its routing of idv_tfilt_s_1 shortened the filter width at tt from 371.8 ps to 361.4 ps, and spec:tfilt_s_blocked, which asks pulses of 0.9 times the stated 400 ps to be blocked, failed there. The encoding was therefore taken out again, and the pending row brief:generator:boolean_encoding holds it until the filter keeps its margin under a change of routing.
+A Boolean encoding of the routing model, one literal for each value of each integer and pseudo-Boolean sums on z3's finite-domain solver, was built at commit 4fcbbea and routed every cell of the same widths. In the CI run of commit 485032f on two cores the cell steps took 199.1 s for idv_dfftmr_1, 25.4 s for idv_mai3_1, 19.7 s for idv_maj3_1 and 21.9 s for idv_tfilt_s_1. Its routing of idv_tfilt_s_1 shortened the filter width at tt from 371.8 ps in the CI run of commit bc317e1 to 361.4 ps, and spec:tfilt_s_blocked, which asks pulses of 0.9 times the stated 400 ps to be blocked, failed there. The encoding was therefore taken out again, and the pending row brief:generator:boolean_encoding holds it until the filter keeps its margin under a change of routing.

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import pytest
 
 from identicalvoter.layout import netlist
-from identicalvoter.layout.build import BuildError, reach_of, tracks
+from identicalvoter.layout.build import BuildError, tracks
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.place import Learnt, PlacementError, learn, place
@@ -102,7 +102,7 @@ def test_last_solve_names_its_conflict(grid, strap):
     cell, capacity = strap
     placement, problem, failure = failed_conflict(cell, grid, capacity, THREE)
     assert failure.core and set(failure.core) <= set(range(problem.columns))
-    conflict = learn(placement, problem, failure.core, reach_of(problem))
+    conflict = learn(placement, problem, failure.core)
     assert conflict.width == placement.columns
     assert {net for net, _ in conflict.spans} >= {"X"}
 
@@ -110,7 +110,7 @@ def test_last_solve_names_its_conflict(grid, strap):
 def test_learnt_conflict_keeps_the_strapped_order(grid, strap):
     cell, capacity = strap
     placement, problem, failure = failed_conflict(cell, grid, capacity, THREE)
-    conflict = learn(placement, problem, failure.core, reach_of(problem))
+    conflict = learn(placement, problem, failure.core)
     with pytest.raises(PlacementError, match="INFEASIBLE"):
         place(cell.name, cell.devices, given=THREE, capacity=capacity, learnt=[conflict])
     _, _, (routing, attempts) = routed(cell, grid, TWO, capacity, learnt=[conflict])
@@ -126,7 +126,7 @@ def test_first_solve_conflict_would_remove_the_strapped_order(grid, strap):
     problem   = make_problem(make_floorplan(cell.name, grid, placement, []))
     with pytest.raises(RoutingError) as failure:
         route(problem, solves=SOLVES[:1], rlimit=LIMIT)
-    conflict = learn(placement, problem, failure.value.core, reach_of(problem))
+    conflict = learn(placement, problem, failure.value.core)
     with pytest.raises(PlacementError, match="INFEASIBLE"):
         place(cell.name, cell.devices, given=TWO, capacity=capacity, learnt=[conflict])
 

@@ -81,7 +81,7 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
             solves.append((f"order {candidate + 1} routing, failed", time.process_time() - start))
             failures.append(f"order {candidate}: {error}")
             if error.core is not None:
-                learnt.append(learn(placement, problem, error.core, reach_of(problem)))
+                learnt.append(learn(placement, problem, error.core))
             continue
         solves.append((f"order {candidate + 1} routing", time.process_time() - start))
         return plan, routing, candidate, attempts, solves, learnt
@@ -89,7 +89,7 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
 
 
 # ------------------------------------------------------------------
-# Capacity and learning
+# Capacity
 # ------------------------------------------------------------------
 
 # Tracks of the last solve of the sequence. Its Metal2 holds a passing net only where
@@ -108,16 +108,6 @@ def tracks(grid, devices, max_columns, band, ports, pins, taps):
     return Capacity(rows=rows, metal2_tracks=(rows + 1) // 2 if band else 0, vss_rows=vss, vdd_rows=vdd,
                     columns=columns, ports=tuple(ports), pins=tuple(pins),
                     taps=tuple((net, count) for net, (count, _) in sorted((taps or {}).items())))
-
-
-# A net with a pin may reach every column, any other net only its span.
-def reach_of(problem):
-    def reach(net):
-        if net in problem.ports:
-            return range(problem.columns)
-        low, high = problem.spans[net]
-        return range(low, high + 1)
-    return reach
 
 
 # CPU times are printed for the budget of the plan and are never compared or gated.

@@ -8,10 +8,11 @@ import re
 
 from ortools.sat.python import cp_model
 
+from identicalvoter.layout.route import PIN_ROWS, reach
+
 CONFLICT_LIMIT = 200_000
 SEED           = 1
 SUPPLY_NETS    = ("VDD", "VSS")
-PIN_ROWS       = 4
 FINGER         = re.compile(r"_f\d+$")
 
 
@@ -255,7 +256,7 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
     if capacity is not None:
         add_capacity(model, capacity, devices, column, flipped, terminals, bounds, limit)
     for index, conflict in enumerate(learnt):
-        add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds, limit)
+        add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds)
 
     # routability: the most nets that pass any half column
     crossing = model.NewIntVar(0, len(bounds), "crossing")
@@ -379,7 +380,7 @@ def add_capacity(model, capacity, devices, column, flipped, terminals, bounds, l
 # Learnt conflicts
 # ------------------------------------------------------------------
 
-def add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds, limit):
+def add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bounds):
     differs = []
 
     def literal(name):
@@ -417,7 +418,7 @@ def add_learnt(model, conflict, index, nmos, pmos, column, flipped, width, bound
 
 # The conflict that an unsat core over routing columns stands for in this placement.
 # A net of one terminal has no span in the model, so its device is held instead.
-def learn(placement, problem, core, reach):
+def learn(placement, problem, core):
     points  = {}
     holders = {}
     for row in (placement.nmos, placement.pmos):
@@ -427,7 +428,7 @@ def learn(placement, problem, core, reach):
                 holders[net] = placed
     held = set()
     for net in problem.spans:
-        if net not in SUPPLY_NETS and points.get(net, 0) < 2 and set(core) & set(reach(net)):
+        if net not in SUPPLY_NETS and points.get(net, 0) < 2 and set(core) & set(reach(problem, net)):
             held.add(holders[net].column)
 
     touched = {column // 2 for column in core} | {column // 2 - 1 for column in core if column % 2 == 0} | held
@@ -438,5 +439,5 @@ def learn(placement, problem, core, reach):
                 placed = placement.row(pmos).get(position)
                 devices.append((pmos, position, (placed.device.name, placed.flipped) if placed else None))
     spans = tuple((net, problem.spans[net]) for net in sorted(problem.spans)
-                  if net not in SUPPLY_NETS and points.get(net, 0) >= 2 and set(core) & set(reach(net)))
+                  if net not in SUPPLY_NETS and points.get(net, 0) >= 2 and set(core) & set(reach(problem, net)))
     return Learnt(width=placement.columns, devices=tuple(devices), spans=spans)

@@ -51,6 +51,14 @@ def any_of(*terms):
     return connect(z3.Z3_mk_or, terms, False)
 
 
+# Columns where a net's trunk may lie: its span, or every column for a net with a pin.
+def reach(problem, net):
+    if net in problem.ports:
+        return range(problem.columns)
+    low, high = problem.spans[net]
+    return range(low, high + 1)
+
+
 class RoutingError(Exception):
 
     # core: the columns of the last solve's unsat core, or None
@@ -289,12 +297,8 @@ class Model:
         pin = self.pin_column[net]
         return z3.If(pin < low, pin, low), z3.If(pin > high, pin, high)
 
-    # Columns where a net's trunk may lie: its span, or every column for a net with a pin.
     def reach(self, net):
-        if net in self.pin_column:
-            return range(self.problem.columns)
-        low, high = self.problem.spans[net]
-        return range(low, high + 1)
+        return reach(self.problem, net)
 
     def target(self, index):
         terminal = self.problem.terminals[index]
