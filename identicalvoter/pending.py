@@ -79,7 +79,7 @@ PLAN = (
     Item("review", "loop_voter_spacing"),
 
     Item("generator", "split_switch_pairs"),
-    Item("generator", "boolean_encoding"),
+    Item("generator", "boolean_encoding", files=("identicalvoter/layout/boolean.py",)),
     Item("generator", "time_idv_dfftmr_1"),
     Item("generator", "time_idv_mai3_1"),
     Item("generator", "time_idv_maj3_1"),

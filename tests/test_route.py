@@ -12,6 +12,7 @@ from identicalvoter.layout import netlist
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
 from identicalvoter.layout.place import place
+from identicalvoter.layout.boolean import BooleanModel
 from identicalvoter.layout.route import SOLVES, SUPPLIES, Model, Problem, RoutingError, Terminal, route
 from identicalvoter.layout.rules import Rules
 
@@ -159,8 +160,9 @@ def test_tap_beside_the_rail_lies_flat(pdk_root):
 # A strap end of one net and a band trunk end of another on diagonal nodes would come
 # 0.18 um apart, under the 0.21 um of rule M2.b. Without the rule, the strap of V up
 # to row 4 and the band of H on row 5 may stand so.
-def test_diagonal_metal2_holds_one_net():
-    model = Model(problem("diagonal", band=True), True, 1, LIMIT)
+@pytest.mark.parametrize("encoding", [Model, BooleanModel])
+def test_diagonal_metal2_holds_one_net(encoding):
+    model = encoding(problem("diagonal", band=True), True, 1, LIMIT)
     model.build()
     pairs = 0
     for (column, row), nets in sorted(model.metal2.items()):
@@ -173,3 +175,31 @@ def test_diagonal_metal2_holds_one_net():
     assert pairs == 12
     assert model.solver.check(model.metal2[(1, 4)]["V"]) == z3.sat
     assert model.solver.check(model.metal2[(2, 5)]["H"]) == z3.sat
+
+
+# ------------------------------------------------------------------
+# Encodings
+# ------------------------------------------------------------------
+
+# The Boolean encoding routes every cell, so each case of the integer model must
+# give the same result in it, solve by solve.
+@pytest.mark.parametrize("name", sorted(CASES))
+@pytest.mark.parametrize("straps", [False, True])
+def test_encodings_agree(name, straps):
+    results = []
+    for encoding in (Model, BooleanModel):
+        model = encoding(problem(name, band=True), straps, 1, LIMIT)
+        model.build()
+        results.append(model.check())
+    assert results[0] == results[1] and results[0] in (z3.sat, z3.unsat)
+
+
+# A routing of the Boolean encoding is read back through its own values, and every
+# branch reaches its trunk row on the net's own Metal1.
+def test_boolean_routing_reads_back():
+    routing, _ = route(problem("needs_band", band=True), rlimit=LIMIT)
+    for branch in routing.branches:
+        low, high = sorted((branch.access, branch.trunk))
+        rows = [branch.access, branch.trunk] if branch.strapped else range(low, high + 1)
+        assert all(routing.metal1.get((branch.column, row)) == branch.net for row in rows)
+    assert routing.cost <= routing.first

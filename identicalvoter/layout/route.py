@@ -180,6 +180,35 @@ class Model:
         return sorted(column for column, literal in self.tracked.items() if str(literal) in names)
 
     # ------------------------------------------------------------------
+    # Integer terms
+    # ------------------------------------------------------------------
+
+    # A Boolean encoding of the model replaces these.
+    def integer(self, name, values):
+        return z3.Int(name)
+
+    @staticmethod
+    def constant(value):
+        return z3.IntVal(value)
+
+    @staticmethod
+    def choose(condition, first, second):
+        return z3.If(condition, first, second)
+
+    @staticmethod
+    def step(condition, weight):
+        return z3.If(condition, weight, 0)
+
+    @staticmethod
+    def total(steps):
+        return z3.Sum(*steps) if steps else z3.IntVal(0)
+
+    @staticmethod
+    def value_of(model, expression):
+        result = model.eval(expression, model_completion=True)
+        return result.as_long() if z3.is_int_value(result) else z3.is_true(result)
+
+    # ------------------------------------------------------------------
     # Variables
     # ------------------------------------------------------------------
 
@@ -190,10 +219,12 @@ class Model:
         # two trunk rows joined by a jog column, fixed at the rail for supplies
         for net in routed:
             if net in SUPPLIES:
-                rail = z3.IntVal(0 if net == "VSS" else self.top)
-                self.trunk[net] = (rail, rail, z3.IntVal(0))
+                rail = self.constant(0 if net == "VSS" else self.top)
+                self.trunk[net] = (rail, rail, self.constant(0))
                 continue
-            left, right, jog = z3.Int(f"trunk_left_{net}"), z3.Int(f"trunk_right_{net}"), z3.Int(f"jog_{net}")
+            left  = self.integer(f"trunk_left_{net}", range(problem.rows))
+            right = self.integer(f"trunk_right_{net}", range(problem.rows))
+            jog   = self.integer(f"jog_{net}", range(problem.columns))
             self.add(left >= 0, left <= self.top, right >= 0, right <= self.top)
             self.trunk[net] = (left, right, jog)
 
@@ -209,7 +240,7 @@ class Model:
 
         # branches
         for index, terminal in enumerate(problem.terminals):
-            access = z3.Int(f"access_{index}")
+            access = self.integer(f"access_{index}", terminal.rows)
             self.add(any_of(*[access == row for row in terminal.rows]), columns=(terminal.column,))
             self.access.append(access)
             strapped = z3.Bool(f"strapped_{index}") if self.straps else z3.BoolVal(False)
@@ -219,16 +250,16 @@ class Model:
             self.grown.append(z3.Bool(f"grown_{index}"))
             if self.straps:
                 target   = self.target(index)
-                distance = z3.If(access > target, access - target, target - access)
+                distance = self.choose(access > target, access - target, target - access)
                 self.add(z3.Implies(strapped, distance >= STRAP_ROWS), columns=(terminal.column,))
 
         # pins
         for port in problem.ports:
-            column = z3.Int(f"pin_column_{port}")
-            row    = z3.Int(f"pin_row_{port}")
+            column = self.integer(f"pin_column_{port}", range(problem.columns))
+            row    = self.integer(f"pin_row_{port}", range(problem.rows - PIN_ROWS + 1))
             self.add(column >= 0, column < problem.columns, row >= 0, row <= problem.rows - PIN_ROWS)
             left, right, jog = self.trunk[port]
-            at_pin = z3.If(column <= jog, left, right)
+            at_pin = self.choose(column <= jog, left, right)
             self.add(at_pin >= row, at_pin <= row + PIN_ROWS - 1)
             self.pin_column[port] = column
             self.pin_row[port]    = row
@@ -240,7 +271,8 @@ class Model:
         for net, (count, covers) in problem.taps.items():
             rows = []
             for index in range(count):
-                column, row = z3.Int(f"tap_column_{net}_{index}"), z3.Int(f"tap_row_{net}_{index}")
+                column = self.integer(f"tap_column_{net}_{index}", range(problem.columns))
+                row    = self.integer(f"tap_row_{net}_{index}", range(problem.rows))
                 right = z3.Bool(f"tap_right_{net}_{index}")
                 self.add(column >= 0, column < problem.columns, row >= 0, row <= self.top)
                 self.add(z3.Implies(right, column + 1 < problem.columns), z3.Implies(z3.Not(right), column >= 1))
@@ -256,7 +288,7 @@ class Model:
 
         # The taps of a group of nets take no more rows than the group's count.
         for index, (members, count) in enumerate(problem.tap_groups):
-            shared = [z3.Int(f"group_{index}_{value}") for value in range(count)]
+            shared = [self.integer(f"group_{index}_{value}", range(problem.rows)) for value in range(count)]
             for tap in self.taps:
                 if tap[0] in members:
                     self.add(any_of(*[tap[2] == value for value in shared]))
@@ -295,7 +327,7 @@ class Model:
         if net not in self.pin_column:
             return z3.IntVal(low), z3.IntVal(high)
         pin = self.pin_column[net]
-        return z3.If(pin < low, pin, low), z3.If(pin > high, pin, high)
+        return self.choose(pin < low, pin, low), self.choose(pin > high, pin, high)
 
     def reach(self, net):
         return reach(self.problem, net)
@@ -303,11 +335,11 @@ class Model:
     def target(self, index):
         terminal = self.problem.terminals[index]
         left, right, jog = self.trunk[terminal.net]
-        return self.remember(("target", index), lambda: z3.If(terminal.column <= jog, left, right))
+        return self.remember(("target", index), lambda: self.choose(terminal.column <= jog, left, right))
 
     def between(self, row, key, first, second):
-        low, high = self.remember(("ends", key), lambda: (z3.If(first < second, first, second),
-                                                          z3.If(first < second, second, first)))
+        low, high = self.remember(("ends", key), lambda: (self.choose(first < second, first, second),
+                                                          self.choose(first < second, second, first)))
         return all_of(row >= low, row <= high)
 
     def metal1_terms(self, net, column, row):
@@ -377,10 +409,9 @@ class Model:
         return all_of(row == level, any_of(column == at, all_of(right, column + 1 == at),
                                            all_of(z3.Not(right), column - 1 == at)))
 
-    @staticmethod
-    def via2_column(tap):
+    def via2_column(self, tap):
         _, column, _, right = tap
-        return z3.If(right, column + 1, column - 1)
+        return self.choose(right, column + 1, column - 1)
 
     @staticmethod
     def tap_via(tap, node):
@@ -449,16 +480,16 @@ class Model:
         column, row = node
         steps = []
         for index in self.in_column.get(column, ()):
-            steps.append(z3.If(all_of(self.access[index] == row, self.grown[index]), self.problem.steps['grown'], 0))
+            steps.append(self.step(all_of(self.access[index] == row, self.grown[index]), self.problem.steps['grown']))
             if self.straps:
                 reach = any_of(self.via(index, row), self.tall_via(index, row - 1), self.tall_via(index, row + 1))
-                steps.append(z3.If(reach, self.problem.steps['via'], 0))
+                steps.append(self.step(reach, self.problem.steps['via']))
         for tap in self.taps:
-            steps.append(z3.If(self.tap_via(tap, node), self.problem.steps["via"], 0))
+            steps.append(self.step(self.tap_via(tap, node), self.problem.steps["via"]))
         for port, pin_column in self.pin_column.items():
             on_pin = all_of(pin_column == column, row >= self.pin_row[port], row <= self.pin_row[port] + PIN_ROWS - 1)
-            steps.append(z3.If(on_pin, self.problem.steps["pin"], 0))
-        return z3.Sum(*steps) if steps else z3.IntVal(0)
+            steps.append(self.step(on_pin, self.problem.steps["pin"]))
+        return self.total(steps)
 
     def spacing(self):
         problem = self.problem
@@ -571,10 +602,10 @@ class Model:
     # ------------------------------------------------------------------
 
     def cost(self):
-        terms = [z3.If(choice, 1, 0) for nets in self.occupied.values() for choice in nets.values()]
-        terms += [z3.If(strapped, 20, 0) for strapped in self.strapped if not z3.is_false(strapped)]
-        terms += [z3.If(banded, BAND_COST, 0) for banded in self.banded.values()]
-        return z3.Sum(*terms)
+        terms = [self.step(choice, 1) for nets in self.occupied.values() for choice in nets.values()]
+        terms += [self.step(strapped, 20) for strapped in self.strapped if not z3.is_false(strapped)]
+        terms += [self.step(banded, BAND_COST) for banded in self.banded.values()]
+        return self.total(terms)
 
     def spent(self):
         statistics = self.solver.statistics()
@@ -590,7 +621,7 @@ class Model:
             return result, None, None, 0
         best  = self.solver.model()
         cost  = self.cost()
-        first = best.eval(cost, model_completion=True).as_long()
+        first = self.value_of(best, cost)
         bound = first
         start = self.spent()
         made  = 0
@@ -603,14 +634,13 @@ class Model:
             if self.check() != z3.sat:
                 break
             best  = self.solver.model()
-            bound = best.eval(cost, model_completion=True).as_long()
+            bound = self.value_of(best, cost)
             made += 1
         return z3.sat, best, first, made
 
     def extract(self, model, solve, rlimit, first=None, improved=0):
         def value(expression):
-            result = model.eval(expression, model_completion=True)
-            return result.as_long() if z3.is_int_value(result) else z3.is_true(result)
+            return self.value_of(model, expression)
 
         trunks   = {net: tuple(value(part) for part in trunk) for net, trunk in self.trunk.items()}
         branches = [Branch(net=terminal.net, column=terminal.column, access=value(self.access[index]),
@@ -641,13 +671,17 @@ class Model:
 
 # The last solve is tracked by column, so that an unsat result names the columns of its
 # conflict. Nothing is learnt from an earlier solve or from a stopped one.
+# The Boolean encoding of identicalvoter/layout/boolean.py routes every cell. It is imported
+# here, not at the top, because it builds on the Model of this file.
 def route(problem, solves=SOLVES, seed=SEED, rlimit=RLIMIT, improvements=IMPROVEMENTS,
-          improvement_rlimit=IMPROVEMENT_RLIMIT):
+          improvement_rlimit=IMPROVEMENT_RLIMIT, encoding=None):
+    if encoding is None:
+        from identicalvoter.layout.boolean import BooleanModel as encoding
     attempts = []
     core     = None
     for position, (name, straps) in enumerate(solves):
         last  = position == len(solves) - 1
-        model = Model(problem, straps, seed, rlimit, tracked=last)
+        model = encoding(problem, straps, seed, rlimit, tracked=last)
         model.build()
         result, best, first, improved = model.solve(improvements, improvement_rlimit)
         if result == z3.sat:
