@@ -138,9 +138,11 @@ compare-reports: $(STAMP)
 # ------------------------------------------------------------------
 
 # Not run by make test. Every cell is built with this tree's generator and with that of
-# the baseline commit, one build a core, and doc/reports/generator_speed.md is written.
+# the baseline commit, and doc/reports/generator_speed.md is written. The builds take
+# half the cores, because with one on every core of this host they ran up to twice as
+# slow as alone.
 bench-generate: $(STAMP)
-	$(STEP) bench-generate $(PYTHON) -m identicalvoter.studies.generator_speed
+	$(STEP) bench-generate $(PYTHON) -m identicalvoter.studies.generator_speed --workers $$(( ($$(nproc) + 1) / 2 ))
 
 # ------------------------------------------------------------------
 # Whole test

@@ -87,11 +87,15 @@ The generator draws every cell on one grid. Its columns are 0.395 um apart, the 
 
 CP-SAT orders the transistors of each row. Its objective ranks the cell width first, the largest number of nets that pass any half column second and the estimated wire length third. The second term is the number of tracks that the router must find at the most crowded place, so it puts first the orders that leave the router room. A PMOS and an NMOS share a column when their gates are on one net, or when they are the two halves of a transmission gate. Such a column has split gate lines. The NMOS half is contacted one row below the shared gate row and the PMOS half one row above it, so the two pads keep the poly space of rule Gat.b. The PMOS of a split column starts at 2.44 um instead of 2.10 um to clear its own contact, so a switch fits a split column when its NMOS is at most 0.61 um wide and its PMOS at most 0.86 um. These three values are those that the generator works out from the kit's rule values at commit a178cc7.
 
-z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When both solves of an order fail, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it.
+z3 then routes that order. Each net has two horizontal trunk rows joined by a jog column, and a vertical branch from each terminal to its trunk. A first solve allows poly and Metal1 only, and a second adds vertical Metal2 straps. When every solve of an order fails, the next order that CP-SAT proposes is routed, up to 40 orders. A cell with no routed order fails, and nothing is written for it. A recipe may name the solves of its sequence with SOLVES. The voters, which are drawn in poly and Metal1 alone, run the first solve only, so an order that Metal1 cannot route fails at once instead of being routed with straps. idv_tfilt_s_1, whose delay line is drawn with Metal2, and the copies of idv_dfftmr_1, every order of which is unsat on Metal1 (finding F2 of the identicalvoter design review), run the second solve only.
 
-CP-SAT also holds capacity constraints for the last solve of the sequence. At every column, each net whose span reaches it takes a track, a VSS or VDD contact takes its rows to the rail, two rows on this grid, and a pin takes four rows somewhere in the cell. The column offers the nine Metal1 rows. Where the recipe opens the band, it offers five Metal2 tracks more, since Metal2 of two nets keeps a row apart, and each tap then takes a Metal2 track beside its net's Metal1. Every term counts what any routing must use, so the constraints exclude no order that routes.
+CP-SAT also holds capacity constraints for the last solve of the sequence. At every column, each net whose span reaches it takes a track, a VSS or VDD contact takes its rows to the rail, two rows on this grid, and a pin takes four rows. The column offers the nine Metal1 rows. Where the recipe opens the band, it offers five Metal2 tracks more, since Metal2 of two nets keeps a row apart. Every term counts what any routing must use, so the constraints exclude no order that routes.
 
-The last solve is also tracked by column. Each constraint that concerns a few columns is guarded by a literal of each of them, so that an unsat result names the columns of its conflict. The cell width, the devices at every device column that touches those columns and the spans of the nets that reach them are added to CP-SAT as a conflict, and no later order repeats it. Nothing is learnt from the first solve or from a solve that stops at its limit, because the copy of idv_dfftmr_1 is unsat on Metal1 at every order and routes with Metal2 (finding F2 of the identicalvoter design review). The conflict keeps the columns that z3 names without minimising them, since z3 took longer to minimise a core of the copy than to fail the order, and removed few of its columns.
+The pins and taps are counted with the room that they take. A net with a pin reaches from its terminals to the pin column, because its trunk is stretched to meet the pin, and it takes a track in every column between. A tap stands on its net's Metal1, so it lies within the columns that the net reaches. Its Via1 landing keeps the rows above and below it free of other nets, two rows in all, or one row where the tap may stand on a row next to a rail and lie flat. Its Metal2 pad covers its own column and one beside it, and keeps other Metal2 a row away, so a pad on a row between two Metal2 tracks takes both of them. The pad may carry the net's own band trunk, so in a column where the net already holds a track the pad costs one track less. The rows that a pin and a tap landing of one net hold in one column may overlap, so only the greater is counted. A net whose two diffusions share one slot has no contact and no wire there, but the count still takes a track for it, which the pending row brief:generator:shared_slot_count records.
+
+The last solve is also tracked by column. Each constraint that concerns a few columns is guarded by a literal of each of them, so that an unsat result names the columns of its conflict. The cell width, the devices at every device column that touches those columns and the spans of the nets that reach them are added to CP-SAT as a conflict, and no later order repeats it. Nothing is learnt from an earlier solve of the sequence or from a solve that stops at its limit, because the copy of idv_dfftmr_1 is unsat on Metal1 at every order and routes with Metal2 (finding F2 of the identicalvoter design review). The conflict keeps the columns that z3 names without minimising them, since z3 took longer to minimise a core of the copy than to fail the order, and removed few of its columns.
+
+z3 solves this model in a Boolean encoding, identicalvoter/layout/boolean.py. Each integer of the model, such as a trunk row, a jog column, an access row or the position of a pin or a tap, is held by one literal for each of its values, exactly one of which is true, and each comparison is a disjunction of those literals. The extensions and the routing cost are pseudo-Boolean sums. The solver is z3's finite-domain solver, which works in its Boolean core alone. tests/test_route.py::test_encodings_agree checks that the integer model of route.py and the Boolean encoding give the same result on every routing case of tests/cases, in both solves.
 
 Up to eight more solves shorten the wires of a routed order, at its width. They share a resource limit of 10,000,000, and a solve that reaches it keeps the best routing found. The routing model keeps each net to the columns that it can reach, makes each term that many constraints share once, and makes its conjunctions through z3's C interface, which skips the Python interface's checks of every argument.
 

@@ -79,6 +79,8 @@ PLAN = (
     Item("review", "loop_voter_spacing"),
 
     Item("generator", "split_switch_pairs"),
+    Item("generator", "pin_room"),
+    Item("generator", "shared_slot_count"),
     Item("generator", "boolean_encoding", files=("identicalvoter/layout/boolean.py",)),
     Item("generator", "time_idv_dfftmr_1"),
     Item("generator", "time_idv_mai3_1"),

@@ -8,10 +8,10 @@ from types import SimpleNamespace
 import pytest
 
 from identicalvoter.layout import netlist
-from identicalvoter.layout.build import BuildError, tracks
+from identicalvoter.layout.build import BuildError, pad_tracks, solve_sequence, tap_costs, tracks
 from identicalvoter.layout.floorplan import make_floorplan, make_problem
 from identicalvoter.layout.grid import build_grid
-from identicalvoter.layout.place import Learnt, PlacementError, learn, place
+from identicalvoter.layout.place import Capacity, Learnt, PlacementError, learn, place
 from identicalvoter.layout.route import SOLVES, RoutingError, route
 from identicalvoter.layout.rules import Rules
 
@@ -90,11 +90,11 @@ def strap(grid):
     return cell, tracks(grid, cell.devices, None, False, [], [], None)
 
 
-def failed_conflict(cell, grid, capacity, order):
+def failed_conflict(cell, grid, capacity, order, solves=SOLVES):
     placement = place(cell.name, cell.devices, given=order, capacity=capacity)
     problem   = make_problem(make_floorplan(cell.name, grid, placement, []))
     with pytest.raises(RoutingError) as failure:
-        route(problem, rlimit=LIMIT)
+        route(problem, solves=solves, rlimit=LIMIT)
     return placement, problem, failure.value
 
 
@@ -170,3 +170,189 @@ def test_grid_without_contact_rows_fails(grid):
     cell = netlist.read(CASES / "cell_bus.spice")
     with pytest.raises(BuildError, match="no contact row"):
         tracks(stub, cell.devices, None, False, [], [], None)
+
+
+# ------------------------------------------------------------------
+# Pin room
+# ------------------------------------------------------------------
+
+# cell_pin: the port P gates one device inside nested gate nets, so its pin has no
+# room in its own column once five nets cross it, and its net must reach out to a
+# pin past the nest. Past six nets the column beside P, a supply column, has no
+# track left for P on its way out.
+def pinned(inner, mirrored=False):
+    names = [f"XL{index}" for index in range(1, inner + 1)] + ["XM"]
+    names += [f"XR{index}" for index in range(inner, 0, -1)]
+    rest  = [name for index in range(inner + 1, 8) for name in (f"XL{index}", f"XR{index}")]
+    names = rest + names if mirrored else names + rest
+    return {name: (column, False) for column, name in enumerate(names)}
+
+
+@pytest.fixture
+def pin_cell(grid):
+    cell = netlist.read(CASES / "cell_pin.spice")
+    return cell, tracks(grid, cell.devices, None, False, ["P"], ["P"], None)
+
+
+def pin_routed(cell, grid, order, capacity):
+    placement = place(cell.name, cell.devices, given=order, capacity=capacity)
+    problem   = make_problem(make_floorplan(cell.name, grid, placement, ["P"]))
+    return route(problem, rlimit=LIMIT)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_pin_inside_five_nets_routes(grid, pin_cell, mirrored):
+    cell, capacity = pin_cell
+    routing, _ = pin_routed(cell, grid, pinned(5, mirrored), capacity)
+    assert routing.solve == "poly_metal1" and "P" in routing.pins
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_pin_inside_seven_nets_is_excluded(pin_cell, mirrored):
+    cell, capacity = pin_cell
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        place(cell.name, cell.devices, given=pinned(7, mirrored), capacity=capacity)
+    assert place(cell.name, cell.devices, given=pinned(7, mirrored)).columns == 15
+
+
+# Six nets are the count's limit: P reaches out through the supply column beside it
+# on its last track. The count holds this order, and neither solve routes it.
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="pending brief:generator:pin_room, the pin case at the count's limit does not route")
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_pin_at_the_count_limit_routes(grid, pin_cell, mirrored):
+    cell, capacity = pin_cell
+    pin_routed(cell, grid, pinned(6, mirrored), capacity)
+
+
+def test_pin_of_no_device_fails(grid):
+    cell = netlist.read(CASES / "cell_bus.spice")
+    capacity = tracks(grid, cell.devices, None, False, ["W"], ["W"], None)
+    with pytest.raises(PlacementError, match="the pin W reaches no device"):
+        place(cell.name, cell.devices, capacity=capacity)
+
+
+# ------------------------------------------------------------------
+# Tap room
+# ------------------------------------------------------------------
+
+# A tap on the innermost bus net stands within its span, beside the middle supply
+# column. On seven rows with two Metal2 tracks, a tap whose landing keeps two rows
+# clear and whose pad lies on an odd row fits inside six nets and not seven, since
+# its pad may hold the net's own track but takes another. A tap that may stand beside
+# a rail on an even row costs no track past its net's, and fits inside seven.
+def tap_capacity(net, costs):
+    return Capacity(rows=7, metal2_tracks=2, vss_rows=2, vdd_rows=2, columns=0, taps=((net, costs),))
+
+
+@pytest.mark.parametrize("inner, costs, fits", [
+    (6, ((2, 2),), True),
+    (7, ((2, 2),), False),
+    (7, ((1, 1),), True),
+])
+def test_tap_room_at_its_limit(inner, costs, fits):
+    cell = netlist.read(CASES / "cell_bus.spice")
+    capacity = tap_capacity(f"G{inner}", costs)
+    if fits:
+        assert place(cell.name, cell.devices, given=nested(inner), capacity=capacity).columns == 16
+        return
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        place(cell.name, cell.devices, given=nested(inner), capacity=capacity)
+
+
+# Two taps of one net whose pads cost differently give the same count in either order.
+@pytest.mark.parametrize("costs", [((1, 1), (2, 2)), ((2, 2), (1, 1))])
+def test_unequal_taps_in_both_orders(costs):
+    cell = netlist.read(CASES / "cell_bus.spice")
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        place(cell.name, cell.devices, given=nested(7), capacity=tap_capacity("G7", costs))
+    assert place(cell.name, cell.devices, given=nested(6), capacity=tap_capacity("G6", costs)).columns == 16
+
+
+def test_tap_of_no_device_fails():
+    cell = netlist.read(CASES / "cell_bus.spice")
+    with pytest.raises(PlacementError, match="the tap W reaches no device"):
+        place(cell.name, cell.devices, capacity=tap_capacity("W", ((1, 1),)))
+
+
+# Rows 1 to 3 and row 5 do not meet, so each takes a tap of its own: the first may
+# stand on row 2, between two tracks of Metal2 but not beside a rail, and the second
+# only on row 5. Sets that meet leave every tap all of their rows.
+@pytest.mark.parametrize("count, covers, costs", [
+    (2, ((1, 2, 3), (5,)),    [(2, 1), (2, 2)]),
+    (2, ((5,), (1, 2, 3)),    [(2, 2), (2, 1)]),
+    (1, ((0, 1, 3, 7, 8),),   [(1, 1)]),
+    (2, ((3, 5), (5, 7)),     [(2, 2), (2, 2)]),
+    (2, ((3, 5), (5, 8)),     [(1, 1), (1, 1)]),
+    (1, (),                   [(1, 1)]),
+])
+def test_tap_costs(count, covers, costs):
+    assert list(tap_costs(count, covers, 9)) == costs
+
+
+# On nine rows other Metal2 keeps five tracks, and a pad on an odd row leaves three.
+# On eight rows a pad on any row leaves three of four.
+@pytest.mark.parametrize("rows, tracks", [(9, [1, 2, 1, 2, 1, 2, 1, 2, 1]), (8, [1] * 8)])
+def test_pad_tracks(rows, tracks):
+    assert [pad_tracks(row, rows) for row in range(rows)] == tracks
+
+
+# ------------------------------------------------------------------
+# Nets that may hold no wire
+# ------------------------------------------------------------------
+
+# cell_series: two series devices share their middle node S in one slot, where it has
+# no contact and no wire. Three bus nets and the gate net B cross that slot, so four
+# rows hold them, and three do not. The count takes S for a net of its own there, so
+# it excludes the order on four rows as well.
+SERIES = ["XL1", "XL2", "XL3", "XS1", "XS2", "XR3", "XR2", "XR1"]
+
+
+def series_placed(rows):
+    cell  = netlist.read(CASES / "cell_series.spice")
+    order = {name: (column, False) for column, name in enumerate(SERIES)}
+    capacity = Capacity(rows=rows, metal2_tracks=0, vss_rows=0, vdd_rows=0, columns=0)
+    return place(cell.name, cell.devices, given=order, capacity=capacity)
+
+
+def test_shared_slot_past_its_rows_is_excluded():
+    with pytest.raises(PlacementError, match="INFEASIBLE"):
+        series_placed(3)
+
+
+@pytest.mark.xfail(strict=True, raises=PlacementError,
+                   reason="pending brief:generator:shared_slot_count, a net in one shared slot is counted as a track")
+def test_shared_slot_holds_no_wire():
+    assert series_placed(4).columns == len(SERIES)
+
+
+# ------------------------------------------------------------------
+# Solve sequence of a recipe
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("names, expected", [
+    (None,                                    SOLVES),
+    (("poly_metal1",),                        SOLVES[:1]),
+    (("poly_metal1_metal2",),                 SOLVES[1:]),
+    (("poly_metal1_metal2", "poly_metal1"),   SOLVES),
+])
+def test_solve_sequence_keeps_its_order(names, expected):
+    settings = {} if names is None else {"SOLVES": names}
+    assert solve_sequence("cell", settings) == expected
+
+
+@pytest.mark.parametrize("names", [(), ("poly_metal2",)])
+def test_solve_sequence_of_unknown_solves_fails(names):
+    with pytest.raises(BuildError, match="must name solves"):
+        solve_sequence("cell", {"SOLVES": names})
+
+
+# The order TWO of cell_strap routes only with Metal2, so a sequence of that solve
+# alone routes it at once, and a sequence of the Metal1 solve alone fails it with a
+# conflict from its last solve.
+def test_strapped_order_on_its_own_solve(grid, strap):
+    cell, capacity = strap
+    _, _, (routing, attempts) = routed(cell, grid, TWO, capacity, solves=SOLVES[1:])
+    assert routing.solve == "poly_metal1_metal2" and attempts == []
+    _, _, failure = failed_conflict(cell, grid, capacity, TWO, solves=SOLVES[:1])
+    assert failure.core

@@ -194,6 +194,20 @@ def test_encodings_agree(name, straps):
     assert results[0] == results[1] and results[0] in (z3.sat, z3.unsat)
 
 
+# Both outcomes are among the cases: Metal1 alone cannot route needs_metal2, straps
+# can, and nothing routes blocked.
+@pytest.mark.parametrize("name, straps, expected", [
+    ("needs_metal2", False, z3.unsat),
+    ("needs_metal2", True,  z3.sat),
+    ("blocked",      True,  z3.unsat),
+])
+def test_encodings_agree_on_both_outcomes(name, straps, expected):
+    for encoding in (Model, BooleanModel):
+        model = encoding(problem(name), straps, 1, LIMIT)
+        model.build()
+        assert model.check() == expected
+
+
 # A routing of the Boolean encoding is read back through its own values, and every
 # branch reaches its trunk row on the net's own Metal1.
 def test_boolean_routing_reads_back():

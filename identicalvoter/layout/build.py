@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import itertools
 import sys
 import time
 from pathlib import Path
@@ -35,12 +36,26 @@ def generate(cell, schematic, recipe, rules, candidates=PLACEMENT_CANDIDATES, rl
 
 
 # Generator settings that a recipe may give for a cell, or for each slice of a flip-flop.
-SETTINGS = ("MAX_COLUMNS", "CONFLICT_LIMIT", "LINEARIZATION_LEVEL", "METAL2_BAND", "SPLIT_GATE_LINES", "EDGES")
+SETTINGS = ("MAX_COLUMNS", "CONFLICT_LIMIT", "LINEARIZATION_LEVEL", "METAL2_BAND", "SPLIT_GATE_LINES", "EDGES",
+            "SOLVES")
+
+
+# The solves of the routing sequence that a recipe names, in the sequence's order.
+def solve_sequence(name, settings):
+    names = settings.get("SOLVES")
+    if names is None:
+        return route.SOLVES
+    known   = [solve for solve, _ in route.SOLVES]
+    unknown = sorted(set(names) - set(known))
+    if unknown or not names:
+        raise BuildError(f"{name}: SOLVES {' '.join(names)} must name solves of {' '.join(known)}")
+    return tuple(solve for solve in route.SOLVES if solve[0] in names)
 
 
 def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None, tap_apart=(),
           tap_order=(), tap_groups=(), candidates=PLACEMENT_CANDIDATES, rlimit=route.RLIMIT):
     grid    = build_grid(rules)
+    sequence = solve_sequence(name, settings)
     devices = fold(schematic_devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
                    rules["grid"])
     split_widths = grid.split_widths if settings.get("SPLIT_GATE_LINES", True) else None
@@ -76,7 +91,7 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
                                tap_apart=tap_apart, tap_order=tap_order, tap_groups=tap_groups)
         start   = time.process_time()
         try:
-            routing, attempts = route.route(problem, rlimit=rlimit)
+            routing, attempts = route.route(problem, solves=sequence, rlimit=rlimit)
         except route.RoutingError as error:
             solves.append((f"order {candidate + 1} routing, failed", time.process_time() - start))
             failures.append(f"order {candidate}: {error}")
@@ -94,6 +109,9 @@ def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None,
 
 # Tracks of the last solve of the sequence. Its Metal2 holds a passing net only where
 # the band is open, on every second row, since Metal2 of two nets keeps a row apart.
+# A tap's Via1 landing keeps both rows beside it clear, or one where it may stand on
+# the row next to a rail and lie flat. Its pad keeps other Metal2 a row away, so a pad
+# that may only lie on an odd row takes the Metal2 tracks on both sides of it.
 def tracks(grid, devices, max_columns, band, ports, pins, taps):
     rows    = len(grid.rows)
     top     = rows - 1
@@ -105,9 +123,31 @@ def tracks(grid, devices, max_columns, band, ports, pins, taps):
     vss     = min(min(nmos) + 1, strap if max(nmos) >= route.STRAP_ROWS else rows)
     vdd     = min(top - max(pmos) + 1, strap if top - min(pmos) >= route.STRAP_ROWS else rows)
     columns = grid.columns_for(max_columns or len(devices))[1]
+    landings = []
+    for net, (count, covers) in sorted((taps or {}).items()):
+        landings.append((net, tuple(tap_costs(count, covers, rows))))
     return Capacity(rows=rows, metal2_tracks=(rows + 1) // 2 if band else 0, vss_rows=vss, vdd_rows=vdd,
-                    columns=columns, ports=tuple(ports), pins=tuple(pins),
-                    taps=tuple((net, count) for net, (count, _) in sorted((taps or {}).items())))
+                    columns=columns, ports=tuple(ports), pins=tuple(pins), taps=tuple(landings))
+
+
+# Rows beside the landing and Metal2 tracks of the pad of each tap of a net. Sets of
+# rows that do not meet each take a tap of their own, so each tap is then held to
+# its own set. Otherwise every tap may take any row of any set.
+def tap_costs(count, covers, rows):
+    top      = rows - 1
+    disjoint = all(not set(first) & set(second) for first, second in itertools.combinations(covers, 2))
+    everyone = set().union(*covers) if covers else set(range(rows))
+    for index in range(count):
+        allowed = set(covers[index]) if disjoint and index < len(covers) else everyone
+        landing = 1 if allowed & {0, top} else 2
+        yield landing, min(pad_tracks(row, rows) for row in allowed)
+
+
+# Metal2 tracks that a pad on a row takes from other nets, which keep a row away
+def pad_tracks(row, rows):
+    def fit(count):
+        return (count + 1) // 2 if count > 0 else 0
+    return (rows + 1) // 2 - fit(row - 1) - fit(rows - row - 2)
 
 
 # CPU times are printed for the budget of the plan and are never compared or gated.

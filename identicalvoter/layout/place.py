@@ -22,7 +22,9 @@ class PlacementError(Exception):
 
 # Tracks that the last solve of the routing sequence offers at a column, and the
 # resources that take them there. A supply contact takes its rows down to the rail,
-# a pin takes PIN_ROWS rows, and a tap takes a Metal2 track beside its net's Metal1.
+# a pin takes PIN_ROWS rows, and a tap takes the rows beside its Via1 landing and a
+# Metal2 track or two at both columns of its pad. Each tap entry is a net and, for
+# each of its taps, the rows beside the landing and the Metal2 tracks of the pad.
 @dataclass(frozen=True)
 class Capacity:
     rows:          int
@@ -308,21 +310,47 @@ def place(cell, devices, conflict_limit=CONFLICT_LIMIT, max_columns=None, exclud
 # ------------------------------------------------------------------
 
 # Every net that reaches a column holds one of its tracks, on Metal1 or, where the
-# band is open, on Metal2. Supplies, pins and taps hold more. Each term counts what
-# any routing must use, so the test never excludes an order that routes.
+# band is open, on Metal2. A net with a pin reaches from its terminals to the pin, and
+# a tap stands on its net's Metal1 within that reach. Supplies, pins and taps hold
+# more. Each term counts what any routing must use, so the test never excludes an
+# order that routes.
 def add_capacity(model, capacity, devices, column, flipped, terminals, bounds, limit):
     positions = range(max(2 * limit + 1, capacity.columns))
+    last      = len(positions) - 1
     demand    = {position: [] for position in positions}
+    features  = {}
+    tracked   = {}
 
     def indicators(name):
         return [model.NewBoolVar(f"{name}_{position}") for position in positions]
+
+    # Rows that a pin or a tap landing holds past its net's own track. Those of one net
+    # may overlap in a column, so only the greatest is counted there.
+    def hold(net, rows, at):
+        features.setdefault(net, []).append((rows, at))
+
+    # pins, each with the columns its net reaches
+    reaches = {}
+    for net in capacity.pins:
+        points = terminals.get(net)
+        if not points:
+            raise PlacementError(f"the pin {net} reaches no device")
+        at  = indicators(f"pin_{net}")
+        pin = model.NewIntVar(0, last, f"pin_column_{net}")
+        model.AddElement(pin, at, 1)
+        low  = model.NewIntVar(0, last, f"reach_low_{net}")
+        high = model.NewIntVar(0, last, f"reach_high_{net}")
+        model.AddMinEquality(low, [pin, *points])
+        model.AddMaxEquality(high, [pin, *points])
+        reaches[net] = (low, high)
+        hold(net, PIN_ROWS - 1, at)
 
     # nets across a column, or at their one terminal
     for net, points in sorted(terminals.items()):
         if net in SUPPLY_NETS or (len(points) < 2 and net not in capacity.ports):
             continue
-        if net in bounds:
-            low, high = bounds[net]
+        if net in reaches or net in bounds:
+            low, high = reaches.get(net, bounds.get(net))
             for position in positions:
                 reached = model.NewBoolVar(f"reached_{net}_{position}")
                 left    = model.NewBoolVar(f"from_{net}_{position}")
@@ -331,11 +359,13 @@ def add_capacity(model, capacity, devices, column, flipped, terminals, bounds, l
                 model.Add(high <= position - 1).OnlyEnforceIf(right.Not())
                 model.AddBoolOr([left.Not(), right.Not(), reached])
                 demand[position].append(reached)
+                tracked[(net, position)] = reached
             continue
         present = indicators(f"at_{net}")
         model.AddElement(points[0], present, 1)
         for position in positions:
             demand[position].append(present[position])
+            tracked[(net, position)] = present[position]
 
     # supply contacts, NMOS to VSS and PMOS to VDD
     for supply, pmos, rows in (("VSS", False, capacity.vss_rows), ("VDD", True, capacity.vdd_rows)):
@@ -352,25 +382,54 @@ def add_capacity(model, capacity, devices, column, flipped, terminals, bounds, l
         for position in positions:
             demand[position].append(rows * present[position])
 
-    # pins
-    for net in capacity.pins:
-        at  = indicators(f"pin_{net}")
-        pin = model.NewIntVar(0, len(positions) - 1, f"pin_column_{net}")
-        model.AddElement(pin, at, 1)
-        for position in positions:
-            demand[position].append((PIN_ROWS - 1) * at[position])
-
-    # taps, counted once a net where its taps share a column
+    # Taps. A tap's Via1 landing keeps rows beside it clear of other nets, and its
+    # Metal2 pad covers its own column and one beside it. A pad keeps other Metal2 a
+    # row away, so on a row between two Metal2 tracks it takes both. The pads of one
+    # net are counted once in a column where they meet, at the greatest cost, and
+    # they may hold the net's own track there, since its band trunk may run on them.
     tracks = capacity.rows
     if capacity.metal2_tracks:
         tracks += capacity.metal2_tracks
-        for net, count in capacity.taps:
-            at = indicators(f"tap_{net}")
-            for index in range(count):
-                tap = model.NewIntVar(0, len(positions) - 1, f"tap_column_{net}_{index}")
+        for net, costs in capacity.taps:
+            if net not in terminals:
+                raise PlacementError(f"the tap {net} reaches no device")
+            low, high = reaches.get(net) or bounds.get(net) or (terminals[net][0], terminals[net][0])
+            most = max((pad for _, pad in costs), default=0)
+            pads = [model.NewIntVar(0, most, f"pad_{net}_{position}") for position in positions]
+            for index, (landing, pad) in enumerate(costs):
+                tap  = model.NewIntVar(0, last, f"tap_column_{net}_{index}")
+                side = model.NewIntVar(0, last, f"pad_column_{net}_{index}")
+                model.Add(tap >= low)
+                model.Add(tap <= high)
+                model.AddAbsEquality(1, side - tap)
+                at     = indicators(f"tap_{net}_{index}")
+                beside = indicators(f"pad_{net}_{index}")
                 model.AddElement(tap, at, 1)
+                model.AddElement(side, beside, 1)
+                for position in positions:
+                    model.Add(pads[position] >= pad).OnlyEnforceIf(at[position])
+                    model.Add(pads[position] >= pad).OnlyEnforceIf(beside[position])
+                hold(net, landing, at)
             for position in positions:
-                demand[position].append(at[position])
+                demand[position].append(pads[position])
+                if (net, position) in tracked:
+                    held = model.NewBoolVar(f"pad_holds_{net}_{position}")
+                    model.Add(pads[position] >= 1).OnlyEnforceIf(held)
+                    model.AddImplication(held, tracked[(net, position)])
+                    demand[position].append(-held)
+
+    # the rows held past each net's track
+    for net, held in sorted(features.items()):
+        if len(held) == 1:
+            rows, at = held[0]
+            for position in positions:
+                demand[position].append(rows * at[position])
+            continue
+        for position in positions:
+            greatest = model.NewIntVar(0, max(rows for rows, _ in held), f"held_{net}_{position}")
+            for rows, at in held:
+                model.Add(greatest >= rows).OnlyEnforceIf(at[position])
+            demand[position].append(greatest)
 
     for position in positions:
         model.Add(sum(demand[position]) <= tracks)
