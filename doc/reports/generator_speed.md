@@ -4,7 +4,7 @@
 
 Every cell is built by the generator of this tree and by that of commit b028d98, each from its own recipes and schematics, and the figures are taken from the build reports. The orders are the placement orders tried over all slices of a cell, and the CPU time is that of all its solves. The routing cost is the cost of the cell or the sum over its slices. A first cost is the cost of the first routing before improvement, where the build report gives it.
 
-This report was written by `python -m identicalvoter.studies.generator_speed` at commit 15cb607.
+This report was written by `python -m identicalvoter.studies.generator_speed --workers 4` at commit d5ac6e5.
 
 ## 2. Results
 
@@ -14,7 +14,7 @@ Each pair of figures is this tree's and then b028d98's.
 
 | cell | width (um) | orders | CPU time of solves (s) | ratio | target (s) | met | first cost | final cost |
 |---|---|---|---|---|---|---|---|---|
-| idv_dfftmr_1 | 40.80 / 40.80 | 11 / 12 | 275.8 / 479.3 | 0.58 | 120 | no | 368 / not reported | 333 / 319 |
-| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 88.1 / 116.4 | 0.76 | 20 | no | 71 / not reported | 67 / 58 |
-| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 42.3 / 71.6 | 0.59 | 20 | no | 89 / not reported | 86 / 81 |
-| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 33.2 / 113.0 | 0.29 | 40 | yes | 247 / not reported | 230 / 221 |
+| idv_dfftmr_1 | 40.80 / 40.80 | 13 / 12 | 348.1 / 694.6 | 0.50 | 120 | no | 354 / not reported | 329 / 319 |
+| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 26.0 / 171.8 | 0.15 | 20 | no | 66 / not reported | 59 / 58 |
+| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 21.7 / 105.3 | 0.21 | 20 | no | 93 / not reported | 83 / 81 |
+| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 46.5 / 148.1 | 0.31 | 40 | no | 277 / not reported | 267 / 221 |
