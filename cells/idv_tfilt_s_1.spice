@@ -10,15 +10,14 @@ XP0  ab   A    VDD  VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 
 * Delay line of four inverters, each with a stacked PMOS. The rising edges through
 * the stacks carry most of the delay, because a PMOS in full gate drive slows less
-* from tt to ss than an NMOS. The NMOS of stages 1 and 3 are a little narrower than
-* those of stages 2 and 4, so that both pulse polarities see the same width.
-XN1  d1   ab   VSS  VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
+* from tt to ss than an NMOS.
+XN1  d1   ab   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
 XP1  p1   ab   VDD  VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 XP2  d1   ab   p1   VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 XN2  d2   d1   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
 XP3  p2   d1   VDD  VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 XP4  d2   d1   p2   VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
-XN3  d3   d2   VSS  VSS sg13_lv_nmos w=0.69u l=0.13u ng=1 m=1
+XN3  d3   d2   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
 XP5  p3   d2   VDD  VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 XP6  d3   d2   p3   VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 XN4  abd  d3   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
@@ -28,7 +27,6 @@ XP8  abd  d3   p4   VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 * Gate-capacitance loads on the line, NMOS with source and drain on VSS. Their
 * channel inverts later in a rising edge at ss, where the threshold is higher and
 * vdd lower, so they add less delay there than a fixed capacitance would.
-XC1  VSS  d1   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
 XC2  VSS  d2   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1
 XC3  VSS  d2   VSS  VSS sg13_lv_nmos w=0.61u l=0.13u ng=1 m=1
 XC4  VSS  d3   VSS  VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 m=1

@@ -18,7 +18,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0.705 0.44 0.705 1.8 0.69 1.8 0.69 1.96 0.95 1.96 0.95 1.62 2.27 1.62 2.27 1.96 2.53 1.96 2.53 1.8 2.48 1.8 2.48 1.46 0.935 1.46 0.935 0.44 ;
+        POLYGON 1.48 1.8 1.48 1.96 2.68 1.96 2.68 2.98 2.91 2.98 2.91 1.8 ;
     END
   END A
   PIN B
@@ -26,7 +26,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.11 1.75 3.11 2.14 1.74 2.14 1.74 1.8 1.48 1.8 1.48 2.14 0.705 2.14 0.705 3.32 0.935 3.32 0.935 2.3 3.27 2.3 3.27 1.75 ;
+        POLYGON 0.705 0.78 0.705 1.8 0.69 1.8 0.69 1.96 0.95 1.96 0.95 1.62 3.11 1.62 3.11 2.01 3.27 2.01 3.27 1.46 0.935 1.46 0.935 0.78 ;
     END
   END B
   PIN C
@@ -42,7 +42,7 @@ MACRO idv_mai3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.505 1.07 3.505 1.46 3.47 1.46 3.47 2.64 3.505 2.64 3.505 2.69 3.665 2.69 3.665 2.64 3.7 2.64 3.7 1.46 3.665 1.46 3.665 1.07 ;
+        POLYGON 3.455 1.12 3.455 1.28 3.47 1.28 3.47 2.48 3.455 2.48 3.455 2.64 3.715 2.64 3.715 2.48 3.7 2.48 3.7 1.28 3.715 1.28 3.715 1.12 ;
     END
   END Y
   PIN VDD
@@ -52,7 +52,7 @@ MACRO idv_mai3_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
-        RECT 0.345 2.43 0.505 3.78 ;
+        RECT 0.345 2.77 0.505 3.78 ;
         POLYGON 1.875 2.82 1.875 2.98 1.925 2.98 1.925 3.78 2.085 3.78 2.085 2.98 2.135 2.98 2.135 2.82 ;
     END
   END VDD
@@ -69,8 +69,8 @@ MACRO idv_mai3_1
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 3.11 0.44 3.11 1.12 1.295 1.12 1.295 0.73 1.135 0.73 1.135 1.28 3.27 1.28 3.27 0.6 4.295 0.6 4.295 0.99 4.455 0.99 4.455 0.44 ;
-      POLYGON 1.135 2.48 1.135 3.03 1.295 3.03 1.295 2.64 3.11 2.64 3.11 3.32 4.455 3.32 4.455 2.98 4.505 2.98 4.505 2.82 4.245 2.82 4.245 3.16 3.27 3.16 3.27 2.48 ;
+      POLYGON 1.135 0.73 1.135 1.28 2.875 1.28 2.875 0.94 4.505 0.94 4.505 0.78 2.715 0.78 2.715 1.12 1.295 1.12 1.295 0.73 ;
+      POLYGON 1.135 2.43 1.135 2.69 1.295 2.69 1.295 2.64 2.32 2.64 2.32 3.32 4.455 3.32 4.455 2.98 4.505 2.98 4.505 2.82 4.245 2.82 4.245 3.16 2.48 3.16 2.48 2.48 1.295 2.48 1.295 2.43 ;
   END
 END idv_mai3_1
 

@@ -18,7 +18,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.735 0.78 1.735 1.8 1.325 1.8 1.325 2.14 0.795 2.14 0.795 1.8 0.535 1.8 0.535 1.96 0.585 1.96 0.585 2.3 1.535 2.3 1.535 1.96 1.965 1.96 1.965 0.78 ;
+        POLYGON 1.735 1.12 1.735 1.8 0.535 1.8 0.535 1.96 1.735 1.96 1.735 2.3 1.965 2.3 1.965 1.12 ;
     END
   END A
   PIN B
@@ -42,7 +42,7 @@ MACRO idv_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 4.93 0.73 4.93 2.14 4.895 2.14 4.895 3.32 5.125 3.32 5.125 2.14 5.09 2.14 5.09 0.73 ;
+        POLYGON 4.93 1.07 4.93 2.14 4.895 2.14 4.895 3.32 5.125 3.32 5.125 2.14 5.09 2.14 5.09 1.07 ;
     END
   END Y
   PIN VDD
@@ -69,7 +69,7 @@ MACRO idv_maj3_1
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 1.375 0.44 1.375 1.46 0.35 1.46 0.35 1.07 0.19 1.07 0.19 1.62 1.535 1.62 1.535 0.6 3.35 0.6 3.35 0.99 3.51 0.99 3.51 0.44 ;
+      POLYGON 1.375 0.44 1.375 1.46 0.4 1.46 0.4 1.12 0.14 1.12 0.14 1.28 0.19 1.28 0.19 1.62 1.535 1.62 1.535 0.6 3.35 0.6 3.35 0.99 3.51 0.99 3.51 0.44 ;
       POLYGON 0.19 2.43 0.19 2.69 0.35 2.69 0.35 2.64 2.165 2.64 2.165 2.98 3.56 2.98 3.56 2.82 2.325 2.82 2.325 2.48 0.35 2.48 0.35 2.43 ;
       POLYGON 2.51 1.12 2.51 1.28 2.56 1.28 2.56 2.48 2.51 2.48 2.51 2.64 4.695 2.64 4.695 1.96 4.745 1.96 4.745 1.8 4.485 1.8 4.485 1.96 4.535 1.96 4.535 2.48 2.72 2.48 2.72 1.28 2.77 1.28 2.77 1.12 ;
   END

@@ -15,8 +15,8 @@ module idv_mai3_1 (A, B, C, Y);
   assign Y = ~((A & B) | (B & C) | (A & C));
 
   specify
-    (A => Y) = (0.083, 0.064);
-    (B => Y) = (0.080, 0.068);
+    (A => Y) = (0.080, 0.064);
+    (B => Y) = (0.084, 0.063);
     (C => Y) = (0.066, 0.053);
   endspecify
 endmodule

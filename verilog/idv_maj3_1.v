@@ -15,8 +15,8 @@ module idv_maj3_1 (A, B, C, Y);
   assign Y = (A & B) | (B & C) | (A & C);
 
   specify
-    (A => Y) = (0.106, 0.130);
-    (B => Y) = (0.105, 0.133);
+    (A => Y) = (0.105, 0.129);
+    (B => Y) = (0.105, 0.132);
     (C => Y) = (0.096, 0.112);
   endspecify
 endmodule

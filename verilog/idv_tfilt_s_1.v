@@ -15,6 +15,6 @@ module idv_tfilt_s_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.496, 0.470);
+    (A => X) = (0.512, 0.490);
   endspecify
 endmodule
