@@ -117,18 +117,18 @@ Each build writes a report in build/reports/ with the order and the solve that r
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
 
-`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, one build a core, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit 15cb607, with the target of each cell. idv_tfilt_s_1 meets its target, and the others miss theirs, as the pending list records with the reasons. Failed placement orders take most of the time of the voters and of the copy of idv_dfftmr_1, and the capacity constraints exclude none of them.
+`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, on half the cores, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit d5ac6e5 on a host of eight cores, four builds at a time, with the target of each cell. Every cell misses its target in that run, as the pending list records with the reasons. The baseline's own builds took 1.31 to 1.48 times as long as in the run at commit 15cb607, whose figures the previous issue reported, so the host ran slower than then.
 
 =============  ======  =================  ==============  ==========
 cell           orders  this tree (s)      b028d98 (s)     target (s)
 =============  ======  =================  ==============  ==========
-idv_dfftmr_1   11      275.8              479.3           120
-idv_mai3_1     9       88.1               116.4           20
-idv_maj3_1     5       42.3               71.6            20
-idv_tfilt_s_1  1       33.2               113.0           40
+idv_dfftmr_1   13      348.1              694.6           120
+idv_mai3_1     9       26.0               171.8           20
+idv_maj3_1     5       21.7               105.3           20
+idv_tfilt_s_1  1       46.5               148.1           40
 =============  ======  =================  ==============  ==========
 
-The bounded improvements leave longer wires. In the same run the final routing cost of idv_dfftmr_1 was 333 against 319, of idv_mai3_1 67 against 58, of idv_maj3_1 86 against 81 and of idv_tfilt_s_1 230 against 221, and no cell changed its width.
+The orders of idv_dfftmr_1 are those of its two slices, twelve of the copy and one of the voter. The voters routed at the same orders as the baseline, and their failed orders now cost only the Metal1 solve. idv_tfilt_s_1 has 30 transistors against the baseline's 26, and its one placement took 35.2 s of its 46.5 s. In the same run the final routing cost of idv_dfftmr_1 was 329 against 319, of idv_mai3_1 59 against 58 and of idv_maj3_1 83 against 81, and no cell changed its width.
 
 5. idv_dfftmr_1
 ===============
@@ -263,48 +263,52 @@ Section 10 of the architecture counts 1,050 runs and 35 core-minutes for the thr
 
 idv_tfilt_s_1 is the short transient filter. It passes a level on A to X only when the level has held for longer than the stated width, so that a glitch on a reset or asynchronous line does not reach the logic behind it. An input inverter makes ab from A, and a delay line of four inverters makes abd, a delayed copy of ab. The guard stage is a stack of two NMOS and a stack of two PMOS. ab gates the devices at the rails and abd the devices next to the guard node g, so g changes only when ab and abd agree. A weak PMOS keeper, gated by the buffered node gb, holds g high while the guard is off, as the level restorer of section 10.5.2 of the textbook chapter on digital CMOS logic circuits does. Two inverters buffer g to X. A pulse on A that is shorter than the delay of the line has ended before abd follows it, so the two inputs of the guard never agree on the new level and X does not move. The schematic is cells/idv_tfilt_s_1.spice and the behavioural model, a buffer, is cells/idv_tfilt_s_1.v.
 
-The devices are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 26 transistors. A stack is given as the number of devices in series and the width of each.
+The devices are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 29 transistors. A stack is given as the number of devices in series and the width of each. The gate-capacitance loads are NMOS whose source and drain are on VSS.
 
-=======================  ======================  ==============  ==============
-stage                    devices                 NMOS            PMOS
-=======================  ======================  ==============  ==============
-input inverter           XN0, XP0                0.42 um         0.64 um
-delay line, stages 1..3  XN1 to XN3, XP1 to XP6  0.30 um         2 x 1.20 um
-delay line, stage 4      XN4, XN5, XP7, XP8      2 x 0.72 um     2 x 1.20 um
-guard stage              XN6, XN7, XP9, XP10     2 x 0.72 um     2 x 0.64 um
-keeper                   XP11 to XP13                            3 x 0.64 um
-output buffer            XN8, XP14, XN9, XP15    0.72 um         1.12 um
-=======================  ======================  ==============  ==============
+============================  ======================  ====================  ==============
+stage                         devices                 NMOS                  PMOS
+============================  ======================  ====================  ==============
+input inverter                XN0, XP0                0.42 um               0.64 um
+delay line, stages 1 to 4     XN1 to XN4, XP1 to XP8  0.72 um               2 x 0.72 um
+gate-capacitance loads        XC2 to XC5              0.72 and 0.61 um on
+                                                      d2, 0.72 um on d3,
+                                                      0.61 um on abd
+guard stage                   XN5, XN6, XP9, XP10     2 x 0.72 um           2 x 0.64 um
+keeper                        XP11 to XP13                                  3 x 0.64 um
+output buffer                 XN7, XP14, XN8, XP15    0.72 um               1.12 um
+============================  ======================  ====================  ==============
 
-The delay line uses stacks of minimum length, because long gates do not fit the generator's gate pitch. Its sizes were chosen by simulating trial layouts of the extracted cell at both corners, so that the filter width lies inside its limits at both of them. The measured width grows 1.63 to 1.64 times from tt to ss, against 1.5 times for the stated widths, so the width lies low in its limits at tt and high at ss.
+The stated widths are 400 ps at tt and 600 ps at ss, a ratio of 1.5, while a delay line of minimum-length inverters grows about 1.63 times from tt to ss. The delay line therefore takes most of its delay from rising edges through its stacked PMOS, and the gate-capacitance loads add to it. In scratch ngspice runs of single stages on the schematic, whose decks are not kept, the rising edge of a stacked PMOS stage slowed 1.55 to 1.57 times from tt to ss and the edges of a plain inverter 1.57 to 1.65 times, and the rising edge of a stage loaded by NMOS gates 1.52 to 1.53 times. A gate load holds less charge until its channel forms, which comes later in a rising edge at ss, where the threshold is higher and vdd lower. The delay line uses stacks of minimum length, because long gates do not fit the generator's gate pitch. On the extracted cell the width grows about 1.61 times, and the sizes set it near the middle of the window that leaves 20 ps to every limit at both corners, 380 to 398 ps at tt.
 
-The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, run at commit 1f53f32, which fails when either lies outside one fifth to one third or when they differ by more than 20 %.
+The width moves with the placement and routing of the delay line. The schematic of commit d5ac6e5 was placed at 34 sites by the generator of commit 5d3d56b and at 33 sites by that of commit d5ac6e5, and scratch runs of the bench on the two extracted layouts gave tt widths of 390.2 ps and 409.8 ps for the high pulse. The second failed the upper limit at ss with 660.1 ps. Eleven trial schematics were then built by the generator of commit d5ac6e5, one of which found no placement within its conflict limit. The one kept has one gate load fewer and the NMOS of stages 1 and 3 widened from 0.69 um to 0.72 um. Its least margin was the second largest of the trials, 25.6 ps against 26.2 ps, and its two polarities lay 3.4 ps apart at tt against 8.6 ps.
 
-The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit 2764034.
+The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak PMOS between one fifth and one third of the k of the device that it fights, here the guard's pull-down. k is k' times W/L, and a stack of equal devices in series counts as one device with W/L divided by their number. The pull-down is two NMOS of 0.72/0.13 um, with an equivalent W/L of 2.77. The keeper is three PMOS of 0.64/0.13 um, with an equivalent W/L of 1.64. A single PMOS as weak would have to be narrower than 0.61 um, the least PMOS width that holds a contact of its own on the generator's rows. The ratio k'n/k'p of the kit's devices is 2.70 at tt, from the currents of one NMOS and one PMOS of 1/0.13 um at 50 mV across the device and full gate drive. The keeper's k is therefore 1.64 / (2.70 x 2.77) = 0.219 times that of the pull-down, or about one in 4.6. The two stacks simulated as drawn give 0.231. Both figures come from tests/test_filters.py::test_keeper_ratio, run at commit 1f53f32, which fails when either lies outside one fifth to one third or when they differ by more than 20 %. The keeper and the pull-down have not changed since.
+
+The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit fc5bae9.
 
 =====  =========  ==============================================
 pin    direction  function
 =====  =========  ==============================================
-A      input      input, 3.4 fF at tt
+A      input      input, 3.1 fF at tt
 X      output     A, with pulses shorter than the stated width removed
 VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report and the figure idv_tfilt_s_1.area_um2 of `make signoff` at commit 2764034. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.497 ns rising and 0.472 ns falling at tt, and 0.802 ns and 0.768 ns at ss, from the Liberty of `make lib` at commit 2764034. The rule on diagonal Metal2 nodes of section 4 moved the filter's routing at that commit, and the capacitance of A rose from 2.5 fF to 3.4 fF with it.
+The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report at commit fc5bae9, the same area as before the re-sizing. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.512 ns rising and 0.490 ns falling at tt, and 0.821 ns and 0.783 ns at ss, from the Liberty of `make lib` at commit fc5bae9.
 
-The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `make signoff` at commit 2764034 are listed below. A high pulse starts from A low, and a low pulse from A high.
+The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `make signoff` at commit fc5bae9 are listed below. A high pulse starts from A low, and a low pulse from A high.
 
 ======  ===========  ===================  =======  ======  ==================  ==================
 corner  stated       limits               blocked  passed  width, high pulse   width, low pulse
 ======  ===========  ===================  =======  ======  ==================  ==================
-tt      400 ps       360 ps to 440 ps     1        1       371.8 ps            372.3 ps
-ss      600 ps       540 ps to 660 ps     1        1       604.5 ps            610.6 ps
+tt      400 ps       360 ps to 440 ps     1        1       385.6 ps            389.0 ps
+ss      600 ps       540 ps to 660 ps     1        1       621.0 ps            623.6 ps
 ======  ===========  ===================  =======  ======  ==================  ==================
 
-The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 11.8 ps, or 3.3 %, for the high pulse at tt. The smallest margin to an upper limit is 49.4 ps, or 7.5 %, for the low pulse at ss.
+The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 25.6 ps, or 7.1 %, for the high pulse at tt. The smallest margin to an upper limit is 36.4 ps, or 5.5 %, for the low pulse at ss. The ratio of the ss width to the tt width is 1.610 for the high pulse and 1.603 for the low pulse.
 
-The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 153.4 ps and 147.0 ps at tt and 252.5 ps and 235.1 ps at ss, so spec:tfilt_s_blocked catches it.
+The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 145.9 ps and 137.8 ps at tt and 239.5 ps and 221.2 ps at ss, so spec:tfilt_s_blocked catches it.
 
 A filter has the function and pins of sg13g2_buf_1, so a flow could remove it, swap it or insert it. The Liberty therefore gives it the footprint idv_tfilt_s, which no kit cell has, and marks it dont_use. The ihp-sg13g2 platform sets MATCH_CELL_FOOTPRINT, so that repair steps swap a cell only for one of the same footprint, and dont_use keeps every repair step from inserting a filter. A flow must also apply set_dont_touch to every filter instance before its floorplan step, because remove_buffers, which the floorplan and global placement steps call, treats a filter as a buffer. In OpenROAD this is the command below, which the shuttle block of section 7 runs from block/dont_touch.tcl.
 

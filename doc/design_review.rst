@@ -160,17 +160,23 @@ F2    Every order of the copy of idv_dfftmr_1 is        The last solve of the se
       unsat in the Metal1 solve and routes only with    column, and only its unsat core is learnt: the    case cell_strap is unsat on Metal1 and
       Metal2, so a conflict learnt from the first       cell width, the devices at every device column    routes with Metal2 after a conflict of
       solve removes the routable order.                 that touches the core and the spans of the nets   another order is learnt, and whose
-                                                        that reach it. A stopped solve and the first      Metal1 conflict would remove it, and by
-                                                        solve teach nothing.                              idv_dfftmr_1, routed in CI
+                                                        that reach it. A stopped solve and an earlier     Metal1 conflict would remove it, and by
+                                                        solve of the sequence teach nothing.              idv_dfftmr_1, routed in CI
 
-F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: in the generator benchmark at
-      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve. The improvement solves are at most eight   commit 15cb607 idv_tfilt_s_1 meets its
-      idv_dfftmr_1 at 204 s of one core, because the    and share a resource limit of 10,000,000. The     target, and the voters and idv_dfftmr_1
-      improvement solves took most of a routed          routing model keeps each net to the columns it    miss theirs, as the pending list
-      order's time.                                     can reach and makes its shared terms once.        records. The Boolean encoding is not in
-                                                                                                          use, as the text below says.
+F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    not met: in the generator benchmark at
+      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve, with the room of pins and taps. The        commit d5ac6e5 every cell misses its
+      idv_dfftmr_1 at 204 s of one core, because the    improvement solves are at most eight and share    target, as the pending list records.
+      improvement solves took most of a routed          a resource limit of 10,000,000. The routing       The Boolean encoding is in use.
+      order's time.                                     model keeps each net to the columns it can
+                                                        reach, makes its shared terms once and is
+                                                        solved in a Boolean encoding. A recipe names
+                                                        the solves of its sequence.
 ====  ================================================  ================================================  ========================================
 
-The capacity constraints count what any routing must use, so they exclude no order that routes. In scratch runs on the orders that the placement gave before the capacity constraints, most failed orders of the voters routed when the pin of C was left out, and the first failed order of the copy routed without its taps. The counts do not see that room. tests/test_capacity.py shows the counts at work on cell_bus, whose middle VSS column offers seven tracks: seven nested gate nets across it are placed and route on Metal1, and eight are excluded. The cores that z3 gives without minimising them span most columns of an order. In the benchmark run, idv_mai3_1 and idv_maj3_1 still routed at the orders 9 and 5 of the baseline, and the copy at its tenth order against the eleventh.
+The capacity constraints count what any routing must use, so they exclude no order that routes. They now count the room of pins and taps. A net with a pin takes a track in every column from its terminals to the pin, a tap stands within its net's reach, its Via1 landing keeps the rows beside it clear, and its Metal2 pad takes a Metal2 track, or two on a row between tracks, in both of its columns. tests/test_capacity.py shows each count at its limit: a pin inside five nested bus nets of cell_pin is placed and routes on Metal1 in either mirror, and inside seven nets it is excluded; a tap whose pad lies on an odd row fits inside six nets of cell_bus on a stub of seven rows and not inside seven. At the pin count's own limit of six nets the case does not route, which the pending row brief:generator:pin_room records.
 
-A Boolean encoding of the routing model, one literal for each value of each integer and pseudo-Boolean sums on z3's finite-domain solver, was built at commit 4fcbbea and routed every cell of the same widths. In the CI run of commit 485032f on two cores the cell steps took 199.1 s for idv_dfftmr_1, 25.4 s for idv_mai3_1, 19.7 s for idv_maj3_1 and 21.9 s for idv_tfilt_s_1. Its routing of idv_tfilt_s_1 shortened the filter width at tt from 371.8 ps in the CI run of commit bc317e1 to 361.4 ps, and spec:tfilt_s_blocked, which asks pulses of 0.9 times the stated 400 ps to be blocked, failed there. The encoding was therefore taken out again, and the pending row brief:generator:boolean_encoding holds it until the filter keeps its margin under a change of routing.
+The counts excluded none of the failed orders of the four cells. On idv_maj3_1 the first failed order with the pin of C alone became routable on Metal1 once the pin's extension past a wire was set to zero in a scratch run, so the pin fails beside a grown contact landing of another net in the next column, which no count of one column sees. On the copy of idv_dfftmr_1 the first failed order of a scratch run routed once the two taps of s were left out. The voters now run the Metal1 solve alone, as they are drawn in poly and Metal1, so a failed order costs that solve only, and the copies and the filter run the Metal2 solve alone. In the benchmark run at commit d5ac6e5 the voters routed at the orders 9 and 5 of the baseline, and the copy at its twelfth order.
+
+A count that left out a net whose two diffusions share one slot, where it has no contact and no wire, changed the placement of the voter slice of idv_dfftmr_1. Its taps then offered other band rows to the copy, and no order of the copy routed within 40. In the same working tree, routing the copy before the voter left the voter with no routed order within 40, with or without Metal2. The copy's routing thus depends on the band rows that the voter's taps happen to offer. The count keeps the shared net, and the pending row brief:generator:shared_slot_count records it.
+
+The Boolean encoding of commit 4fcbbea routes every cell again. It was taken out at commit a577953 because its routing of idv_tfilt_s_1 shortened the filter width at tt to 361.4 ps in the CI run of commit 485032f, under the lower limit of 360 ps with pulses of 0.9 times the stated 400 ps. The filter has since been re-sized so that its widths grow about 1.61 times from tt to ss, against 1.63 to 1.64 times before, and sit at least 25 ps inside their limits at both corners on the committed layout, as section 6 of the identicalvoter datasheet gives. Two placements of one earlier trial schematic gave tt widths 20 ps apart, so a change of routing can still take up most of that margin.

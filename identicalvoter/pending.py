@@ -85,6 +85,7 @@ PLAN = (
     Item("generator", "time_idv_dfftmr_1"),
     Item("generator", "time_idv_mai3_1"),
     Item("generator", "time_idv_maj3_1"),
+    Item("generator", "time_idv_tfilt_s_1"),
 )
 
 # ------------------------------------------------------------------
