@@ -117,18 +117,18 @@ Each build writes a report in build/reports/ with the order and the solve that r
 
 The side margin of a cell is the largest of half the spacing rules across its edge and the pSD enclosure of a PMOS active, rule pSD.c. The template's pSD ends 0.07 um past the cell edge, so the active must start at least 0.11 um inside it.
 
-`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, on half the cores, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit d5ac6e5 on a host of eight cores, four builds at a time, with the target of each cell. Every cell misses its target in that run, as the pending list records with the reasons. The baseline's own builds took 1.31 to 1.48 times as long as in the run at commit 15cb607, whose figures the previous issue reported, so the host ran slower than then.
+`make bench-generate` builds every cell with the generator of the working tree and with that of commit b028d98 in one run, on half the cores, and writes doc/reports/generator_speed.md. CI does not run it. The CPU time of all solves of each cell is listed below from its run at commit eabf6d7, three builds at a time on six cores of a host of eight, with the target of each cell. idv_maj3_1 meets its target, and the other cells miss theirs, as the pending list records with the reasons. The baseline's own builds took 1.41 to 1.56 times as long as in the run at commit 15cb607, whose figures the previous issue reported, so the host ran slower than then.
 
 =============  ======  =================  ==============  ==========
 cell           orders  this tree (s)      b028d98 (s)     target (s)
 =============  ======  =================  ==============  ==========
-idv_dfftmr_1   13      348.1              694.6           120
-idv_mai3_1     9       26.0               171.8           20
-idv_maj3_1     5       21.7               105.3           20
-idv_tfilt_s_1  1       46.5               148.1           40
+idv_dfftmr_1   13      361.7              746.1           120
+idv_mai3_1     9       25.9               179.4           20
+idv_maj3_1     5       16.6               112.0           20
+idv_tfilt_s_1  1       50.9               159.4           40
 =============  ======  =================  ==============  ==========
 
-The orders of idv_dfftmr_1 are those of its two slices, twelve of the copy and one of the voter. The voters routed at the same orders as the baseline, and their failed orders now cost only the Metal1 solve. idv_tfilt_s_1 has 30 transistors against the baseline's 26, and its one placement took 35.2 s of its 46.5 s. In the same run the final routing cost of idv_dfftmr_1 was 329 against 319, of idv_mai3_1 59 against 58 and of idv_maj3_1 83 against 81, and no cell changed its width.
+The orders of idv_dfftmr_1 are those of its two slices, twelve of the copy and one of the voter. The voters routed at the same orders as the baseline, and their failed orders now cost only the Metal1 solve. idv_tfilt_s_1 has 29 transistors against the baseline's 26, and its one placement took 40.7 s of its 50.9 s. In the same run the final routing cost of idv_dfftmr_1 was 329 against 319, of idv_mai3_1 59 against 58 and of idv_maj3_1 83 against 81, and no cell changed its width.
 
 5. idv_dfftmr_1
 ===============

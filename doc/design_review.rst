@@ -163,11 +163,11 @@ F2    Every order of the copy of idv_dfftmr_1 is        The last solve of the se
                                                         that reach it. A stopped solve and an earlier     Metal1 conflict would remove it, and by
                                                         solve of the sequence teach nothing.              idv_dfftmr_1, routed in CI
 
-F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    not met: in the generator benchmark at
-      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve, with the room of pins and taps. The        commit d5ac6e5 every cell misses its
-      idv_dfftmr_1 at 204 s of one core, because the    improvement solves are at most eight and share    target, as the pending list records.
-      improvement solves took most of a routed          a resource limit of 10,000,000. The routing       The Boolean encoding is in use.
-      order's time.                                     model keeps each net to the columns it can
+F3    Rejecting every failed order still left           CP-SAT holds capacity constraints for the last    partly: in the generator benchmark at
+      idv_mai3_1 at 28 s, idv_maj3_1 at 27 s and        solve, with the room of pins and taps. The        commit eabf6d7 idv_maj3_1 meets its
+      idv_dfftmr_1 at 204 s of one core, because the    improvement solves are at most eight and share    target, and the other cells miss theirs,
+      improvement solves took most of a routed          a resource limit of 10,000,000. The routing       as the pending list records. The
+      order's time.                                     model keeps each net to the columns it can        Boolean encoding is in use.
                                                         reach, makes its shared terms once and is
                                                         solved in a Boolean encoding. A recipe names
                                                         the solves of its sequence.
@@ -175,7 +175,7 @@ F3    Rejecting every failed order still left           CP-SAT holds capacity co
 
 The capacity constraints count what any routing must use, so they exclude no order that routes. They now count the room of pins and taps. A net with a pin takes a track in every column from its terminals to the pin, a tap stands within its net's reach, its Via1 landing keeps the rows beside it clear, and its Metal2 pad takes a Metal2 track, or two on a row between tracks, in both of its columns. tests/test_capacity.py shows each count at its limit: a pin inside five nested bus nets of cell_pin is placed and routes on Metal1 in either mirror, and inside seven nets it is excluded; a tap whose pad lies on an odd row fits inside six nets of cell_bus on a stub of seven rows and not inside seven. At the pin count's own limit of six nets the case does not route, which the pending row brief:generator:pin_room records.
 
-The counts excluded none of the failed orders of the four cells. On idv_maj3_1 the first failed order with the pin of C alone became routable on Metal1 once the pin's extension past a wire was set to zero in a scratch run, so the pin fails beside a grown contact landing of another net in the next column, which no count of one column sees. On the copy of idv_dfftmr_1 the first failed order of a scratch run routed once the two taps of s were left out. The voters now run the Metal1 solve alone, as they are drawn in poly and Metal1, so a failed order costs that solve only, and the copies and the filter run the Metal2 solve alone. In the benchmark run at commit d5ac6e5 the voters routed at the orders 9 and 5 of the baseline, and the copy at its twelfth order.
+The counts excluded none of the failed orders of the four cells. On idv_maj3_1 the first failed order with the pin of C alone became routable on Metal1 once the pin's extension past a wire was set to zero in a scratch run, so the pin fails beside a grown contact landing of another net in the next column, which no count of one column sees. On the copy of idv_dfftmr_1 the first failed order of a scratch run routed once the two taps of s were left out. The voters now run the Metal1 solve alone, as they are drawn in poly and Metal1, so a failed order costs that solve only, and the copies and the filter run the Metal2 solve alone. In the benchmark run at commit eabf6d7 the voters routed at the orders 9 and 5 of the baseline, and the copy at its twelfth order.
 
 A count that left out a net whose two diffusions share one slot, where it has no contact and no wire, changed the placement of the voter slice of idv_dfftmr_1. Its taps then offered other band rows to the copy, and no order of the copy routed within 40. In the same working tree, routing the copy before the voter left the voter with no routed order within 40, with or without Metal2. The copy's routing thus depends on the band rows that the voter's taps happen to offer. The count keeps the shared net, and the pending row brief:generator:shared_slot_count records it.
 

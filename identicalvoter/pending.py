@@ -84,7 +84,6 @@ PLAN = (
     Item("generator", "boolean_encoding", files=("identicalvoter/layout/boolean.py",)),
     Item("generator", "time_idv_dfftmr_1"),
     Item("generator", "time_idv_mai3_1"),
-    Item("generator", "time_idv_maj3_1"),
     Item("generator", "time_idv_tfilt_s_1"),
 )
 

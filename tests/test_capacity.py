@@ -275,9 +275,9 @@ def test_tap_of_no_device_fails():
         place(cell.name, cell.devices, capacity=tap_capacity("W", ((1, 1),)))
 
 
-# Rows 1 to 3 and row 5 do not meet, so each takes a tap of its own: the first may
-# stand on row 2, between two tracks of Metal2 but not beside a rail, and the second
-# only on row 5. Sets that meet leave every tap all of their rows.
+# Rows 1 to 3 and row 5 do not meet, so each takes a tap of its own. The first may
+# stand on row 2, a Metal2 track, though not beside a rail, and the second only on
+# row 5, between two tracks. Sets that meet leave every tap all of their rows.
 @pytest.mark.parametrize("count, covers, costs", [
     (2, ((1, 2, 3), (5,)),    [(2, 1), (2, 2)]),
     (2, ((5,), (1, 2, 3)),    [(2, 2), (2, 1)]),

@@ -4,7 +4,7 @@
 
 Every cell is built by the generator of this tree and by that of commit b028d98, each from its own recipes and schematics, and the figures are taken from the build reports. The orders are the placement orders tried over all slices of a cell, and the CPU time is that of all its solves. The routing cost is the cost of the cell or the sum over its slices. A first cost is the cost of the first routing before improvement, where the build report gives it.
 
-This report was written by `python -m identicalvoter.studies.generator_speed --workers 4` at commit d5ac6e5.
+This report was written by `python -m identicalvoter.studies.generator_speed --workers 3` at commit eabf6d7.
 
 ## 2. Results
 
@@ -14,7 +14,7 @@ Each pair of figures is this tree's and then b028d98's.
 
 | cell | width (um) | orders | CPU time of solves (s) | ratio | target (s) | met | first cost | final cost |
 |---|---|---|---|---|---|---|---|---|
-| idv_dfftmr_1 | 40.80 / 40.80 | 13 / 12 | 348.1 / 694.6 | 0.50 | 120 | no | 354 / not reported | 329 / 319 |
-| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 26.0 / 171.8 | 0.15 | 20 | no | 66 / not reported | 59 / 58 |
-| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 21.7 / 105.3 | 0.21 | 20 | no | 93 / not reported | 83 / 81 |
-| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 46.5 / 148.1 | 0.31 | 40 | no | 277 / not reported | 267 / 221 |
+| idv_dfftmr_1 | 40.80 / 40.80 | 13 / 12 | 361.7 / 746.1 | 0.48 | 120 | no | 354 / not reported | 329 / 319 |
+| idv_mai3_1 | 4.80 / 4.80 | 9 / 9 | 25.9 / 179.4 | 0.14 | 20 | no | 66 / not reported | 59 / 58 |
+| idv_maj3_1 | 5.28 / 5.28 | 5 / 5 | 16.6 / 112.0 | 0.15 | 20 | yes | 93 / not reported | 83 / 81 |
+| idv_tfilt_s_1 | 15.84 / 15.84 | 1 / 1 | 50.9 / 159.4 | 0.32 | 40 | no | 313 / not reported | 299 / 221 |
