@@ -54,10 +54,10 @@ def solve_sequence(name, settings):
 
 def solve(name, schematic_devices, ports, settings, rules, pins=None, taps=None, tap_apart=(),
           tap_order=(), tap_groups=(), candidates=PLACEMENT_CANDIDATES, rlimit=route.RLIMIT):
-    grid    = build_grid(rules)
+    grid     = build_grid(rules)
     sequence = solve_sequence(name, settings)
-    devices = fold(schematic_devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
-                   rules["grid"])
+    devices  = fold(schematic_devices, grid.nmos_top_max - grid.nmos_bottom, grid.pmos_top_max - grid.pmos_bottom,
+                    rules["grid"])
     split_widths = grid.split_widths if settings.get("SPLIT_GATE_LINES", True) else None
 
     # devices whose own active holds no contact row
@@ -123,11 +123,10 @@ def tracks(grid, devices, max_columns, band, ports, pins, taps):
     vss     = min(min(nmos) + 1, strap if max(nmos) >= route.STRAP_ROWS else rows)
     vdd     = min(top - max(pmos) + 1, strap if top - min(pmos) >= route.STRAP_ROWS else rows)
     columns = grid.columns_for(max_columns or len(devices))[1]
-    landings = []
-    for net, (count, covers) in sorted((taps or {}).items()):
-        landings.append((net, tuple(tap_costs(count, covers, rows))))
+    costs   = tuple((net, tuple(tap_costs(count, covers, rows)))
+                    for net, (count, covers) in sorted((taps or {}).items()))
     return Capacity(rows=rows, metal2_tracks=(rows + 1) // 2 if band else 0, vss_rows=vss, vdd_rows=vdd,
-                    columns=columns, ports=tuple(ports), pins=tuple(pins), taps=tuple(landings))
+                    columns=columns, ports=tuple(ports), pins=tuple(pins), taps=costs)
 
 
 # Rows beside the landing and Metal2 tracks of the pad of each tap of a net. Sets of
@@ -136,9 +135,9 @@ def tracks(grid, devices, max_columns, band, ports, pins, taps):
 def tap_costs(count, covers, rows):
     top      = rows - 1
     disjoint = all(not set(first) & set(second) for first, second in itertools.combinations(covers, 2))
-    everyone = set().union(*covers) if covers else set(range(rows))
+    any_row  = set().union(*covers) if covers else set(range(rows))
     for index in range(count):
-        allowed = set(covers[index]) if disjoint and index < len(covers) else everyone
+        allowed = set(covers[index]) if disjoint and index < len(covers) else any_row
         landing = 1 if allowed & {0, top} else 2
         yield landing, min(pad_tracks(row, rows) for row in allowed)
 
