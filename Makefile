@@ -29,6 +29,8 @@ BLOCK_CONFIG  := block/config.mk
 BLOCK_WORK    := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/shuttle/base
 BLOCK_SLACK   := $(BLOCK_WORK)/slack.txt
+BLOCK_EARLY   := $(BLOCK_WORK)/early
+REGISTERS     := idv_dfftmr_1
 
 COMPARE_CELLS   := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1 idv_dfftmr_1 sg13g2_dfrbp_1
 COMPARE_REPORT  := doc/reports/voters_vs_kit.md
@@ -70,7 +72,8 @@ lib: $(STAMP)
 # Run after lib, on the LEF, GDS and Liberty that all and lib leave. The flow starts from
 # an empty folder, so that a failed run leaves no routed block behind. Its own make runs
 # one job at a time, because under -j it looks for a floorplan file before writing it.
-# Its tools take the cores that NUM_CORES gives them.
+# Its tools take the cores that NUM_CORES gives them. The detailed routing then runs
+# again to its third pass, whose violations must keep clear of every register's pins.
 block: $(STAMP)
 	rm -rf $(BLOCK_WORK)
 	$(STEP) block $(MAKE) -j 1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) WORK_HOME=$(abspath $(BLOCK_WORK))
@@ -78,6 +81,11 @@ block: $(STAMP)
 	    $(BLOCK_RESULTS)/6_final.v --liberty build/lib/tt/identicalvoter_tt.lib --top shuttle
 	$(STEP) slack bash -o pipefail -c '$(PYTHON) -m identicalvoter.block.slack $(BLOCK_RESULTS) \
 	    --flow-home $(FLOW_HOME) --top shuttle | tee $(BLOCK_SLACK)'
+	mkdir -p $(BLOCK_EARLY)
+	$(STEP) early-drc bash -c 'EARLY_ODB=$(BLOCK_RESULTS)/5_1_grt.odb EARLY_REPORT=$(BLOCK_EARLY)/drc.rpt \
+	    EARLY_PINS=$(BLOCK_EARLY)/pins.txt EARLY_MASTERS="$(REGISTERS)" \
+	    openroad -threads $$(nproc) -exit block/early_drc.tcl > $(BLOCK_EARLY)/openroad.log'
+	$(STEP) early-pins $(PYTHON) -m identicalvoter.block.early_drc $(BLOCK_EARLY)/drc.rpt $(BLOCK_EARLY)/pins.txt
 
 # ------------------------------------------------------------------
 # Python environment
@@ -132,6 +140,7 @@ compare-netlists: $(STAMP)
 compare-reports: $(STAMP)
 	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
 	$(STEP) compare-flipflop $(PYTHON) -m identicalvoter.studies.compare_flipflop --report $(FLIPFLOP_REPORT)
+	$(STEP) strikes $(PYTHON) -m identicalvoter.studies.strikes
 
 # ------------------------------------------------------------------
 # Generator benchmark

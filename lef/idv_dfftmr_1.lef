@@ -10,7 +10,7 @@ MACRO idv_dfftmr_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN idv_dfftmr_1 0 0 ;
-  SIZE 40.8 BY 3.78 ;
+  SIZE 44.64 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D
@@ -18,7 +18,7 @@ MACRO idv_dfftmr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.48 2.14 1.71 3.32 ;
+        POLYGON 43.705 1.8 43.705 1.96 43.72 1.96 43.72 3.32 43.95 3.32 43.95 1.96 43.965 1.96 43.965 1.8 ;
     END
   END D
   PIN CLK
@@ -26,7 +26,17 @@ MACRO idv_dfftmr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.69 1.12 0.92 2.3 ;
+        POLYGON 2.025 1.75 2.025 2.755 2 2.755 2 3.045 2.21 3.045 2.21 2.755 2.185 2.755 2.185 1.75 ;
+        POLYGON 14.025 1.75 14.025 2.755 14 2.755 14 3.045 14.21 3.045 14.21 2.755 14.185 2.755 14.185 1.75 ;
+        POLYGON 30.825 1.75 30.825 2.755 30.8 2.755 30.8 3.045 31.01 3.045 31.01 2.755 30.985 2.755 30.985 1.75 ;
+        RECT 0.605 2.14 0.835 3.32 ;
+      LAYER Metal2 ;
+        RECT 0.555 2.8 1.28 3 ;
+        RECT 1.545 2.8 2.27 3 ;
+        RECT 13.94 2.8 14.665 3 ;
+        RECT 30.345 2.8 31.07 3 ;
+      LAYER Metal3 ;
+        RECT 0.97 2.8 30.655 3 ;
     END
   END CLK
   PIN Q
@@ -34,7 +44,7 @@ MACRO idv_dfftmr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 24.67 1.07 24.67 1.12 24.635 1.12 24.635 2.3 24.67 2.3 24.67 2.69 24.83 2.69 24.83 2.3 24.865 2.3 24.865 1.12 24.83 1.12 24.83 1.07 ;
+        POLYGON 26.54 0.78 26.54 1.96 26.77 1.96 26.77 1.28 27.365 1.28 27.365 2.48 27.315 2.48 27.315 2.64 27.575 2.64 27.575 2.48 27.525 2.48 27.525 1.28 27.575 1.28 27.575 1.12 26.77 1.12 26.77 0.78 ;
     END
   END Q
   PIN VDD
@@ -43,18 +53,22 @@ MACRO idv_dfftmr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 40.8 4 ;
-        POLYGON 5.815 2.48 5.815 2.64 5.865 2.64 5.865 3.78 6.025 3.78 6.025 2.64 6.075 2.64 6.075 2.48 ;
-        POLYGON 9.765 2.48 9.765 2.64 9.815 2.64 9.815 3.78 9.975 3.78 9.975 2.64 10.025 2.64 10.025 2.48 ;
-        RECT 12.185 2.43 12.345 3.78 ;
-        POLYGON 16.855 2.48 16.855 2.64 16.905 2.64 16.905 3.78 17.065 3.78 17.065 2.64 17.115 2.64 17.115 2.48 ;
-        POLYGON 20.805 2.48 20.805 2.64 20.855 2.64 20.855 3.78 21.015 3.78 21.015 2.64 21.065 2.64 21.065 2.48 ;
-        RECT 23.225 2.43 23.385 3.78 ;
-        RECT 25.46 2.77 25.62 3.78 ;
-        POLYGON 28.57 2.82 28.57 2.98 28.62 2.98 28.62 3.78 28.78 3.78 28.78 2.98 28.83 2.98 28.83 2.82 ;
-        RECT 30.855 2.43 31.015 3.78 ;
-        POLYGON 33.175 2.48 33.175 2.64 33.225 2.64 33.225 3.78 33.385 3.78 33.385 2.64 33.435 2.64 33.435 2.48 ;
-        POLYGON 37.125 2.48 37.125 2.64 37.175 2.64 37.175 3.78 37.335 3.78 37.335 2.64 37.385 2.64 37.385 2.48 ;
+        RECT 0 3.56 44.64 4 ;
+        RECT 1.63 2.43 1.79 3.78 ;
+        RECT 4 2.77 4.16 3.78 ;
+        POLYGON 7.9 2.82 7.9 2.98 7.95 2.98 7.95 3.78 8.11 3.78 8.11 2.98 8.16 2.98 8.16 2.82 ;
+        POLYGON 11.85 2.82 11.85 2.98 11.9 2.98 11.9 3.78 12.06 3.78 12.06 2.98 12.11 2.98 12.11 2.82 ;
+        RECT 13.63 2.43 13.79 3.78 ;
+        RECT 16 2.77 16.16 3.78 ;
+        POLYGON 19.9 2.82 19.9 2.98 19.95 2.98 19.95 3.78 20.11 3.78 20.11 2.98 20.16 2.98 20.16 2.82 ;
+        POLYGON 23.85 2.82 23.85 2.98 23.9 2.98 23.9 3.78 24.06 3.78 24.06 2.98 24.11 2.98 24.11 2.82 ;
+        RECT 25.785 2.77 25.945 3.78 ;
+        POLYGON 28.895 2.82 28.895 2.98 28.945 2.98 28.945 3.78 29.105 3.78 29.105 2.98 29.155 2.98 29.155 2.82 ;
+        RECT 30.43 2.43 30.59 3.78 ;
+        RECT 32.8 2.77 32.96 3.78 ;
+        POLYGON 36.7 2.82 36.7 2.98 36.75 2.98 36.75 3.78 36.91 3.78 36.91 2.98 36.96 2.98 36.96 2.82 ;
+        POLYGON 40.65 2.82 40.65 2.98 40.7 2.98 40.7 3.78 40.86 3.78 40.86 2.98 40.91 2.98 40.91 2.82 ;
+        RECT 43.36 2.43 43.52 3.78 ;
     END
   END VDD
   PIN VSS
@@ -63,124 +77,124 @@ MACRO idv_dfftmr_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 40.8 0.22 ;
-        POLYGON 5.865 0 5.865 0.78 5.815 0.78 5.815 0.94 6.075 0.94 6.075 0.78 6.025 0.78 6.025 0 ;
-        POLYGON 16.905 0 16.905 0.78 16.855 0.78 16.855 0.94 17.115 0.94 17.115 0.78 17.065 0.78 17.065 0 ;
-        POLYGON 28.62 0 28.62 0.78 28.57 0.78 28.57 0.94 28.83 0.94 28.83 0.78 28.78 0.78 28.78 0 ;
-        POLYGON 37.175 0 37.175 0.78 37.125 0.78 37.125 0.94 37.385 0.94 37.385 0.78 37.335 0.78 37.335 0 ;
-        RECT 9.815 0 9.975 0.99 ;
-        RECT 12.185 0 12.345 0.99 ;
-        RECT 20.855 0 21.015 0.99 ;
-        RECT 23.225 0 23.385 0.99 ;
-        RECT 25.46 0 25.62 0.99 ;
-        RECT 30.855 0 31.015 0.99 ;
-        RECT 33.225 0 33.385 0.99 ;
+        RECT 0 -0.22 44.64 0.22 ;
+        POLYGON 7.95 0 7.95 0.78 7.9 0.78 7.9 0.94 8.16 0.94 8.16 0.78 8.11 0.78 8.11 0 ;
+        POLYGON 19.95 0 19.95 0.78 19.9 0.78 19.9 0.94 20.16 0.94 20.16 0.78 20.11 0.78 20.11 0 ;
+        POLYGON 25.785 0 25.785 0.78 25.735 0.78 25.735 0.94 25.995 0.94 25.995 0.78 25.945 0.78 25.945 0 ;
+        POLYGON 28.945 0 28.945 0.78 28.895 0.78 28.895 0.94 29.155 0.94 29.155 0.78 29.105 0.78 29.105 0 ;
+        POLYGON 36.75 0 36.75 0.78 36.7 0.78 36.7 0.94 36.96 0.94 36.96 0.78 36.91 0.78 36.91 0 ;
+        RECT 1.63 0 1.79 0.99 ;
+        RECT 4 0 4.16 0.99 ;
+        RECT 11.9 0 12.06 0.99 ;
+        RECT 13.63 0 13.79 0.99 ;
+        RECT 16 0 16.16 0.99 ;
+        RECT 23.9 0 24.06 0.99 ;
+        RECT 30.43 0 30.59 0.99 ;
+        RECT 32.8 0 32.96 0.99 ;
+        RECT 40.7 0 40.86 0.99 ;
+        RECT 43.36 0 43.52 0.99 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 3.89 1.41 3.89 2.755 3.865 2.755 3.865 3.045 4.075 3.045 4.075 2.755 4.05 2.755 4.05 1.41 ;
-      POLYGON 7.84 1.41 7.84 2.755 7.815 2.755 7.815 3.045 8.025 3.045 8.025 2.755 8 2.755 8 1.41 ;
-      POLYGON 10.16 1.8 10.16 1.96 10.21 1.96 10.21 2.755 10.185 2.755 10.185 3.045 10.395 3.045 10.395 2.755 10.37 2.755 10.37 1.96 10.42 1.96 10.42 1.8 ;
-      POLYGON 12.925 0.78 12.925 0.94 12.975 0.94 12.975 2.755 12.95 2.755 12.95 3.045 13.16 3.045 13.16 2.755 13.135 2.755 13.135 0.94 13.185 0.94 13.185 0.78 ;
-      POLYGON 3.05 1.8 3.05 1.96 3.075 1.96 3.075 2.365 3.285 2.365 3.285 1.96 3.31 1.96 3.31 1.8 ;
-      POLYGON 4.68 1.75 4.68 2.075 4.655 2.075 4.655 2.365 4.865 2.365 4.865 2.075 4.84 2.075 4.84 1.75 ;
-      POLYGON 7.05 1.41 7.05 2.075 7.025 2.075 7.025 2.365 7.235 2.365 7.235 2.075 7.21 2.075 7.21 1.41 ;
-      POLYGON 8.58 1.8 8.58 1.96 8.605 1.96 8.605 2.365 8.815 2.365 8.815 1.96 8.84 1.96 8.84 1.8 ;
-      POLYGON 10.555 0.78 10.555 0.94 10.605 0.94 10.605 2.075 10.58 2.075 10.58 2.365 10.605 2.365 10.605 2.69 10.765 2.69 10.765 2.365 10.79 2.365 10.79 2.075 10.765 2.075 10.765 0.94 10.815 0.94 10.815 0.78 ;
-      POLYGON 4.235 0.78 4.235 0.94 4.285 0.94 4.285 1.395 4.26 1.395 4.26 1.685 4.47 1.685 4.47 1.395 4.445 1.395 4.445 0.94 4.495 0.94 4.495 0.78 ;
-      RECT 6.235 1.325 6.445 1.755 ;
-      POLYGON 3.47 1.395 3.47 1.685 3.495 1.685 3.495 2.69 3.655 2.69 3.655 1.685 3.68 1.685 3.68 1.395 ;
-      POLYGON 6.655 0.73 6.655 2.14 5.63 2.14 5.63 1.75 5.47 1.75 5.47 2.3 6.605 2.3 6.605 2.64 6.655 2.64 6.655 3.32 7.605 3.32 7.605 2.64 7.655 2.64 7.655 2.48 7.395 2.48 7.395 2.64 7.445 2.64 7.445 3.16 6.815 3.16 6.815 2.64 6.865 2.64 6.865 2.48 6.815 2.48 6.815 0.73 ;
-      POLYGON 5.025 0.78 5.025 0.94 5.075 0.94 5.075 2.48 5.025 2.48 5.025 2.64 5.075 2.64 5.075 3.16 4.445 3.16 4.445 2.64 4.495 2.64 4.495 2.48 4.235 2.48 4.235 2.64 4.285 2.64 4.285 3.32 5.235 3.32 5.235 2.64 5.285 2.64 5.285 2.48 5.235 2.48 5.235 0.94 5.285 0.94 5.285 0.78 ;
-      POLYGON 25.83 0.715 25.83 1.005 25.855 1.005 25.855 1.8 25.805 1.8 25.805 1.96 26.065 1.96 26.065 1.8 26.015 1.8 26.015 1.005 26.04 1.005 26.04 0.94 27.435 0.94 27.435 1.62 28.175 1.62 28.175 1.96 28.435 1.96 28.435 1.8 28.385 1.8 28.385 1.46 27.595 1.46 27.595 0.78 26.04 0.78 26.04 0.715 ;
-      POLYGON 10.21 0.44 10.21 1.46 9.58 1.46 9.58 1.41 9.42 1.41 9.42 1.67 9.58 1.67 9.58 1.62 10.37 1.62 10.37 0.6 11.345 0.6 11.345 0.94 11.37 0.94 11.37 1.005 11.395 1.005 11.395 2.69 11.555 2.69 11.555 1.005 11.58 1.005 11.58 0.94 11.605 0.94 11.605 0.78 11.58 0.78 11.58 0.715 11.555 0.715 11.555 0.44 ;
-      POLYGON 7.445 0.73 7.445 1.395 7.42 1.395 7.42 1.685 7.63 1.685 7.63 1.395 7.605 1.395 7.605 0.73 ;
-      RECT 11.765 1.325 11.975 1.755 ;
-      POLYGON 8.21 1.395 8.21 1.685 8.235 1.685 8.235 2.48 8.185 2.48 8.185 2.64 8.445 2.64 8.445 2.48 8.395 2.48 8.395 1.685 8.42 1.685 8.42 1.395 ;
-      POLYGON 8.235 0.44 8.235 0.78 8.185 0.78 8.185 0.94 8.445 0.94 8.445 0.6 9.025 0.6 9.025 2.48 8.975 2.48 8.975 2.64 9.235 2.64 9.235 2.48 9.185 2.48 9.185 0.44 ;
-      POLYGON 14.93 1.41 14.93 2.755 14.905 2.755 14.905 3.045 15.115 3.045 15.115 2.755 15.09 2.755 15.09 1.41 ;
-      POLYGON 18.88 1.41 18.88 2.755 18.855 2.755 18.855 3.045 19.065 3.045 19.065 2.755 19.04 2.755 19.04 1.41 ;
-      POLYGON 21.2 1.8 21.2 1.96 21.25 1.96 21.25 2.755 21.225 2.755 21.225 3.045 21.435 3.045 21.435 2.755 21.41 2.755 21.41 1.96 21.46 1.96 21.46 1.8 ;
-      POLYGON 23.965 0.78 23.965 0.94 24.015 0.94 24.015 2.755 23.99 2.755 23.99 3.045 24.2 3.045 24.2 2.755 24.175 2.755 24.175 0.94 24.225 0.94 24.225 0.78 ;
-      POLYGON 14.09 1.8 14.09 1.96 14.115 1.96 14.115 2.365 14.325 2.365 14.325 1.96 14.35 1.96 14.35 1.8 ;
-      POLYGON 15.72 1.75 15.72 2.075 15.695 2.075 15.695 2.365 15.905 2.365 15.905 2.075 15.88 2.075 15.88 1.75 ;
-      POLYGON 18.09 1.41 18.09 2.075 18.065 2.075 18.065 2.365 18.275 2.365 18.275 2.075 18.25 2.075 18.25 1.41 ;
-      POLYGON 19.62 1.8 19.62 1.96 19.645 1.96 19.645 2.365 19.855 2.365 19.855 1.96 19.88 1.96 19.88 1.8 ;
-      POLYGON 21.595 0.78 21.595 0.94 21.645 0.94 21.645 2.075 21.62 2.075 21.62 2.365 21.645 2.365 21.645 2.69 21.805 2.69 21.805 2.365 21.83 2.365 21.83 2.075 21.805 2.075 21.805 0.94 21.855 0.94 21.855 0.78 ;
-      POLYGON 15.275 0.78 15.275 0.94 15.325 0.94 15.325 1.395 15.3 1.395 15.3 1.685 15.51 1.685 15.51 1.395 15.485 1.395 15.485 0.94 15.535 0.94 15.535 0.78 ;
-      RECT 17.275 1.325 17.485 1.755 ;
-      POLYGON 14.51 1.395 14.51 1.685 14.535 1.685 14.535 2.69 14.695 2.69 14.695 1.685 14.72 1.685 14.72 1.395 ;
-      POLYGON 17.695 0.73 17.695 2.14 16.67 2.14 16.67 1.75 16.51 1.75 16.51 2.3 17.645 2.3 17.645 2.64 17.695 2.64 17.695 3.32 18.645 3.32 18.645 2.64 18.695 2.64 18.695 2.48 18.435 2.48 18.435 2.64 18.485 2.64 18.485 3.16 17.855 3.16 17.855 2.64 17.905 2.64 17.905 2.48 17.855 2.48 17.855 0.73 ;
-      POLYGON 16.065 0.78 16.065 0.94 16.115 0.94 16.115 2.48 16.065 2.48 16.065 2.64 16.115 2.64 16.115 3.16 15.485 3.16 15.485 2.64 15.535 2.64 15.535 2.48 15.275 2.48 15.275 2.64 15.325 2.64 15.325 3.32 16.275 3.32 16.275 2.64 16.325 2.64 16.325 2.48 16.275 2.48 16.275 0.94 16.325 0.94 16.325 0.78 ;
-      POLYGON 21.25 0.44 21.25 1.46 20.62 1.46 20.62 1.41 20.46 1.41 20.46 1.67 20.62 1.67 20.62 1.62 21.41 1.62 21.41 0.6 22.385 0.6 22.385 0.94 22.435 0.94 22.435 2.075 22.41 2.075 22.41 2.365 22.435 2.365 22.435 2.69 22.595 2.69 22.595 2.365 22.62 2.365 22.62 2.075 22.595 2.075 22.595 0.94 22.645 0.94 22.645 0.78 22.595 0.78 22.595 0.44 ;
-      POLYGON 26.595 1.8 26.595 1.96 26.62 1.96 26.62 2.365 26.645 2.365 26.645 2.98 28.385 2.98 28.385 2.64 29.175 2.64 29.175 1.96 29.225 1.96 29.225 1.8 28.965 1.8 28.965 1.96 29.015 1.96 29.015 2.48 28.225 2.48 28.225 2.82 26.805 2.82 26.805 2.365 26.83 2.365 26.83 1.96 26.855 1.96 26.855 1.8 ;
-      POLYGON 18.485 0.73 18.485 1.395 18.46 1.395 18.46 1.685 18.67 1.685 18.67 1.395 18.645 1.395 18.645 0.73 ;
-      RECT 22.805 1.325 23.015 1.755 ;
-      POLYGON 19.25 1.395 19.25 1.685 19.275 1.685 19.275 2.48 19.225 2.48 19.225 2.64 19.485 2.64 19.485 2.48 19.435 2.48 19.435 1.685 19.46 1.685 19.46 1.395 ;
-      POLYGON 19.275 0.44 19.275 0.78 19.225 0.78 19.225 0.94 19.485 0.94 19.485 0.6 20.065 0.6 20.065 2.48 20.015 2.48 20.015 2.64 20.275 2.64 20.275 2.48 20.225 2.48 20.225 0.44 ;
-      POLYGON 30.015 0.78 30.015 0.94 30.065 0.94 30.065 2.755 30.04 2.755 30.04 3.045 30.25 3.045 30.25 2.755 30.225 2.755 30.225 0.94 30.275 0.94 30.275 0.78 ;
-      POLYGON 32.78 1.8 32.78 1.96 32.83 1.96 32.83 2.755 32.805 2.755 32.805 3.045 33.015 3.045 33.015 2.755 32.99 2.755 32.99 1.96 33.04 1.96 33.04 1.8 ;
-      POLYGON 35.2 1.41 35.2 2.755 35.175 2.755 35.175 3.045 35.385 3.045 35.385 2.755 35.36 2.755 35.36 1.41 ;
-      POLYGON 39.15 1.41 39.15 2.755 39.125 2.755 39.125 3.045 39.335 3.045 39.335 2.755 39.31 2.755 39.31 1.41 ;
-      POLYGON 34.36 1.8 34.36 1.96 34.385 1.96 34.385 2.365 34.595 2.365 34.595 1.96 34.62 1.96 34.62 1.8 ;
-      POLYGON 35.99 1.41 35.99 2.075 35.965 2.075 35.965 2.365 36.175 2.365 36.175 2.075 36.15 2.075 36.15 1.41 ;
-      POLYGON 38.36 1.75 38.36 2.075 38.335 2.075 38.335 2.365 38.545 2.365 38.545 2.075 38.52 2.075 38.52 1.75 ;
-      POLYGON 39.89 1.8 39.89 1.96 39.915 1.96 39.915 2.365 40.125 2.365 40.125 1.96 40.15 1.96 40.15 1.8 ;
-      POLYGON 32.385 0.78 32.385 0.94 32.435 0.94 32.435 2.075 32.41 2.075 32.41 2.365 32.435 2.365 32.435 2.69 32.595 2.69 32.595 2.365 32.62 2.365 32.62 2.075 32.595 2.075 32.595 0.94 32.645 0.94 32.645 0.78 ;
-      POLYGON 38.705 0.78 38.705 0.94 38.755 0.94 38.755 1.395 38.73 1.395 38.73 1.685 38.94 1.685 38.94 1.395 38.915 1.395 38.915 0.94 38.965 0.94 38.965 0.78 ;
-      RECT 36.755 1.325 36.965 1.755 ;
-      POLYGON 39.52 1.395 39.52 1.685 39.545 1.685 39.545 2.69 39.705 2.69 39.705 1.685 39.73 1.685 39.73 1.395 ;
-      POLYGON 36.385 0.73 36.385 2.48 36.335 2.48 36.335 2.64 36.385 2.64 36.385 3.16 35.755 3.16 35.755 2.64 35.805 2.64 35.805 2.48 35.545 2.48 35.545 2.64 35.595 2.64 35.595 3.32 36.545 3.32 36.545 2.64 36.595 2.64 36.595 2.3 37.73 2.3 37.73 1.75 37.57 1.75 37.57 2.14 36.545 2.14 36.545 0.73 ;
-      POLYGON 37.915 0.78 37.915 0.94 37.965 0.94 37.965 2.48 37.915 2.48 37.915 2.64 37.965 2.64 37.965 3.32 38.915 3.32 38.915 2.64 38.965 2.64 38.965 2.48 38.705 2.48 38.705 2.64 38.755 2.64 38.755 3.16 38.125 3.16 38.125 2.64 38.175 2.64 38.175 2.48 38.125 2.48 38.125 0.94 38.175 0.94 38.175 0.78 ;
-      POLYGON 27.385 1.8 27.385 1.96 27.41 1.96 27.41 2.365 27.435 2.365 27.435 2.64 27.595 2.64 27.595 2.365 27.62 2.365 27.62 1.96 27.645 1.96 27.645 1.8 ;
-      POLYGON 31.645 0.44 31.645 0.78 31.595 0.78 31.595 0.94 31.645 0.94 31.645 2.075 31.62 2.075 31.62 2.365 31.645 2.365 31.645 2.69 31.805 2.69 31.805 2.365 31.83 2.365 31.83 2.075 31.805 2.075 31.805 0.94 31.855 0.94 31.855 0.6 32.83 0.6 32.83 1.62 33.62 1.62 33.62 1.67 33.78 1.67 33.78 1.41 33.62 1.41 33.62 1.46 32.99 1.46 32.99 0.44 ;
-      POLYGON 35.595 0.73 35.595 1.395 35.57 1.395 35.57 1.685 35.78 1.685 35.78 1.395 35.755 1.395 35.755 0.73 ;
-      RECT 31.225 1.325 31.435 1.755 ;
-      POLYGON 34.78 1.395 34.78 1.685 34.805 1.685 34.805 2.48 34.755 2.48 34.755 2.64 35.015 2.64 35.015 2.48 34.965 2.48 34.965 1.685 34.99 1.685 34.99 1.395 ;
-      POLYGON 34.015 0.44 34.015 2.48 33.965 2.48 33.965 2.64 34.225 2.64 34.225 2.48 34.175 2.48 34.175 0.6 34.755 0.6 34.755 0.94 35.015 0.94 35.015 0.78 34.965 0.78 34.965 0.44 ;
-      POLYGON 27.78 0.78 27.78 0.94 28.225 0.94 28.225 1.28 29.62 1.28 29.62 1.12 28.385 1.12 28.385 0.78 ;
-      POLYGON 28.62 1.46 28.62 2.14 27.83 2.14 27.83 2.48 27.78 2.48 27.78 2.64 28.04 2.64 28.04 2.3 28.78 2.3 28.78 1.62 29.41 1.62 29.41 2.69 29.57 2.69 29.57 1.46 ;
-      POLYGON 26.25 1.12 26.25 2.14 25.225 2.14 25.225 1.75 25.065 1.75 25.065 2.3 26.41 2.3 26.41 1.28 27.04 1.28 27.04 2.48 26.99 2.48 26.99 2.64 27.25 2.64 27.25 2.48 27.2 2.48 27.2 1.28 27.25 1.28 27.25 1.12 ;
-      POLYGON 2.705 0.44 2.705 2.755 2.68 2.755 2.68 3.045 2.705 3.045 2.705 3.32 2.865 3.32 2.865 3.045 2.89 3.045 2.89 2.755 2.865 2.755 2.865 0.6 3.445 0.6 3.445 0.94 3.705 0.94 3.705 0.78 3.655 0.78 3.655 0.44 ;
-      POLYGON 13.745 0.44 13.745 2.755 13.72 2.755 13.72 3.045 13.745 3.045 13.745 3.32 13.905 3.32 13.905 3.045 13.93 3.045 13.93 2.755 13.905 2.755 13.905 0.6 14.485 0.6 14.485 0.94 14.745 0.94 14.745 0.78 14.695 0.78 14.695 0.44 ;
-      POLYGON 39.545 0.44 39.545 0.78 39.495 0.78 39.495 0.94 39.755 0.94 39.755 0.6 40.335 0.6 40.335 2.755 40.31 2.755 40.31 3.045 40.335 3.045 40.335 3.32 40.495 3.32 40.495 3.045 40.52 3.045 40.52 2.755 40.495 2.755 40.495 0.44 ;
-      POLYGON 12.58 0.78 12.58 1.395 12.555 1.395 12.555 1.685 12.58 1.685 12.58 2.01 12.74 2.01 12.74 1.685 12.765 1.685 12.765 1.395 12.74 1.395 12.74 0.78 ;
-      POLYGON 23.62 0.78 23.62 1.395 23.595 1.395 23.595 1.685 23.62 1.685 23.62 2.01 23.78 2.01 23.78 1.685 23.805 1.685 23.805 1.395 23.78 1.395 23.78 0.78 ;
-      POLYGON 30.46 0.78 30.46 1.395 30.435 1.395 30.435 1.685 30.46 1.685 30.46 2.01 30.62 2.01 30.62 1.685 30.645 1.685 30.645 1.395 30.62 1.395 30.62 0.78 ;
+      POLYGON 4.37 1.055 4.37 1.345 4.395 1.345 4.395 2.01 4.555 2.01 4.555 1.345 4.58 1.345 4.58 1.055 ;
+      POLYGON 16.37 1.055 16.37 1.345 16.395 1.345 16.395 2.01 16.555 2.01 16.555 1.345 16.58 1.345 16.58 1.055 ;
+      POLYGON 33.17 1.055 33.17 1.345 33.195 1.345 33.195 2.01 33.355 2.01 33.355 1.345 33.38 1.345 33.38 1.055 ;
+      POLYGON 42.52 0.78 42.52 0.94 42.545 0.94 42.545 1.345 42.57 1.345 42.57 2.48 42.52 2.48 42.52 2.64 42.78 2.64 42.78 2.48 42.73 2.48 42.73 1.345 42.755 1.345 42.755 0.94 42.78 0.94 42.78 0.78 ;
+      POLYGON 3.605 1.75 3.605 2.075 3.58 2.075 3.58 2.365 3.79 2.365 3.79 2.075 3.765 2.075 3.765 1.75 ;
+      POLYGON 5.185 1.75 5.185 2.075 5.16 2.075 5.16 2.365 5.37 2.365 5.37 2.075 5.345 2.075 5.345 1.75 ;
+      POLYGON 6.765 1.75 6.765 2.075 6.74 2.075 6.74 2.365 6.95 2.365 6.95 2.075 6.925 2.075 6.925 1.75 ;
+      POLYGON 9.135 1.75 9.135 2.075 9.11 2.075 9.11 2.365 9.32 2.365 9.32 2.075 9.295 2.075 9.295 1.75 ;
+      POLYGON 10.665 1.8 10.665 1.96 10.69 1.96 10.69 2.365 10.9 2.365 10.9 1.96 10.925 1.96 10.925 1.8 ;
+      POLYGON 2.42 1.07 2.42 2.075 2.395 2.075 2.395 2.365 2.42 2.365 2.42 2.69 2.58 2.69 2.58 2.365 2.605 2.365 2.605 2.075 2.58 2.075 2.58 1.07 ;
+      POLYGON 3.21 0.73 3.21 2.755 3.185 2.755 3.185 3.045 3.395 3.045 3.395 2.755 3.37 2.755 3.37 0.73 ;
+      POLYGON 5.975 1.75 5.975 2.755 5.95 2.755 5.95 3.045 6.16 3.045 6.16 2.755 6.135 2.755 6.135 1.75 ;
+      POLYGON 9.875 1.8 9.875 1.96 9.925 1.96 9.925 2.755 9.9 2.755 9.9 3.045 10.11 3.045 10.11 2.755 10.085 2.755 10.085 1.96 10.135 1.96 10.135 1.8 ;
+      POLYGON 4.79 0.73 4.79 2.98 5.74 2.98 5.74 2.43 5.58 2.43 5.58 2.82 4.95 2.82 4.95 0.73 ;
+      POLYGON 5.58 0.73 5.58 1.395 5.555 1.395 5.555 1.685 5.765 1.685 5.765 1.395 5.74 1.395 5.74 0.73 ;
+      POLYGON 8.32 1.395 8.32 1.8 8.295 1.8 8.295 1.96 8.555 1.96 8.555 1.8 8.53 1.8 8.53 1.395 ;
+      POLYGON 6.345 1.395 6.345 1.685 6.37 1.685 6.37 2.48 6.32 2.48 6.32 2.64 6.58 2.64 6.58 2.48 6.53 2.48 6.53 1.685 6.555 1.685 6.555 1.395 ;
+      POLYGON 8.74 0.73 8.74 2.14 7.715 2.14 7.715 1.75 7.555 1.75 7.555 2.3 8.74 2.3 8.74 2.69 8.9 2.69 8.9 0.94 9.53 0.94 9.53 0.99 9.69 0.99 9.69 0.73 9.53 0.73 9.53 0.78 8.9 0.78 8.9 0.73 ;
+      POLYGON 7.16 0.73 7.16 0.78 6.32 0.78 6.32 0.94 7.16 0.94 7.16 2.69 7.32 2.69 7.32 0.73 ;
+      POLYGON 26.905 0.415 26.905 0.44 26.18 0.44 26.18 2.01 26.34 2.01 26.34 0.6 26.905 0.6 26.905 0.625 27.195 0.625 27.195 0.6 27.76 0.6 27.76 1.62 28.5 1.62 28.5 1.96 28.76 1.96 28.76 1.8 28.71 1.8 28.71 1.46 27.92 1.46 27.92 0.44 27.195 0.44 27.195 0.415 ;
+      POLYGON 12.625 0.415 12.625 0.625 12.69 0.625 12.69 2.14 11.715 2.14 11.715 1.8 11.455 1.8 11.455 1.96 11.505 1.96 11.505 2.3 12.69 2.3 12.69 2.69 12.85 2.69 12.85 0.625 12.915 0.625 12.915 0.415 ;
+      POLYGON 10.32 1.07 10.32 1.395 10.295 1.395 10.295 1.685 10.505 1.685 10.505 1.395 10.48 1.395 10.48 1.07 ;
+      POLYGON 12.27 1.395 12.27 1.8 12.245 1.8 12.245 1.96 12.505 1.96 12.505 1.8 12.48 1.8 12.48 1.395 ;
+      POLYGON 9.505 1.395 9.505 1.685 9.53 1.685 9.53 2.69 9.69 2.69 9.69 1.685 9.715 1.685 9.715 1.395 ;
+      POLYGON 11.06 0.78 11.06 0.94 11.11 0.94 11.11 2.82 10.48 2.82 10.48 2.43 10.32 2.43 10.32 2.98 11.27 2.98 11.27 0.94 11.32 0.94 11.32 0.78 ;
+      POLYGON 15.605 1.75 15.605 2.075 15.58 2.075 15.58 2.365 15.79 2.365 15.79 2.075 15.765 2.075 15.765 1.75 ;
+      POLYGON 17.185 1.75 17.185 2.075 17.16 2.075 17.16 2.365 17.37 2.365 17.37 2.075 17.345 2.075 17.345 1.75 ;
+      POLYGON 18.765 1.75 18.765 2.075 18.74 2.075 18.74 2.365 18.95 2.365 18.95 2.075 18.925 2.075 18.925 1.75 ;
+      POLYGON 21.135 1.75 21.135 2.075 21.11 2.075 21.11 2.365 21.32 2.365 21.32 2.075 21.295 2.075 21.295 1.75 ;
+      POLYGON 22.665 1.8 22.665 1.96 22.69 1.96 22.69 2.365 22.9 2.365 22.9 1.96 22.925 1.96 22.925 1.8 ;
+      POLYGON 14.42 1.07 14.42 2.075 14.395 2.075 14.395 2.365 14.42 2.365 14.42 2.69 14.58 2.69 14.58 2.365 14.605 2.365 14.605 2.075 14.58 2.075 14.58 1.07 ;
+      POLYGON 15.21 0.73 15.21 2.755 15.185 2.755 15.185 3.045 15.395 3.045 15.395 2.755 15.37 2.755 15.37 0.73 ;
+      POLYGON 17.975 1.75 17.975 2.755 17.95 2.755 17.95 3.045 18.16 3.045 18.16 2.755 18.135 2.755 18.135 1.75 ;
+      POLYGON 21.875 1.8 21.875 1.96 21.925 1.96 21.925 2.755 21.9 2.755 21.9 3.045 22.11 3.045 22.11 2.755 22.085 2.755 22.085 1.96 22.135 1.96 22.135 1.8 ;
+      POLYGON 16.79 0.73 16.79 2.98 17.74 2.98 17.74 2.43 17.58 2.43 17.58 2.82 16.95 2.82 16.95 0.73 ;
+      POLYGON 17.58 0.73 17.58 1.395 17.555 1.395 17.555 1.685 17.765 1.685 17.765 1.395 17.74 1.395 17.74 0.73 ;
+      POLYGON 20.32 1.395 20.32 1.8 20.295 1.8 20.295 1.96 20.555 1.96 20.555 1.8 20.53 1.8 20.53 1.395 ;
+      POLYGON 18.345 1.395 18.345 1.685 18.37 1.685 18.37 2.48 18.32 2.48 18.32 2.64 18.58 2.64 18.58 2.48 18.53 2.48 18.53 1.685 18.555 1.685 18.555 1.395 ;
+      POLYGON 20.74 0.73 20.74 2.14 19.715 2.14 19.715 1.75 19.555 1.75 19.555 2.3 20.74 2.3 20.74 2.69 20.9 2.69 20.9 0.94 21.53 0.94 21.53 0.99 21.69 0.99 21.69 0.73 21.53 0.73 21.53 0.78 20.9 0.78 20.9 0.73 ;
+      POLYGON 19.16 0.73 19.16 0.78 18.32 0.78 18.32 0.94 19.16 0.94 19.16 2.69 19.32 2.69 19.32 0.73 ;
+      POLYGON 24.69 0.44 24.69 2.075 24.665 2.075 24.665 2.14 23.715 2.14 23.715 1.8 23.455 1.8 23.455 1.96 23.505 1.96 23.505 2.3 24.665 2.3 24.665 2.365 24.69 2.365 24.69 2.69 24.85 2.69 24.85 2.365 24.875 2.365 24.875 2.075 24.85 2.075 24.85 0.44 ;
+      POLYGON 26.97 1.75 26.97 2.075 26.945 2.075 26.945 2.365 26.97 2.365 26.97 2.98 28.71 2.98 28.71 2.64 29.5 2.64 29.5 1.96 29.55 1.96 29.55 1.8 29.29 1.8 29.29 1.96 29.34 1.96 29.34 2.48 28.55 2.48 28.55 2.82 27.13 2.82 27.13 2.365 27.155 2.365 27.155 2.075 27.13 2.075 27.13 1.75 ;
+      POLYGON 22.32 1.07 22.32 1.395 22.295 1.395 22.295 1.685 22.505 1.685 22.505 1.395 22.48 1.395 22.48 1.07 ;
+      POLYGON 24.27 1.395 24.27 1.8 24.245 1.8 24.245 1.96 24.505 1.96 24.505 1.8 24.48 1.8 24.48 1.395 ;
+      POLYGON 21.505 1.395 21.505 1.685 21.53 1.685 21.53 2.69 21.69 2.69 21.69 1.685 21.715 1.685 21.715 1.395 ;
+      POLYGON 23.06 0.78 23.06 0.94 23.11 0.94 23.11 2.82 22.48 2.82 22.48 2.43 22.32 2.43 22.32 2.98 23.27 2.98 23.27 0.94 23.32 0.94 23.32 0.78 ;
+      POLYGON 32.405 1.75 32.405 2.075 32.38 2.075 32.38 2.365 32.59 2.365 32.59 2.075 32.565 2.075 32.565 1.75 ;
+      POLYGON 33.985 1.75 33.985 2.075 33.96 2.075 33.96 2.365 34.17 2.365 34.17 2.075 34.145 2.075 34.145 1.75 ;
+      POLYGON 35.565 1.75 35.565 2.075 35.54 2.075 35.54 2.365 35.75 2.365 35.75 2.075 35.725 2.075 35.725 1.75 ;
+      POLYGON 37.935 1.75 37.935 2.075 37.91 2.075 37.91 2.365 38.12 2.365 38.12 2.075 38.095 2.075 38.095 1.75 ;
+      POLYGON 39.465 1.8 39.465 1.96 39.49 1.96 39.49 2.365 39.7 2.365 39.7 1.96 39.725 1.96 39.725 1.8 ;
+      POLYGON 31.22 1.07 31.22 2.075 31.195 2.075 31.195 2.365 31.22 2.365 31.22 2.69 31.38 2.69 31.38 2.365 31.405 2.365 31.405 2.075 31.38 2.075 31.38 1.07 ;
+      POLYGON 32.01 0.73 32.01 2.755 31.985 2.755 31.985 3.045 32.195 3.045 32.195 2.755 32.17 2.755 32.17 0.73 ;
+      POLYGON 34.775 1.75 34.775 2.755 34.75 2.755 34.75 3.045 34.96 3.045 34.96 2.755 34.935 2.755 34.935 1.75 ;
+      POLYGON 38.675 1.8 38.675 1.96 38.725 1.96 38.725 2.755 38.7 2.755 38.7 3.045 38.91 3.045 38.91 2.755 38.885 2.755 38.885 1.96 38.935 1.96 38.935 1.8 ;
+      POLYGON 33.59 0.73 33.59 2.98 34.54 2.98 34.54 2.43 34.38 2.43 34.38 2.82 33.75 2.82 33.75 0.73 ;
+      POLYGON 34.38 0.73 34.38 1.395 34.355 1.395 34.355 1.685 34.565 1.685 34.565 1.395 34.54 1.395 34.54 0.73 ;
+      POLYGON 37.12 1.395 37.12 1.8 37.095 1.8 37.095 1.96 37.355 1.96 37.355 1.8 37.33 1.8 37.33 1.395 ;
+      POLYGON 35.145 1.395 35.145 1.685 35.17 1.685 35.17 2.48 35.12 2.48 35.12 2.64 35.38 2.64 35.38 2.48 35.33 2.48 35.33 1.685 35.355 1.685 35.355 1.395 ;
+      POLYGON 37.54 0.73 37.54 2.14 36.515 2.14 36.515 1.75 36.355 1.75 36.355 2.3 37.54 2.3 37.54 2.69 37.7 2.69 37.7 0.94 38.33 0.94 38.33 0.99 38.49 0.99 38.49 0.73 38.33 0.73 38.33 0.78 37.7 0.78 37.7 0.73 ;
+      POLYGON 35.96 0.73 35.96 0.78 35.12 0.78 35.12 0.94 35.96 0.94 35.96 2.69 36.12 2.69 36.12 0.73 ;
+      POLYGON 27.71 1.8 27.71 1.96 27.735 1.96 27.735 2.365 27.945 2.365 27.945 1.96 27.97 1.96 27.97 1.8 ;
+      POLYGON 41.49 0.44 41.49 2.14 40.515 2.14 40.515 1.8 40.255 1.8 40.255 1.96 40.28 1.96 40.28 2.365 40.49 2.365 40.49 2.3 41.49 2.3 41.49 2.69 41.65 2.69 41.65 0.44 ;
+      POLYGON 39.12 1.07 39.12 1.395 39.095 1.395 39.095 1.685 39.305 1.685 39.305 1.395 39.28 1.395 39.28 1.07 ;
+      POLYGON 41.07 1.395 41.07 1.8 41.045 1.8 41.045 1.96 41.305 1.96 41.305 1.8 41.28 1.8 41.28 1.395 ;
+      POLYGON 38.305 1.395 38.305 1.685 38.33 1.685 38.33 2.69 38.49 2.69 38.49 1.685 38.515 1.685 38.515 1.395 ;
+      POLYGON 39.86 0.78 39.86 0.94 39.91 0.94 39.91 2.82 39.28 2.82 39.28 2.43 39.12 2.43 39.12 2.98 40.07 2.98 40.07 0.94 40.12 0.94 40.12 0.78 ;
+      POLYGON 44.15 0.73 44.15 1.46 42.915 1.46 42.915 1.62 44.15 1.62 44.15 2.69 44.31 2.69 44.31 0.73 ;
+      RECT 28.105 1.12 29.945 1.28 ;
+      POLYGON 28.945 1.46 28.945 2.14 28.155 2.14 28.155 2.48 28.105 2.48 28.105 2.64 28.365 2.64 28.365 2.3 29.105 2.3 29.105 1.62 29.735 1.62 29.735 2.69 29.895 2.69 29.895 1.46 ;
     LAYER Metal2 ;
-      RECT 11.31 0.76 12.035 0.96 ;
-      RECT 25.375 0.76 26.1 0.96 ;
-      RECT 0.64 1.44 1.365 1.64 ;
-      RECT 3.43 1.44 6.485 1.64 ;
-      RECT 7.38 1.44 12.015 1.64 ;
-      RECT 12.495 1.44 13.22 1.64 ;
-      RECT 14.47 1.44 17.525 1.64 ;
-      RECT 18.42 1.44 23.055 1.64 ;
-      RECT 23.535 1.44 24.26 1.64 ;
-      RECT 29.98 1.44 30.705 1.64 ;
-      RECT 31.185 1.44 35.82 1.64 ;
-      RECT 36.715 1.44 39.77 1.64 ;
-      RECT 3.035 2.12 10.83 2.32 ;
-      RECT 14.075 2.12 21.87 2.32 ;
-      RECT 22.35 2.12 23.075 2.32 ;
-      RECT 26.165 2.12 26.89 2.32 ;
-      RECT 27.35 2.12 28.075 2.32 ;
-      RECT 31.165 2.12 31.89 2.32 ;
-      RECT 32.37 2.12 40.165 2.32 ;
-      RECT 1.43 2.8 2.155 3 ;
-      RECT 2.62 2.8 3.345 3 ;
-      RECT 3.825 2.8 13.2 3 ;
-      RECT 13.66 2.8 14.385 3 ;
-      RECT 14.865 2.8 24.24 3 ;
-      RECT 30 2.8 39.375 3 ;
-      RECT 39.855 2.8 40.58 3 ;
+      RECT 12.605 0.42 13.33 0.62 ;
+      RECT 26.49 0.42 27.215 0.62 ;
+      RECT 4.31 1.1 5.035 1.3 ;
+      RECT 16.31 1.1 17.035 1.3 ;
+      RECT 33.11 1.1 33.835 1.3 ;
+      RECT 42.485 1.1 43.21 1.3 ;
+      RECT 5.515 1.44 8.57 1.64 ;
+      RECT 9.465 1.44 12.52 1.64 ;
+      RECT 17.515 1.44 20.57 1.64 ;
+      RECT 21.465 1.44 24.52 1.64 ;
+      RECT 34.315 1.44 37.37 1.64 ;
+      RECT 38.265 1.44 41.32 1.64 ;
+      RECT 2.355 2.12 10.94 2.32 ;
+      RECT 14.355 2.12 22.94 2.32 ;
+      RECT 24.605 2.12 25.33 2.32 ;
+      RECT 26.49 2.12 27.215 2.32 ;
+      RECT 27.675 2.12 28.4 2.32 ;
+      RECT 31.155 2.12 39.74 2.32 ;
+      RECT 40.22 2.12 40.945 2.32 ;
+      RECT 3.145 2.8 10.15 3 ;
+      RECT 15.145 2.8 22.15 3 ;
+      RECT 31.945 2.8 38.95 3 ;
     LAYER Metal3 ;
-      RECT 11.725 0.76 25.685 0.96 ;
-      RECT 1.055 1.44 30.29 1.64 ;
-      RECT 22.765 2.12 26.475 2.32 ;
-      RECT 27.765 2.12 31.475 2.32 ;
-      RECT 1.845 2.8 40.165 3 ;
+      RECT 13.02 0.42 26.8 0.62 ;
+      RECT 4.725 1.1 43.19 1.3 ;
+      RECT 25.02 2.12 26.8 2.32 ;
+      RECT 28.09 2.12 40.925 2.32 ;
   END
 END idv_dfftmr_1
 

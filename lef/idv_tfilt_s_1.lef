@@ -28,6 +28,8 @@ MACRO idv_tfilt_s_1
       LAYER Metal1 ;
         POLYGON 14.915 0.44 14.915 1.62 15.145 1.62 15.145 1.005 15.53 1.005 15.53 0.715 15.145 0.715 15.145 0.44 ;
         RECT 15.32 2.345 15.53 2.775 ;
+      LAYER Metal2 ;
+        RECT 15.325 0.715 15.525 2.705 ;
     END
   END X
   PIN VDD
@@ -85,7 +87,6 @@ MACRO idv_tfilt_s_1
       RECT 7.38 0.76 14.385 0.96 ;
       RECT 3.43 1.44 7.275 1.64 ;
       RECT 4.615 2.12 9.645 2.32 ;
-      RECT 15.325 0.715 15.525 2.705 ;
       RECT 0.665 2.8 5.3 3 ;
   END
 END idv_tfilt_s_1

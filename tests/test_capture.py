@@ -80,3 +80,18 @@ def test_outcome_from_waveforms():
     # judged for 0, the copy misses every node and its output never falls
     other = capture.outcome(waves, copy, 0, 1.0e-9, VDD)
     assert set(other.missed) == {"x1_m", "x1_mb", "x1_s", "x1_sb"} and other.delay == float("inf")
+
+
+# A copy of the library stores the inverse of D, so its slave output falls when 1 is
+# clocked in. Judged for 0, the same waveforms miss every node and never settle.
+def test_copy_of_the_library_stores_the_inverse():
+    time  = np.linspace(0, 2e-9, 201)
+    fall  = VDD - np.clip((time - 1.25e-9) / 0.1e-9, 0, 1) * VDD
+    waves = spice.Waves(time, {"x1_m": np.zeros_like(time), "x1_mb": np.full_like(time, VDD),
+                               "x1_s": fall, "x1_sb": VDD - fall})
+    copy  = capture.copy_of("x1")
+    found = capture.outcome(waves, copy, 1, 1.0e-9, VDD)
+    assert found.every_node and found.delay == pytest.approx(0.3e-9, abs=1e-13)
+
+    other = capture.outcome(waves, copy, 0, 1.0e-9, VDD)
+    assert set(other.missed) == {"x1_m", "x1_mb", "x1_s", "x1_sb"} and other.delay == float("inf")

@@ -17,6 +17,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 KIT     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STANDIN = Register("compare_standin", False, (), (flipflop.capture.Copy("Q", "q", (("q", True),)),))
+SWITCHED = Register("compare_switched_input", False, (), (flipflop.capture.Copy("Q", "q", (("q", True),)),))
 
 
 @pytest.fixture(scope="module")
@@ -135,6 +136,24 @@ def test_leakage_against_an_operating_point(typical, pdk_root, tmp_path):
     control = ["op", "let power = -v(vdd)*i(vdd) - v(clk)*i(vclk) - v(d)*i(vd)", "print power"]
     log = spice.run(spice.deck("stand-in leakage", typical, pdk_root, body, control), folder, "op").log
     assert result.figures[1] == pytest.approx(spice.printed_values(log, ["power"])["power"], rel=0.01)
+
+
+# The switched 20 fF hangs on D only while CLK is low. Both edges see it in that phase,
+# and neither in the other, where D meets two small gates and the switch's junctions.
+# The switch's own diffusion on the held side adds about 2 fF to the low phase.
+# A swapped phase, a halved charge or an edge of the wrong sign falls outside the bounds.
+@pytest.mark.parametrize("stored", [0, 1])
+def test_data_capacitance_against_the_switched_load(typical, pdk_root, tmp_path, stored):
+    result = run(Job("capacitance", SWITCHED, typical, stored, str(CASES), str(pdk_root)), tmp_path / "run", pdk_root)
+    found  = result.figures
+    for rising in (True, False):
+        assert 0.5e-15 < found[1, rising] < 4e-15
+        assert 20e-15 < found[0, rising] - found[1, rising] < 23e-15
+
+
+def test_missing_liberty_fails(tmp_path, pdk_root):
+    with pytest.raises(CompareError, match="cannot be read"):
+        flipflop.liberty_capacitance(flipflop.PROJECT, "tt", str(tmp_path / "{corner}.lib"), pdk_root)
 
 
 # ------------------------------------------------------------------

@@ -33,7 +33,8 @@ STEP     = 10e-12
 
 # D takes each value an eighth of a period into a low phase, and CLK rises at half a
 # period. The master follows D while CLK is low, and the slave takes the master's
-# value at each rising edge. Every node starts at 0.
+# value at each rising edge. Both values start at 0, and every copy stores their
+# inverse on m and s, as capture.STORAGE gives.
 def ideal_waves():
     steps  = np.arange(round(STOP / STEP) + 1)
     time   = steps * STEP
@@ -48,8 +49,8 @@ def ideal_waves():
         slave[at]  = master[at] if clk[at] > 0 and clk[at - 1] == 0 else slave[at - 1]
     vectors = {"clk": clk, "d": d}
     for copy in COPIES:
-        vectors.update({f"{copy}_m": master.copy(), f"{copy}_mb": VDD - master,
-                        f"{copy}_s": slave.copy(), f"{copy}_sb": VDD - slave})
+        vectors.update({f"{copy}_m": VDD - master, f"{copy}_mb": master.copy(),
+                        f"{copy}_s": VDD - slave, f"{copy}_sb": slave.copy()})
     return spice.Waves(time, vectors)
 
 
@@ -61,12 +62,13 @@ def test_ideal_copies_all_follow():
     assert judge(ideal_waves()) == {"following": 3, "misses_x1": 0, "misses_x2": 0, "misses_x3": 0}
 
 
-# A copy whose master is stuck low misses every check of the values 1 on its master
-# nodes: four edges clock in 1, and each is judged at the end of its high phase.
+# A copy whose master stores 0 for ever, m high and mb low, misses every check of the
+# values 1 on its master nodes: four edges clock in 1, and each is judged at the end
+# of its high phase.
 def test_stuck_master_is_counted_by_hand():
     waves = ideal_waves()
-    waves.vectors["x2_m"][:]  = 0.0
-    waves.vectors["x2_mb"][:] = VDD
+    waves.vectors["x2_m"][:]  = VDD
+    waves.vectors["x2_mb"][:] = 0.0
     result = judge(waves)
     assert result["following"] == 2
     assert result["misses_x1"] == 0 and result["misses_x3"] == 0
@@ -105,13 +107,13 @@ def test_slave_high_just_over_the_limit_holds():
 
 def test_inverted_node_low_just_over_the_limit_is_a_miss():
     waves = ideal_waves()
-    raised_low(waves, "x3_sb", 0.11)
+    raised_low(waves, "x3_s", 0.11)
     assert judge(waves)["following"] == 2
 
 
 def test_inverted_node_low_just_under_the_limit_holds():
     waves = ideal_waves()
-    raised_low(waves, "x3_sb", 0.09)
+    raised_low(waves, "x3_s", 0.09)
     assert judge(waves)["following"] == 3
 
 
@@ -216,11 +218,12 @@ def test_bench_deck_probes_every_storage_node():
 # One copy cut, on the schematic at tt
 # ------------------------------------------------------------------
 
-# The bench deck runs on the schematic with D of x3 left open. The schematic keeps its
-# hierarchy, so the probes of inner nodes take the schematic's names (x1.m for x1_m).
+# The bench deck runs on the schematic with the buffered D of x3 left open. The
+# schematic keeps its hierarchy, so the probes of inner nodes take the schematic's
+# names (x1.m for x1_m).
 def test_cut_copy_on_the_schematic(pdk_root, tmp_path):
     corner  = spice.read_corners(ROOT / "signoff" / "identicalvoter.limits.toml")["tt"]
-    cut     = (ROOT / "cells" / "idv_dfftmr_1.spice").read_text().replace("x3 D CLK x3_s", "x3 d_open CLK x3_s")
+    cut     = (ROOT / "cells" / "idv_dfftmr_1.spice").read_text().replace("x3 db CLK x3_s", "x3 db_open CLK x3_s")
     netlist = tmp_path / "cut.spice"
     netlist.write_text(cut)
     body = [re.sub(r"xdut\.(x\d)_(mb|m|sb)\b", r"xdut.\1.\2", line) for line in BENCH.read_text().splitlines()[1:]

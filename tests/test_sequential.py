@@ -210,18 +210,20 @@ def test_leakage_against_an_operating_point(typical, pdk_root, tmp_path):
     spice.write_spiceinit(folder, pdk_root)
     body = [f".include {STANDIN}", "xdut d clk q vdd vss sequential_standin",
             "vdd vdd 0 {vdd}", "vss vss 0 0", "vclk clk 0 0", "vd d 0 {vdd}",
-            f".nodeset v(xdut.x1_m)={vdd} v(xdut.x1_mb)=0 v(xdut.x1_s)=0 v(xdut.x1_sb)={vdd} v(q)=0",
+            f".nodeset v(xdut.x1_dn)=0 v(xdut.x1_m)=0 v(xdut.x1_mb)={vdd} v(xdut.x1_s)={vdd} v(xdut.x1_sb)=0 v(q)=0",
             f".option {spice.OPERATING_POINT_OPTIONS}"]
     control = ["op", "let power = -v(vdd)*i(vdd) - v(clk)*i(vclk) - v(d)*i(vd)", "print power", "print v(q)"]
     log = spice.run(spice.deck("stand-in leakage", typical, pdk_root, body, control), folder, "op").log
     assert found[state] == pytest.approx(spice.printed_values(log, ["power"])["power"], rel=0.02)
 
 
-# CLK to output of the stand-in, with D rising setup before CLK (None: at the start)
+# CLK to output of the stand-in, with D rising setup before CLK (None: at the start).
+# The slave output x1_s holds the inverse of D, so it falls where Q rises.
 def own_delay(corner, pdk_root, folder, setup, load=sequential.CONSTRAINT_LOAD, output="xdut.x1_s"):
     folder.mkdir()
     spice.write_spiceinit(folder, pdk_root)
     vdd   = corner.vdd
+    edge  = "rise" if output == "q" else "fall"
     ramp  = sequential.CLOCK_SLEWS[0] * 1e-9 / 0.6
     clock = 2.5e-9
     data  = 0.8e-9 if setup is None else clock - setup
@@ -232,7 +234,7 @@ def own_delay(corner, pdk_root, folder, setup, load=sequential.CONSTRAINT_LOAD, 
             f"cq q 0 {load}p",
             spice.transient_options(vdd)]
     control = [f"tran 1p {clock + 2e-9}",
-               f"meas tran delay trig v(clk) val={vdd / 2} rise=2 targ v({output}) val={vdd / 2} rise=last",
+               f"meas tran delay trig v(clk) val={vdd / 2} rise=2 targ v({output}) val={vdd / 2} {edge}=last",
                "let clk_to_q = delay", "print clk_to_q"]
     # A copy that never takes the value fails the measurement, and counts as never settling.
     try:

@@ -39,10 +39,10 @@ def built(rules):
 def test_band_nets_of_the_register():
     top, _ = netlist.read_all(CELLS / "idv_dfftmr_1.spice", "idv_dfftmr_1")
     homes  = slices.pin_homes(top)
-    assert homes == {"D": "pins", "CLK": "pins", "Q": "xv"}
+    assert homes == {"D": "xi", "CLK": "pins", "Q": "xv"}
     assert slices.band_nets(top, homes) == {
-        "x1": {"D", "CLK", "x1_s"}, "x2": {"D", "CLK", "x2_s"}, "x3": {"D", "CLK", "x3_s"},
-        "xv": {"x1_s", "x2_s", "x3_s"}, "pins": {"D", "CLK"}}
+        "xi": {"db"}, "x1": {"db", "CLK", "x1_s"}, "x2": {"db", "CLK", "x2_s"}, "x3": {"db", "CLK", "x3_s"},
+        "xv": {"x1_s", "x2_s", "x3_s"}, "pins": {"CLK"}}
 
 
 def test_voter_lies_between_copies():

@@ -24,10 +24,10 @@ module idv_dfftmr_1 (D, CLK, Q);
   assign Q = (copy1 & copy2) | (copy2 & copy3) | (copy1 & copy3);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.291, 0.267);
-    $setuphold(posedge CLK, posedge D, -0.012, 0.054);
-    $setuphold(posedge CLK, negedge D, 0.023, -0.001);
-    $width(posedge CLK, 0.122);
-    $width(negedge CLK, 0.115);
+    (posedge CLK => (Q +: D)) = (0.184, 0.192);
+    $setuphold(posedge CLK, posedge D, 0.206, -0.151);
+    $setuphold(posedge CLK, negedge D, 0.186, -0.106);
+    $width(posedge CLK, 0.075);
+    $width(negedge CLK, 0.202);
   endspecify
 endmodule

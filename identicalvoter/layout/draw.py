@@ -20,11 +20,19 @@ class Drawing:
     labels: list = field(default_factory=list)
     pins:   dict = field(default_factory=dict)
     nets:   dict = field(default_factory=dict)
+    wires:  dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
         region = self.shapes.setdefault(layer, db.Region())
         region.insert(db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU),
                              round(max(x1, x2) / DBU), round(max(y1, y2) / DBU)))
+
+    # a Metal2 or Metal3 wire of a known net, kept by net for the LEF's pins
+    def wire(self, layer, net, x1, y1, x2, y2):
+        self.box(f"{layer}.drawing", x1, y1, x2, y2)
+        self.wires.setdefault(net, {}).setdefault(layer, db.Region()).insert(
+            db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU),
+                   round(max(x1, x2) / DBU), round(max(y1, y2) / DBU)))
 
     def merged(self, layer):
         return self.shapes.get(layer, db.Region()).merged()
@@ -150,7 +158,7 @@ def draw_wires(drawing, plan, routing, rules):
             continue
         x = plan.x[branch.column]
         low, high = sorted((plan.y[branch.access], plan.y[branch.trunk]))
-        drawing.box("Metal2.drawing", x - metal2_half, low - metal2_end, x + metal2_half, high + metal2_end)
+        drawing.wire("Metal2", branch.net, x - metal2_half, low - metal2_end, x + metal2_half, high + metal2_end)
         for y in (low, high):
             reach = tall if y == plan.y[branch.access] else endcap
             drawing.box("Via1.drawing", x - via, y - via, x + via, y + via)
@@ -161,8 +169,8 @@ def draw_wires(drawing, plan, routing, rules):
         row     = routing.trunks[net][0]
         columns = sorted(column for (column, at), name in routing.metal2.items() if name == net and at == row)
         y       = plan.y[row]
-        drawing.box("Metal2.drawing", plan.x[columns[0]] - metal2_end, y - metal2_half,
-                    plan.x[columns[-1]] + metal2_end, y + metal2_half)
+        drawing.wire("Metal2", net, plan.x[columns[0]] - metal2_end, y - metal2_half,
+                     plan.x[columns[-1]] + metal2_end, y + metal2_half)
         for branch in routing.branches:
             if branch.net != net:
                 continue

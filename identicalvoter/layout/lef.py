@@ -26,6 +26,17 @@ def polygon_lines(region, indent):
     return lines
 
 
+# The pin's Metal1 is the whole Metal1 of its net, and its Metal2 and Metal3 the wires
+# that the drawing keeps for that net.
+def pin_layers(drawing, port):
+    found = [("Metal1", (drawing.pins[port] + drawing.nets.get(port, db.Region())).merged())]
+    for layer in ("Metal2", "Metal3"):
+        region = drawing.wires.get(port, {}).get(layer)
+        if region is not None and not region.is_empty():
+            found.append((layer, region.merged()))
+    return found
+
+
 def write_lef(drawing, directions, path):
     width = drawing.width
     lines = [
@@ -46,11 +57,12 @@ def write_lef(drawing, directions, path):
         f"  SITE {template.SITE_NAME} ;",
     ]
 
-    # signal pins
+    # Signal pins: all metal of a pin's net, on each layer that carries it, so that a
+    # block's router meets no obstruction of the pin's own net beside the pin.
     for port, direction in directions.items():
-        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[direction]} ;", "    USE SIGNAL ;",
-                  "    PORT", "      LAYER Metal1 ;"]
-        lines += polygon_lines(drawing.pins[port], "        ")
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[direction]} ;", "    USE SIGNAL ;", "    PORT"]
+        for layer, region in pin_layers(drawing, port):
+            lines += [f"      LAYER {layer} ;", *polygon_lines(region, "        ")]
         lines += ["    END", f"  END {port}"]
 
     # supply pins: the rails and every wire of their nets
@@ -65,16 +77,15 @@ def write_lef(drawing, directions, path):
             lines += polygon_lines(region.merged(), "        ")
         lines += ["    END", f"  END {net}"]
 
-    # obstructions: inner nets on Metal1, all of Metal2 and Metal3
+    # obstructions: inner nets on Metal1, Metal2 and Metal3 of every net but the pins'
     inner = [region for net, region in sorted(drawing.nets.items()) if net not in directions and net not in ("VDD", "VSS")]
-
-    # A flip-flop's pin net also runs in the other slices, apart from its pin.
-    for port in directions:
-        rest = drawing.nets.get(port, db.Region()) - drawing.pins[port]
-        if not rest.is_empty():
-            inner.append(rest)
-    upper = [(layer, drawing.shapes.get(f"{layer}.drawing")) for layer in ("Metal2", "Metal3")]
-    upper = [(layer, region) for layer, region in upper if region is not None]
+    upper = []
+    for layer in ("Metal2", "Metal3"):
+        region = drawing.shapes.get(f"{layer}.drawing", db.Region()).merged()
+        for port in directions:
+            region -= drawing.wires.get(port, {}).get(layer, db.Region())
+        if not region.is_empty():
+            upper.append((layer, region))
     if inner or upper:
         lines.append("  OBS")
         if inner:

@@ -308,6 +308,10 @@ def compose(cell, pieces, band, rules, labels):
             nets.setdefault(top_net(piece, net), db.Region()).insert(region.transformed(trans))
         for net, region in part.pins.items():
             drawing.pins[top_net(piece, net)] = region.transformed(trans)
+        for net, layers in part.wires.items():
+            for layer, region in layers.items():
+                drawing.wires.setdefault(top_net(piece, net), {}).setdefault(layer, db.Region()).insert(
+                    region.transformed(trans))
         for net, x, y in part.labels:
             drawing.labels.append((top_net(piece, net), piece.x(x), y))
 
@@ -323,6 +327,8 @@ def compose(cell, pieces, band, rules, labels):
                     nets.setdefault(net, db.Region()).insert(region)
                 else:
                     drawing.shapes.setdefault(f"{layer}.drawing", db.Region()).insert(region)
+                if layer == "Metal2":
+                    drawing.wires.setdefault(net, {}).setdefault(layer, db.Region()).insert(region)
             band_points.setdefault(net, []).append((piece.x(tap.via_x), tap.y))
 
         # storage labels on the slice's own Metal1 of each node
@@ -340,7 +346,7 @@ def compose(cell, pieces, band, rules, labels):
             raise SliceError(f"{cell}: band net {net} has taps {points}")
         y  = points[0][1]
         xs = [x for x, _ in points]
-        drawing.box("Metal3.drawing", min(xs) - end, y - half, max(xs) + end, y + half)
+        drawing.wire("Metal3", net, min(xs) - end, y - half, max(xs) + end, y + half)
 
     # Metal1 of each net, closed as the slices close theirs
     closing = round(rules["M1_b"] / 2 / DBU)

@@ -20,21 +20,26 @@ HELD = 0.1
 # ------------------------------------------------------------------
 
 # nodes: the storage nodes of the copy with their sense, True where the node takes the
-# value itself. output: the node whose delay is judged, the slave output of a copy or Q.
+# value itself. output: the node whose delay is judged, the slave output of a copy or Q,
+# and sense: True where the output takes the value itself.
 @dataclass(frozen=True)
 class Copy:
     name:   str
     output: str
     nodes:  tuple
+    sense:  bool = True
 
 
-# The storage nodes of one copy of a flip-flop, as its layout labels them. The slave
-# output s is the copy's output.
-STORAGE = (("m", True), ("mb", False), ("s", True), ("sb", False))
+# The storage nodes of one copy of a flip-flop, as its layout labels them. Each copy
+# takes D through an input inverter of its own, so every node holds the inverse of
+# what the textbook's master-slave flip-flop holds there. The slave output s is the
+# copy's output, and the inverting voter makes Q from the three.
+STORAGE = (("m", False), ("mb", True), ("s", False), ("sb", True))
 
 
 def copy_of(name):
-    return Copy(name, f"{name}_s", tuple((f"{name}_{node}", true) for node, true in STORAGE))
+    senses = dict(STORAGE)
+    return Copy(name, f"{name}_s", tuple((f"{name}_{node}", true) for node, true in STORAGE), senses["s"])
 
 
 @dataclass(frozen=True)
@@ -67,7 +72,7 @@ def outcome(waves, copy, value, clock_at, vdd):
             held.append(node)
         else:
             missed.append(node)
-    found = spice.crossings(waves.time, waves[copy.output], vdd / 2, bool(value))
+    found = spice.crossings(waves.time, waves[copy.output], vdd / 2, bool(value) == copy.sense)
     found = found[found > clock_at]
     delay = float(found[-1] - clock_at) if len(found) else float("inf")
     return Outcome(copy.name, tuple(held), tuple(missed), delay)

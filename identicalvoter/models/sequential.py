@@ -44,12 +44,15 @@ LEAKAGE_HOLD = 4e-6     # s
 LEAKAGE_STEP = 0.1e-6   # s
 
 # Constraint searches. Each bracket is halved a fixed count of times to RESOLUTION.
-# In a hold run D takes the captured value HOLD_LEAD before CLK.
-SETUP_BRACKET = (-0.3e-9, 0.6e-9)
-HOLD_BRACKET  = (-0.15e-9, 0.6e-9)
+# In a hold run D takes the captured value HOLD_LEAD before CLK. The input buffer and
+# each copy's input inverter delay D by three inverter stages, so the brackets reach
+# further down for hold and further up for setup. HOLD_LEAD keeps the two D edges of
+# a hold run at the slowest data slew apart at the bottom of the bracket.
+SETUP_BRACKET = (-0.3e-9, 0.7e-9)
+HOLD_BRACKET  = (-0.45e-9, 0.55e-9)
 PULSE_BRACKET = (0.04e-9, 0.6e-9)
 RESOLUTION    = 2e-12
-HOLD_LEAD     = 1.0e-9
+HOLD_LEAD     = 1.5e-9
 
 
 def ramp(slew):

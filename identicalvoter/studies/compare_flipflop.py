@@ -9,10 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+from identicalvoter.block.slack import KIT_LIBERTY
 from identicalvoter.models import capture, sequential, spice
 from identicalvoter.studies.reports import (CompareError, cell_area, chosen_corners, corner_table, figure,
                                             markdown_table, pdk_folder, report_command, run_pool,
                                             subcircuit_ports, worker_count)
+from identicalvoter.studies.ring import RingError, pin_capacitance
 
 LIMITS      = Path("signoff/identicalvoter.limits.toml")
 EXTRACTED   = Path("build/extracted")
@@ -48,11 +50,15 @@ HOLD_STEP    = sequential.LEAKAGE_STEP
 
 # Constraint searches run at one point, with bisection over a fixed bracket to a fixed
 # resolution, so that the count of runs is fixed.
-CONSTRAINT_SLEW = 100e-12
-CONSTRAINT_LOAD = 4e-15
+CONSTRAINT_SLEW = 50e-12
+CONSTRAINT_LOAD = 10e-15
 BRACKET         = (-0.3e-9, 0.7e-9)
 RESOLUTION      = 2e-12
-ENERGY_LOAD     = 4e-15
+ENERGY_LOAD     = 10e-15
+
+# Liberty files of both cells, for the capacitance of D that a block's timing sees
+PROJECT_LIBERTY = "build/lib/{corner}/identicalvoter_{corner}.lib"
+KIT_LIB         = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
 
 
 # ------------------------------------------------------------------
@@ -88,6 +94,7 @@ class Point:
 
 POINTS = (
     Point(20e-12,   1e-15),
+    Point(50e-12,  10e-15),
     Point(100e-12, 10e-15),
     Point(500e-12, 50e-15),
 )
@@ -169,7 +176,7 @@ def netlist_lines(register, extracted):
 
 
 def columns(register):
-    return ["clk", "d", "q", *[probe for probe in register.probes if probe != "q"], "power"]
+    return ["clk", "d", "q", *[probe for probe in register.probes if probe != "q"], "power", "data_current"]
 
 
 def deck(register, corner, stimulus, extracted, pdk_root, waves):
@@ -191,6 +198,7 @@ def deck(register, corner, stimulus, extracted, pdk_root, waves):
                "let clk = v(clk)", "let d = v(d)", "let q = v(q)",
                *(f"let {probe} = v(xdut.{probe})" for probe in probes),
                "let power = -v(vdd)*i(vdd) - v(clk)*i(vclk) - v(d)*i(vd)",
+               "let data_current = -i(vd)",
                f"wrdata {waves} {' '.join(columns(register))}"]
     title = f"flip-flop comparison: {register.name} at {corner.name}"
     return spice.deck(title, corner, pdk_root, body, control)
@@ -337,7 +345,34 @@ def leakages(job, run, vdd):
     return found
 
 
-JOBS = {"clock_to_q": clock_to_q, "constraints": constraints, "energy": energies, "leakage": leakages}
+# D moves away from the stored value and back, once with CLK low after the state is
+# written and once with CLK high after the edge, so that each clock phase gives the
+# charge that D draws on both edges.
+def capacitances(job, run, vdd):
+    stored, other = job.value, 1 - job.value
+    found = {}
+    for level, setup in ((0, EARLY), (1, -EARLY)):
+        moved = CLOCK_AT - setup
+        back  = moved + EARLY
+        stop  = back + EARLY
+        stimulus = Stimulus(stored, other, setup=setup, hold=back - CLOCK_AT, edge=bool(level), stop=stop,
+                            data_slew=CONSTRAINT_SLEW)
+        waves = run(stimulus, f"_clk{level}")
+        if capture.level_of(float(waves["clk"][-1]), vdd) != level:
+            raise spice.MeasurementError(f"CLK is at {waves['clk'][-1]:.4g} V, not {level}")
+        half = ramp(CONSTRAINT_SLEW) / 2
+        for start, end, rising in ((moved - half, back - half, bool(other)), (back - half, stop, bool(stored))):
+            charge = spice.charge(waves, "data_current", start, end)
+            farads = charge / vdd if rising else -charge / vdd
+            if farads <= 0:
+                raise spice.MeasurementError(f"D {'rising' if rising else 'falling'} with CLK at {level} "
+                                             "draws no charge")
+            found[level, rising] = farads
+    return found
+
+
+JOBS = {"clock_to_q": clock_to_q, "constraints": constraints, "energy": energies, "leakage": leakages,
+        "capacitance": capacitances}
 
 
 # ------------------------------------------------------------------
@@ -349,21 +384,36 @@ class Comparison:
     corners:     tuple
     results:     dict
     areas:       dict
+    liberty:     dict
     runs:        int
     cpu_seconds: float
     workers:     int
 
 
+# capacitance of D in farads, as each cell's Liberty of the corner gives it
+def liberty_capacitance(register, corner, project_liberty, pdk_root):
+    if register.kit:
+        path = Path(pdk_root) / KIT_LIB / KIT_LIBERTY[corner]
+    else:
+        path = Path(project_liberty.format(corner=corner))
+    try:
+        return pin_capacitance(path, register.name, "D") * 1e-12
+    except RingError as error:
+        raise CompareError(str(error)) from None
+
+
 def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_folder=RUN_FOLDER,
-            pdk_root=None, workers=None):
+            pdk_root=None, workers=None, project_liberty=PROJECT_LIBERTY):
     pdk_root = pdk_folder(pdk_root)
     chosen   = chosen_corners(limits, CORNERS)
     corners  = {corner.name: corner for corner in chosen}
 
-    # netlists and areas first, so that a missing file fails before any run
+    # netlists, areas and Liberty first, so that a missing file fails before any run
     for register in REGISTERS:
         netlist_lines(register, extracted)
-    areas = {register.name: cell_area(register.name, register.kit, project_lef, pdk_root) for register in REGISTERS}
+    areas   = {register.name: cell_area(register.name, register.kit, project_lef, pdk_root) for register in REGISTERS}
+    liberty = {(register.name, name): liberty_capacitance(register, name, project_liberty, pdk_root)
+               for register in REGISTERS for name in CORNERS}
 
     # Each job is one kind of figure for one register, corner and value of D.
     jobs = [Job(kind, register, corners[name], value, str(extracted), pdk_root)
@@ -372,7 +422,7 @@ def compare(extracted=EXTRACTED, project_lef=PROJECT_LEF, limits=LIMITS, run_fol
     results = run_pool(run_job, jobs, workers, run_folder, pdk_root)
     found   = {(job.register.name, job.corner.name, job.kind, job.value): result.figures
                for job, result in zip(jobs, results)}
-    return Comparison(chosen, found, areas, sum(result.runs for result in results),
+    return Comparison(chosen, found, areas, liberty, sum(result.runs for result in results),
                       sum(result.cpu_seconds for result in results), workers)
 
 
@@ -402,6 +452,12 @@ def table_rows(comparison, corner):
         add(rows, f"energy per clock cycle, {label} (fJ)", f"{CONSTRAINT_SLEW * 1e9:g} ns",
             f"{ENERGY_LOAD * 1e15:g} fF",
             [np.mean([result(name, "energy", value)[kind] for value in (0, 1)]) * 1e15 for name in (project, kit)])
+    for level, label in ((0, "CLK low"), (1, "CLK high")):
+        add(rows, f"capacitance of D, {label} (fF)", f"{CONSTRAINT_SLEW * 1e9:g} ns", "",
+            [np.mean([result(name, "capacitance", value)[level, rising] for value in (0, 1)
+                      for rising in (True, False)]) * 1e15 for name in (project, kit)])
+    add(rows, "capacitance of D in the Liberty (fF)", "", "",
+        [comparison.liberty[name, corner.name] * 1e15 for name in (project, kit)])
     for label, pick in (("leakage, mean of four states (pW)", np.mean), ("leakage, worst state (pW)", np.max)):
         add(rows, label, "", "", [pick([result(name, "leakage", value)[level] for value in (0, 1)
                                         for level in (0, 1)]) * 1e12 for name in (project, kit)])
@@ -461,7 +517,10 @@ def render(comparison, command, commit):
         f"rising and a falling edge of CLK {HIGH_PHASE * 1e9:g} ns apart. The window opens "
         f"{ENERGY_SETUP * 1e9:g} ns before CLK rises. With Q unchanged D holds the stored value, and with Q "
         "toggling D moves to the other value as the window opens. The C V^2 that charges the load is left "
-        "out, and each figure is the mean of both stored values. The leakage is the "
+        "out, and each figure is the mean of both stored values. The capacitance of D is the charge that D "
+        f"draws on an edge of {CONSTRAINT_SLEW * 1e9:g} ns, divided by the supply, with CLK held low after the "
+        "state is written and with CLK held high after the edge. It is the mean of both D edges and both stored "
+        "values, and the Liberty's figure of each cell is listed beside it. The leakage is the "
         "power that every source delivers, as the Liberty counts it, at the end of a run that holds each "
         f"stored value for {HOLD * 1e6:g} us with CLK low and with CLK high, as the characterisation holds "
         "it, because nodes that float behind an open clocked inverter settle slowly. The area is the LEF width times "

@@ -9,15 +9,17 @@ from pathlib import Path
 import numpy as np
 
 from identicalvoter.models import spice
-from identicalvoter.models.capture import HELD, level_of
+from identicalvoter.models.capture import HELD, STORAGE, level_of
 
-# Storage nodes of one copy, with their latch and their sense against the value clocked in
-NODES = {
-    "m":  ("master", True),
-    "mb": ("master", False),
-    "s":  ("slave",  True),
-    "sb": ("slave",  False),
+# Storage nodes of one copy, with their latch and their sense against the value
+# clocked in, which capture.STORAGE gives
+LATCHES = {
+    "m":  "master",
+    "mb": "master",
+    "s":  "slave",
+    "sb": "slave",
 }
+NODES = {node: (LATCHES[node], true) for node, true in STORAGE}
 
 # Each phase is judged this long before CLK crosses half of vdd to end it, so that
 # the ramp of that edge, 50 ps at the source, has not yet moved a node.
