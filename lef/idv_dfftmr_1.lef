@@ -195,6 +195,81 @@ MACRO idv_dfftmr_1
       RECT 4.725 1.1 43.19 1.3 ;
       RECT 25.02 2.12 26.8 2.32 ;
       RECT 28.09 2.12 40.925 2.32 ;
+    LAYER Via1 ;
+      RECT 12.675 0.425 12.865 0.615 ;
+      RECT 26.955 0.425 27.145 0.615 ;
+      RECT 4.38 1.105 4.57 1.295 ;
+      RECT 16.38 1.105 16.57 1.295 ;
+      RECT 33.18 1.105 33.37 1.295 ;
+      RECT 42.555 1.105 42.745 1.295 ;
+      RECT 5.565 1.445 5.755 1.635 ;
+      RECT 6.355 1.445 6.545 1.635 ;
+      RECT 8.33 1.445 8.52 1.635 ;
+      RECT 9.515 1.445 9.705 1.635 ;
+      RECT 10.305 1.445 10.495 1.635 ;
+      RECT 12.28 1.445 12.47 1.635 ;
+      RECT 17.565 1.445 17.755 1.635 ;
+      RECT 18.355 1.445 18.545 1.635 ;
+      RECT 20.33 1.445 20.52 1.635 ;
+      RECT 21.515 1.445 21.705 1.635 ;
+      RECT 22.305 1.445 22.495 1.635 ;
+      RECT 24.28 1.445 24.47 1.635 ;
+      RECT 34.365 1.445 34.555 1.635 ;
+      RECT 35.155 1.445 35.345 1.635 ;
+      RECT 37.13 1.445 37.32 1.635 ;
+      RECT 38.315 1.445 38.505 1.635 ;
+      RECT 39.105 1.445 39.295 1.635 ;
+      RECT 41.08 1.445 41.27 1.635 ;
+      RECT 2.405 2.125 2.595 2.315 ;
+      RECT 3.59 2.125 3.78 2.315 ;
+      RECT 5.17 2.125 5.36 2.315 ;
+      RECT 6.75 2.125 6.94 2.315 ;
+      RECT 9.12 2.125 9.31 2.315 ;
+      RECT 10.7 2.125 10.89 2.315 ;
+      RECT 14.405 2.125 14.595 2.315 ;
+      RECT 15.59 2.125 15.78 2.315 ;
+      RECT 17.17 2.125 17.36 2.315 ;
+      RECT 18.75 2.125 18.94 2.315 ;
+      RECT 21.12 2.125 21.31 2.315 ;
+      RECT 22.7 2.125 22.89 2.315 ;
+      RECT 24.675 2.125 24.865 2.315 ;
+      RECT 26.955 2.125 27.145 2.315 ;
+      RECT 27.745 2.125 27.935 2.315 ;
+      RECT 31.205 2.125 31.395 2.315 ;
+      RECT 32.39 2.125 32.58 2.315 ;
+      RECT 33.97 2.125 34.16 2.315 ;
+      RECT 35.55 2.125 35.74 2.315 ;
+      RECT 37.92 2.125 38.11 2.315 ;
+      RECT 39.5 2.125 39.69 2.315 ;
+      RECT 40.29 2.125 40.48 2.315 ;
+      RECT 0.625 2.805 0.815 2.995 ;
+      RECT 2.01 2.805 2.2 2.995 ;
+      RECT 3.195 2.805 3.385 2.995 ;
+      RECT 5.96 2.805 6.15 2.995 ;
+      RECT 9.91 2.805 10.1 2.995 ;
+      RECT 14.01 2.805 14.2 2.995 ;
+      RECT 15.195 2.805 15.385 2.995 ;
+      RECT 17.96 2.805 18.15 2.995 ;
+      RECT 21.91 2.805 22.1 2.995 ;
+      RECT 30.81 2.805 31 2.995 ;
+      RECT 31.995 2.805 32.185 2.995 ;
+      RECT 34.76 2.805 34.95 2.995 ;
+      RECT 38.71 2.805 38.9 2.995 ;
+    LAYER Via2 ;
+      RECT 13.07 0.425 13.26 0.615 ;
+      RECT 26.56 0.425 26.75 0.615 ;
+      RECT 4.775 1.105 4.965 1.295 ;
+      RECT 16.775 1.105 16.965 1.295 ;
+      RECT 33.575 1.105 33.765 1.295 ;
+      RECT 42.95 1.105 43.14 1.295 ;
+      RECT 25.07 2.125 25.26 2.315 ;
+      RECT 26.56 2.125 26.75 2.315 ;
+      RECT 28.14 2.125 28.33 2.315 ;
+      RECT 40.685 2.125 40.875 2.315 ;
+      RECT 1.02 2.805 1.21 2.995 ;
+      RECT 1.615 2.805 1.805 2.995 ;
+      RECT 14.405 2.805 14.595 2.995 ;
+      RECT 30.415 2.805 30.605 2.995 ;
   END
 END idv_dfftmr_1
 

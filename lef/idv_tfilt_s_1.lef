@@ -88,6 +88,24 @@ MACRO idv_tfilt_s_1
       RECT 3.43 1.44 7.275 1.64 ;
       RECT 4.615 2.12 9.645 2.32 ;
       RECT 0.665 2.8 5.3 3 ;
+    LAYER Via1 ;
+      RECT 7.43 0.765 7.62 0.955 ;
+      RECT 10.195 0.765 10.385 0.955 ;
+      RECT 14.145 0.765 14.335 0.955 ;
+      RECT 15.33 0.765 15.52 0.955 ;
+      RECT 3.48 1.445 3.67 1.635 ;
+      RECT 4.27 1.445 4.46 1.635 ;
+      RECT 6.245 1.445 6.435 1.635 ;
+      RECT 7.035 1.445 7.225 1.635 ;
+      RECT 4.665 2.125 4.855 2.315 ;
+      RECT 5.455 2.125 5.645 2.315 ;
+      RECT 8.22 2.125 8.41 2.315 ;
+      RECT 9.405 2.125 9.595 2.315 ;
+      RECT 15.33 2.465 15.52 2.655 ;
+      RECT 0.715 2.805 0.905 2.995 ;
+      RECT 1.505 2.805 1.695 2.995 ;
+      RECT 4.27 2.805 4.46 2.995 ;
+      RECT 5.06 2.805 5.25 2.995 ;
   END
 END idv_tfilt_s_1
 

@@ -53,13 +53,14 @@ def test_overlapping_edges_fail():
 
 # A hold of the least bracket end still leaves D time at the captured value at the
 # slowest data slew, and a setup of the top end starts D after the state is written.
+# A pulse at the bottom of its bracket is narrower than its edges and is drawn cut.
 def test_bracket_ends_fit_the_slowest_slews():
     subject = standin()
     for kind, value in (("setup", 1), ("hold", 0), ("high", 1), ("low", 0)):
         search = Search(subject, kind, value, len(sequential.DATA_SLEWS) - 1, len(sequential.CONSTRAINT_CLOCK_SLEWS) - 1)
         for trial in search.bracket:
             drive = search.drive(trial)
-            sequential.points(0, drive.clock, 1.2, "CLK")
+            sequential.points(0, drive.clock, 1.2, "CLK", drive.narrow)
             sequential.points(drive.old, drive.data, 1.2, "D")
             assert min(edge.at - edge.ramp / 2 for edge in drive.clock[2:] + drive.data) >= sequential.WRITTEN - 1e-15
 
@@ -244,3 +245,33 @@ def own_delay(corner, pdk_root, folder, setup, load=sequential.CONSTRAINT_LOAD, 
             raise
         return float("inf")
     return spice.printed_values(log, ["clk_to_q"])["clk_to_q"]
+
+
+# ------------------------------------------------------------------
+# Narrow pulses
+# ------------------------------------------------------------------
+
+# A 40 ps pulse with ramps of 83.3 ps is cut where its edges meet. The two lines meet
+# halfway between the edges, at (83.3 + 40) / (2 x 83.3) = 0.74 of vdd, and the pulse
+# still crosses half of vdd at its edges' 50 % points.
+def test_narrow_pulse_is_cut_where_its_edges_meet():
+    ramp  = 0.05e-9 / 0.6
+    edges = (sequential.Edge(1e-9, 1, ramp), sequential.Edge(1.04e-9, 0, ramp))
+    found = sequential.points(0, edges, 1.2, "CLK", narrow=True)
+    assert len(found) == 4
+    peak_time, peak = found[2]
+    assert peak_time == pytest.approx(1.02e-9, abs=1e-15)
+    assert peak == pytest.approx(1.2 * (ramp + 0.04e-9) / (2 * ramp), rel=1e-9)
+    times, volts = zip(*found)
+    assert np.interp(1e-9, times, volts) == pytest.approx(0.6)
+    assert np.interp(1.04e-9, times, volts) == pytest.approx(0.6)
+
+
+def test_overlapping_edges_fail_unless_narrow():
+    ramp  = 0.05e-9 / 0.6
+    edges = (sequential.Edge(1e-9, 1, ramp), sequential.Edge(1.04e-9, 0, ramp))
+    with pytest.raises(spice.SimulationError, match="edges overlap"):
+        sequential.points(0, edges, 1.2, "CLK")
+    same = (sequential.Edge(1e-9, 1, ramp), sequential.Edge(1.04e-9, 1, ramp))
+    with pytest.raises(spice.SimulationError, match="edges overlap"):
+        sequential.points(0, same, 1.2, "CLK", narrow=True)

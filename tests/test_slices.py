@@ -2,6 +2,7 @@
 # test_slices.py    flip-flop composition from routed slices
 # ------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -229,6 +230,17 @@ def test_build_writes_the_same_views_twice(tmp_path):
         assert one.read_bytes() == other.read_bytes(), one.name
     assert "LAYER Metal3 ;" in first[1].read_text()
     report = first[2].read_text()
+
+    # The shared pin D holds its pads and its band row, and the obstructions hold every
+    # cut but no metal of D.
+    lef    = first[1].read_text()
+    pin    = lef[lef.index("  PIN D"):lef.index("  END D")]
+    hidden = lef[lef.index("  OBS"):lef.index("END cell_slices")]
+    rows   = {layer: re.findall(r"RECT [\d. ]+;", pin.split(f"LAYER {layer} ;")[1].split("LAYER")[0])
+              for layer in ("Metal2", "Metal3")}
+    assert rows["Metal2"] and rows["Metal3"]
+    assert "LAYER Via1 ;" in hidden and "LAYER Via2 ;" in hidden
+    assert not any(rect in hidden for rects in rows.values() for rect in rects)
     assert "band        " in report and "cell_slices_nand for xv" in report
     assert "spacing     1.920 um between copies, at x1_n and x2_n" in report
 

@@ -27,7 +27,7 @@ module idv_dfftmr_1 (D, CLK, Q);
     (posedge CLK => (Q +: D)) = (0.184, 0.192);
     $setuphold(posedge CLK, posedge D, 0.206, -0.151);
     $setuphold(posedge CLK, negedge D, 0.186, -0.106);
-    $width(posedge CLK, 0.075);
-    $width(negedge CLK, 0.202);
+    $width(posedge CLK, 0.094);
+    $width(negedge CLK, 0.201);
   endspecify
 endmodule

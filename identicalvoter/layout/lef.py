@@ -77,13 +77,19 @@ def write_lef(drawing, directions, path):
             lines += polygon_lines(region.merged(), "        ")
         lines += ["    END", f"  END {net}"]
 
-    # obstructions: inner nets on Metal1, Metal2 and Metal3 of every net but the pins'
+    # Obstructions: inner nets on Metal1, Metal2 and Metal3 of every net but the pins',
+    # and every Via1 and Via2. A router that may land on a pin's Metal2 must see the
+    # cell's own cuts there, or its via meets one closer than rule V1.b allows.
     inner = [region for net, region in sorted(drawing.nets.items()) if net not in directions and net not in ("VDD", "VSS")]
     upper = []
     for layer in ("Metal2", "Metal3"):
         region = drawing.shapes.get(f"{layer}.drawing", db.Region()).merged()
         for port in directions:
             region -= drawing.wires.get(port, {}).get(layer, db.Region())
+        if not region.is_empty():
+            upper.append((layer, region))
+    for layer in ("Via1", "Via2"):
+        region = drawing.shapes.get(f"{layer}.drawing", db.Region()).merged()
         if not region.is_empty():
             upper.append((layer, region))
     if inner or upper:

@@ -20,7 +20,13 @@ CLOCK_SLEWS            = (0.0186, 0.04, 0.09, 0.22, 0.35, 0.5)   # ns, 20 % to 8
 DATA_SLEWS             = (0.0186, 0.5)                           # ns
 CONSTRAINT_CLOCK_SLEWS = (0.0186, 0.5)                           # ns
 CONSTRAINT_LOAD        = 0.004                                   # pF
-PULSE_SLEW             = CLOCK_SLEWS[0]                          # ns
+PULSE_SLEW             = 0.05                                    # ns
+
+# The pulse width is a scalar, so it is searched at the slew of 50 ps at which the
+# arcs check of signoff judges it. Searched with edges of 0.0186 ns, the least CLK
+# high pulse of idv_dfftmr_1 came out at 75 ps, and with 50 ps edges the cell still
+# failed at 80 ps. A pulse narrower than the 83 ps of a whole ramp is drawn with its
+# edges cut where they meet.
 
 # The starting state is written by a clock pulse with fast edges. No other edge
 # starts before WRITTEN, and a measured edge starts GAP after the last edge before it.
@@ -95,13 +101,24 @@ class Edge:
     ramp:  float
 
 
-def points(start, edges, vdd, name):
+# With narrow set, an edge that starts before the ramp of the opposite edge before it
+# has ended cuts that ramp where the two lines meet, as a pulse narrower than its
+# edges does. The 50 % points stay at the edges' own.
+def points(start, edges, vdd, name, narrow=False):
     found, level = [(0.0, start * vdd)], start
     for edge in edges:
         begin, end = edge.at - edge.ramp / 2, edge.at + edge.ramp / 2
         if begin <= found[-1][0]:
-            raise spice.SimulationError(f"{name} edges overlap at {begin:.4g} s")
-        found += [(begin, level * vdd), (end, edge.level * vdd)]
+            if not (narrow and len(found) > 2 and edge.level != level and begin > found[-2][0]):
+                raise spice.SimulationError(f"{name} edges overlap at {begin:.4g} s")
+            (t0, v0), (t1, v1) = found[-2], found[-1]
+            before = (v1 - v0) / (t1 - t0)
+            after  = (edge.level * vdd - v1) / (end - begin)
+            meet   = (v1 - v0 + before * t0 - after * begin) / (before - after)
+            found[-1] = (meet, v0 + before * (meet - t0))
+            found.append((end, edge.level * vdd))
+        else:
+            found += [(begin, level * vdd), (end, edge.level * vdd)]
         level = edge.level
     return found
 
@@ -123,14 +140,15 @@ class Drive:
     stop:     float
     clock_at: float
     longest:  float
+    narrow:   bool = False
 
 
 # The run ends settle after the last edge, and its longest time step is a share of
 # the last edge's ramp and settling time, as in the combinational decks.
-def drive_of(old, clock, data, load, settle, clock_at):
+def drive_of(old, clock, data, load, settle, clock_at, narrow=False):
     last = max(clock + data, key=lambda edge: edge.at + edge.ramp / 2)
     stop = last.at + last.ramp / 2 + settle
-    return Drive(old, clock, data, load, stop, clock_at, (last.ramp + settle) / STEPS_PER_EDGE)
+    return Drive(old, clock, data, load, stop, clock_at, (last.ramp + settle) / STEPS_PER_EDGE, narrow)
 
 
 def vectors(subject, copies):
@@ -151,7 +169,7 @@ def deck(subject, corner, pdk_root, drives, names, title):
 
     control = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}"]
     for drive, name in zip(drives, names):
-        control += [alter_pwl(register.clock, points(0, drive.clock, vdd, register.clock)),
+        control += [alter_pwl(register.clock, points(0, drive.clock, vdd, register.clock, drive.narrow)),
                     alter_pwl(register.data, points(drive.old, drive.data, vdd, register.data)),
                     f"alter {load_name(register.outputs[0])} = {drive.load:g}p",
                     tran(drive),
@@ -497,11 +515,11 @@ class Search:
             clock_at = WRITTEN + HOLD_LEAD
             clock = writing() + (Edge(clock_at, 1, ramp_pulse), Edge(clock_at + trial, 0, ramp_pulse))
             data  = (Edge(WRITTEN + FAST / 2, self.value, FAST),)
-            return drive_of(1 - self.value, clock, data, CONSTRAINT_LOAD, SETTLE, clock_at)
+            return drive_of(1 - self.value, clock, data, CONSTRAINT_LOAD, SETTLE, clock_at, narrow=True)
         clock_at = WRITTEN + GAP + top + ramp_pulse
         clock = writing(stays_high=True) + (Edge(clock_at - trial, 0, ramp_pulse), Edge(clock_at, 1, ramp_pulse))
         data  = (Edge(WRITTEN + FAST / 2, self.value, FAST),)
-        return drive_of(1 - self.value, clock, data, CONSTRAINT_LOAD, SETTLE, clock_at)
+        return drive_of(1 - self.value, clock, data, CONSTRAINT_LOAD, SETTLE, clock_at, narrow=True)
 
     # The first run is at the top of the bracket, far from the window, and gives each
     # copy's settled delay. Every later run is judged against it by the every-copy rule.

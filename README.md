@@ -17,9 +17,9 @@ The first builds the library, the GDS and the LEF of every cell, under build/. I
 
 The Liberty and Verilog views are built by `make lib`, which is run after `make` and which `make test` runs before the sign-off. It extracts every cell, characterises it in ngspice at each corner and writes build/lib/CORNER/identicalvoter_CORNER.lib and build/verilog/CELL.v. Each corner's characterisation prints its ngspice sessions, runs and core-minutes for every cell. The committed copies in lib/ and verilog/ are compared with these files by the rebuilt check of the sign-off.
 
-The shuttle test block, block/shuttle.v, is placed and routed by `make block`, which `make test` runs after `make lib` and before the sign-off. It runs OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow, into build/block. It then compares the project's instances of the synthesised and the routed netlists and prints the worst setup and hold slack at each corner. The sign-off's routed check and its ring bench read the routed block.
+The shuttle test block, block/shuttle.v, is placed and routed by `make block`, which `make test` runs after `make lib` and before the sign-off. It runs OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow, into build/block. It then compares the project's instances of the synthesised and the routed netlists and prints the worst setup and hold slack at each corner. Last, it runs the flow's detailed routing again to the end of its third pass and fails if any violation left at that point lies at a register's pins. The sign-off's routed check and its ring bench read the routed block.
 
-The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
+The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. It then strikes a master node of idv_dfftmr_1 before a clock edge and fails if the strike reaches another copy or Q. The test prints both reports.
 
 ## 3. Tools
 
