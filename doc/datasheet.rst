@@ -107,11 +107,11 @@ A device whose own active is too narrow for a contact row, a PMOS under 0.61 um 
 
 A recipe may also bound the placement search. MAX_COLUMNS limits the columns, CONFLICT_LIMIT replaces the 200,000 conflicts of the default, and LINEARIZATION_LEVEL sets that parameter of CP-SAT. idv_tfilt_s_1 sets 20 columns, 20,000 conflicts and level 0. In scratch runs made before commit a72ede8, an earlier schematic of the filter with 27 devices took six and a half minutes of one core for its first placement with the defaults, and with level 0 a search of 20,000 conflicts took about a third of the time of the default level.
 
-A flip-flop is drawn from slices. Each subcircuit instance of its schematic is one slice, placed by CP-SAT and routed by z3 as a cell is, and the slices stand side by side in the row. A pin that several instances share, such as D and CLK of idv_dfftmr_1, stands in a slice of pins of its own, which is drawn without a solve. Each distinct slice problem is solved once and placed again for the other instances of its subcircuit, mirrored where the band asks for it, so the three copies of idv_dfftmr_1 share one routing.
+A flip-flop is drawn from slices. Each subcircuit instance of its schematic is one slice, placed by CP-SAT and routed by z3 as a cell is, and the slices stand side by side in the row. A pin that several instances share, such as CLK of idv_dfftmr_1, stands in a slice of pins of its own, which is drawn without a solve, and a pin of one instance, such as D of idv_dfftmr_1 on its input buffer, is drawn in that instance's slice. Each distinct slice problem is solved once and placed again for the other instances of its subcircuit, mirrored where the band asks for it, so the three copies of idv_dfftmr_1 share one routing.
 
 The nets between slices run on horizontal Metal3 tracks over the cell, the band. A slice gives each of its band nets a tap, which is a Via1 on the net's Metal1, a Metal2 pad over two columns that holds the 0.144 um2 of rule Mn.d, and a Via2 at the far end of the pad. The router places the taps with the rest of the slice. Two taps of nets that pass each other in the band stand at least two rows apart, since the Metal3 pitch of 0.41 um exceeds the row pitch of 0.34 um, and a port that meets different band nets in different instances, such as the slave output s of a copy, has two taps. The slices are routed one after the other, the slice of fewest devices first. z3 then works out the rows on which each band net can still fit beside the taps routed before, and a tap may take only those rows. When every slice is routed, z3 chooses one tap for each net in each slice, the row of each net and the mirroring of each slice. Nets on rows closer than the Metal3 pitch keep their spans 0.21 um apart, and eight more solves shorten the Metal3. Every tap offered to that solve was first checked against the shapes of its slice for the space rules of Metal1, Via1, Metal2 and Via2, with the Euclidean measure that the kit's deck uses. A tap on a lone contact landing runs 0.215 um along its column to hold the Metal1 area, as a strap's landing does. On the rows next to the rails the via landing lies flat along the row instead, so that it keeps its space to the rail, and the columns beside it are kept clear of other nets.
 
-The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first and their input switch last, the sides that face another copy in section 4.4 of the plan. The build measures the distance between the storage diffusions of two copies from the GDS that it writes, as section 5 describes.
+The slices are ordered so that the band nets pass the fewest slices, among the orders whose band nets find rows. A recipe gives the generator settings of each slice in a table, SLICES, and names in LABELS the storage nodes that are labelled in the top cell. A slice's EDGES setting names one or two groups of devices, and CP-SAT puts a device of the first group in the slice's first column and one of the second in its last. The copies of idv_dfftmr_1 put their clock inverters first, a side that faces another copy in section 4.4 of the plan, and hold nothing at their last column, as section 5 gives. The build measures the distance between the storage diffusions of two copies from the GDS that it writes, as section 5 describes.
 
 Each build writes a report in build/reports/ with the order and the solve that routed the cell, the resource limit of that solve, the cost of the first routing and the final cost, the number of improvements and of learnt conflicts, the crossing count and the number of split columns of the order, and the CPU time of every placement and routing solve. The report of a flip-flop gives these for every slice problem, with the instances that share it, the Metal3 rows and length of the band, and the copy spacing measured from its GDS. The CPU times are printed for the budget of the plan and are never compared.
 
@@ -133,50 +133,61 @@ The orders of idv_dfftmr_1 are those of its two slices, twelve of the copy and o
 5. idv_dfftmr_1
 ===============
 
-idv_dfftmr_1 is three copies of the transmission-gate master-slave D flip-flop of section 11.1.5 of the textbook chapter on memory and advanced digital circuits, with a majority voter whose output is Q. Each copy makes its complementary clocks cn and cp from CLK with a pair of inverters of its own. Its master stores m and mb and is transparent while CLK is low, and its slave stores sb and s and takes mb while CLK is high, so that s follows D after the rising edge. The voter is the mirror gate and output inverter of idv_maj3_1, whose inverter has the drive of sg13g2_dfrbp_1. The schematic is cells/idv_dfftmr_1.spice and the behavioural model is cells/idv_dfftmr_1.v.
+idv_dfftmr_1 is three copies of the transmission-gate master-slave D flip-flop of section 11.1.5 of the textbook chapter on memory and advanced digital circuits, with a majority voter whose output is Q. D enters the cell through one small buffer of two inverters, and its output db drives an input inverter in each copy, so that the pin presents one small gate in both clock phases and the net that joins the copies meets only gates. Each copy makes its complementary clocks cn and cp from CLK with a pair of inverters of its own. Its master stores m and mb and is transparent while CLK is low, and its slave stores sb and s and takes mb while CLK is high. The copy's input inverter makes every copy store the inverse of D, so m and s hold the inverse of the value clocked in, and mb and sb the value itself. The voter is an inverting mirror majority gate that drives Q itself and so gives D back. The schematic is cells/idv_dfftmr_1.spice and the behavioural model is cells/idv_dfftmr_1.v.
 
-The devices of one copy and of the voter are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 72 transistors.
+The devices of the input buffer, of one copy and of the voter are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 80 transistors. No NMOS is wider than 0.72 um, which the generator draws without folding, and no device is narrower than the least width that holds a contact of its own, 0.30 um for NMOS and 0.61 um for PMOS.
 
-========================  ============================  ===========  ===========
-stage                     devices                       NMOS width   PMOS width
-========================  ============================  ===========  ===========
-clock inverters           XCN0, XCP0, XCN1, XCP1        0.52 um      0.78 um
-switches                  XTN1 to XTN4, XTP1 to XTP4    0.42 um      0.64 um
-forward inverters         XIN1, XIP1, XIN3, XIP3        0.52 um      0.78 um
-feedback inverters        XIN2, XIP2, XIN4, XIP4        0.42 um      0.64 um
-voter, mirror gate        XN0 to XN4, XP0 to XP4        0.64 um      1.00 um
-voter, output inverter    XN5, XP5                      0.72 um      1.12 um
-========================  ============================  ===========  ===========
+============================  ==============================  ===========  ===========
+stage                         devices                         NMOS width   PMOS width
+============================  ==============================  ===========  ===========
+input buffer, first stage     xi XN0, XP0                     0.42 um      0.64 um
+input buffer, second stage    xi XN1, XP1                     0.52 um      0.78 um
+copy input inverter           XNI0, XPI0                      0.42 um      0.64 um
+clock inverter to cn          XCN0, XCP0                      0.72 um      0.61 um
+clock inverter to cp          XCN1, XCP1                      0.30 um      1.00 um
+master input switch           XTN1, XTP1                      0.30 um      0.61 um
+master forward inverter       XIN1, XIP1                      0.72 um      1.00 um
+master keeper and feedback    XIN2, XIP2, XTN2, XTP2          0.30 um      0.61 um
+slave input switch            XTN3, XTP3                      0.72 um      0.80 um
+slave forward inverter        XIN3, XIP3                      0.72 um      1.20 um
+slave keeper and feedback     XIN4, XIP4, XTN4, XTP4          0.30 um      0.61 um
+voter, mirror gate            XN0 to XN4, XP0 to XP4          0.72 um      1.05 um
+============================  ==============================  ===========  ===========
 
-Each copy is a subcircuit, so the storage nodes of the first copy flatten to x1_m, x1_mb and x1_sb. The slave outputs are the top-level nets x1_s, x2_s and x3_s, which drive the voter. The pins are listed below.
+The path from CLK to Q runs through the clock inverters, the slave input switch, the slave forward inverter and the voter, so those devices are sized for speed. With D steady only CLK, cn and cp switch, so the clock inverters, the switches that they drive and the keepers are kept small for energy. Q falls only after cp has risen and turned on XTN3, so width was moved from the PMOS of the cn inverter to the PMOS of the cp inverter. The widths were chosen in scratch ngspice runs of the schematic with lumped wire capacitors taken from the extraction of commit 81e0be6, outside the project's benches. In those runs narrower clock devices cost 3 ps to 6 ps of CLK to Q for each femtojoule saved, and the chosen point kept about 8 % of the CLK to Q limit and 6 % of the energy limit in hand. The voter drives Q through two series devices, so its drive at Q is about half that of the output inverter of sg13g2_dfrbp_1, and Q's transition grows faster with the load.
 
-=====  =========  ==============================================
-pin    direction  function
-=====  =========  ==============================================
-D      input      data, sampled on the rising edge of CLK
-CLK    input      clock of all three copies
+Each copy is a subcircuit, so the storage nodes of the first copy flatten to x1_m, x1_mb and x1_sb. The slave outputs are the top-level nets x1_s, x2_s and x3_s, which drive the voter. The pins are listed below, with their capacitances from the Liberty of `make lib` at commit d5840c0.
+
+=====  =========  ============================================  ==========  ==========
+pin    direction  function                                      tt          ss
+=====  =========  ============================================  ==========  ==========
+D      input      data, sampled on the rising edge of CLK       2.49 fF     2.42 fF
+CLK    input      clock of all three copies                     11.04 fF    10.77 fF
 Q      output     majority of the three copies
 VDD    supply     1.2 V rail
 VSS    ground     0 V rail
-=====  =========  ==============================================
+=====  =========  ============================================  ==========  ==========
 
-The feedback PMOS XIP2 and XIP4 are 0.64 um wide, the width at which a copy routes. With 0.42 um the first eight placement orders of a copy did not route, as finding G1 of the identicalvoter design review records.
+The capacitance of D is the same with CLK low and with CLK high to within 0.1 %, because D meets only the gate of the input buffer. A cell whose D drove the three master switches directly loaded its driver with 23.7 fF while CLK was low and 9.2 fF while it was high.
 
-The layout is drawn from five slices, listed below from left to right as the build at commit 8652f75 placed them. The three copies share one routing, and the slice of pins holds D and CLK, which all three copies share. Q is a pin of the voter slice.
+The layout is drawn from six slices, listed below from left to right as the build at commit d5840c0 placed them. The three copies share one routing, and the slice of pins holds CLK, which all three copies share. D is a pin of the input buffer's slice and Q of the voter's.
 
 ===========  ==================  ========  ========
 slice        subcircuit          width     mirrored
 ===========  ==================  ========  ========
-pins         none, drawn         2.40 um   yes
-x1           idv_dfftmr_copy     11.04 um  yes
-x2           idv_dfftmr_copy     11.04 um  yes
-xv           idv_dfftmr_voter    5.28 um   no
-x3           idv_dfftmr_copy     11.04 um  no
+pins         none, drawn         1.44 um   yes
+x1           idv_dfftmr_copy     12.00 um  no
+x2           idv_dfftmr_copy     12.00 um  no
+xv           idv_dfftmr_voter    4.80 um   no
+x3           idv_dfftmr_copy     12.00 um  no
+xi           idv_dfftmr_input    2.40 um   no
 ===========  ==================  ========  ========
 
-The cell is 40.80 um wide, 85 sites, and its area is 154.22 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. D, CLK and the three copy outputs run on four Metal3 rows of the band, 87.48 um of Metal3 in all, with x2_s and x3_s sharing the row at 2.22 um on either side of the voter. The copy routed at its tenth placement order, on poly, Metal1 and Metal2, after each of the nine failed orders had added a learnt conflict. A copy uses split gate lines nowhere. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of idv_dfftmr_1 at commit 8652f75, and signoff's drc, lvs, abutment and lef checks passed on that GDS in `signoff run signoff/identicalvoter.toml --only drc,abutment,lvs,lef` at the same commit.
+The cell is 44.64 um wide, 93 sites, and its area is 168.74 um2, against the goal of 170.55 um2 of three sg13g2_dfrbpq_1 and the kit's majority. CLK, db and the three copy outputs run on four Metal3 rows of the band, 95.09 um of Metal3 in all, with x2_s and x3_s sharing one row on either side of the voter. The copy routed at its fifth placement order, on poly, Metal1 and Metal2, after each of the four failed orders had added a learnt conflict. Its clock inverters take its first column. With its input inverter and input switch held at its last column as well, no order of 40 routed, so only the clock inverters are held at an edge. A copy uses split gate lines nowhere. The storage nodes m, mb, s and sb of every copy are labelled in the top cell on their own Metal1, as x1_m to x3_sb, so that a bench can probe them. These figures come from the build report of idv_dfftmr_1 at commit d5840c0.
 
-The voter hides one broken copy at Q, so each copy is proved on its own by the copies bench, benches/copies_dfftmr.sp. It runs on the netlist that `signoff extract` writes, at both corners. CLK has a period of 4 ns and rises first at 2 ns. D takes the values 1, 0, 0, 1, 1, 0, 1 and 0, each 0.5 ns into a low phase of CLK, so that all four transitions and both held values are clocked in. Both inputs reach the cell through sg13g2_buf_1 from sources with 50 ps edges, and Q carries 2 fF. The waveforms of the twelve labelled storage nodes, x1_m to x3_sb, are judged by identicalvoter/studies/copies.py at two points after each of the eight rising edges. 100 ps before the next falling edge of CLK, every node must hold the value clocked in. 100 ps before the next rising edge, or before the end of the run after the last edge, the slave nodes must still hold that value and the master nodes the value of D. m and s hold the value itself, and mb and sb its inverse. A node holds a value when it lies within 10 % of vdd of that value's rail. The bench prints `following`, the number of copies whose nodes pass all 64 of their judgements, and the number of judgements that each copy misses. The specification row copies_dfftmr asks for 3 at both corners. The results are listed below, from `make signoff` in a run of .ci/run on a clean clone of commit 1254208 with two cores.
+The LEF gives each pin all the metal of its net. CLK's pin holds its Metal1 column in the slice of pins, the Metal1 of its gate contacts in each copy, the Metal2 pads of its taps and its Metal3 row of the band, so a block's router can reach CLK on Metal2 and Metal3 and meets no obstruction of CLK's own net beside the pin. The other nets' Metal1, Metal2 and Metal3 and every Via1 and Via2 of the cell are obstructions, so that a via that the router drops on CLK's Metal2 keeps its space to the cell's own cuts. Without the cuts in the LEF, the routed shuttle block at commit d5840c0 failed the kit's rules V1.a and V1.b at four places, each on the Metal1 and Metal2 of a register's CLK pin. D and Q are Metal1 pins of their slices, and db runs on the band away from D's pin. signoff's lef check passes on these pins, and the GDS needs no pin shapes on Metal2 or Metal3 for it.
+
+The voter hides one broken copy at Q, so each copy is proved on its own by the copies bench, benches/copies_dfftmr.sp. It runs on the netlist that `signoff extract` writes, at both corners. CLK has a period of 4 ns and rises first at 2 ns. D takes the values 1, 0, 0, 1, 1, 0, 1 and 0, each 0.5 ns into a low phase of CLK, so that all four transitions and both held values are clocked in. Both inputs reach the cell through sg13g2_buf_1 from sources with 50 ps edges, and Q carries 2 fF. The waveforms of the twelve labelled storage nodes, x1_m to x3_sb, are judged by identicalvoter/studies/copies.py at two points after each of the eight rising edges. 100 ps before the next falling edge of CLK, every node must hold the value clocked in. 100 ps before the next rising edge, or before the end of the run after the last edge, the slave nodes must still hold that value and the master nodes the value of D. mb and sb hold the value itself, and m and s its inverse, as identicalvoter/models/capture.py gives them for every judge of the project. A node holds a value when it lies within 10 % of vdd of that value's rail. The bench prints `following`, the number of copies whose nodes pass all 64 of their judgements, and the number of judgements that each copy misses. The specification row copies_dfftmr asks for 3 at both corners. The results are listed below, from `signoff run signoff/identicalvoter.toml` at commit d5840c0.
 
 ========  =========  ===========  ===========  ===========
 corner    following  misses, x1   misses, x2   misses, x3
@@ -185,28 +196,32 @@ tt        3          0            0            0
 ss        3          0            0            0
 ========  =========  ===========  ===========  ===========
 
-The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the D band track to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The master switch of x3 then takes D from an open net. In the same run, following was 2 at both corners. x3 missed 30 of its 64 judgements at tt and 34 at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault. The tt deck of that fault run was run again outside signoff with Q added to its waveforms. Q took the value clocked in after each of the eight edges, while x3_m stayed within 0.4 V of VSS, so Q alone does not show the cut.
+The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the band track of the buffered D, db, to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The input inverter of x3 then takes its gate from an open net. In the same run, following was 2 at both corners. x3 missed 34 of its 64 judgements at tt and at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault.
 
-The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit 8652f75 measured 2.480 um, between x1_s and x2_m of the abutting copies x1 and x2, above the 2 um of the row. The build at commit 2764034 measured 3.270 um, with the clock inverters of x1 and x2 facing each other. The band solve now mirrors x2 as well, so that its input switch faces the clock inverters of x1. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
+The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit d5840c0 measured 4.410 um, between x1_s and x2_m of the abutting copies x1 and x2, against 2.480 um before the input stage was added. The copies are not mirrored, so the clock inverters of x2 face the slave of x1. A scratch build of the same schematic with no edge group at all measured 0.240 um, between x1_s and x2_s, so the clock inverters' edge column is what keeps the copies apart. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
-The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The main figures are listed below, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit abaf519, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
+A strike on a master node while CLK is low must not reach the other copies through the shared input (finding F1 of the Design review of the architecture). identicalvoter/studies/strikes.py injects a double-exponential current of 80 fC, with time constants of 10 ps and 100 ps, into x1_m 100 ps before CLK rises, towards the rail of the value that x1_m does not hold. D and CLK reach the cell through sg13g2_buf_1, so the buffer's own drive is what holds db, and Q carries 10 fF. The case passes when Q keeps the value written and x2_m, x2_s, x3_m and x3_s keep their levels from the strike to 1.5 ns after the edge. `make compare` runs it on the netlist that `signoff extract` writes, at tt and ss with D at 1 and at 0, and fails on any flip. At commit d5840c0 all four runs held. On the extracted netlist of commit 81e0be6, whose D drove the three master switches, the same case failed in all four runs. With D at 1 it flipped Q, x2_m, x2_s, x3_m and x3_s at both corners, and with D at 0 it flipped x2_m and x3_m at tt and all five at ss. tests/test_strikes.py checks the strike's charge against the step that it gives a 10 fF capacitor, 0.5 V for 5 fC in both senses, and runs the case on the schematic of that earlier cell, tests/cases/dfftmr_unbuffered.spice, where Q, x2_m and x3_m flip, and on this cell's schematic, where nothing flips.
+
+The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The capacitance of D is the charge that D draws on an edge of 50 ps, divided by the supply, with CLK held low and with CLK held high. The main figures are listed below, at a clock and data slew of 50 ps and a load of 10 fF, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit 4908007, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 
 ============================================  ========  ==========  ========  ==========
 figure                                        tt, cell  tt, kit     ss, cell  ss, kit
 ============================================  ========  ==========  ========  ==========
-CLK to Q rise, 0.1 ns slew, 10 fF             346 ps    222 ps      538 ps    333 ps
-CLK to Q fall, 0.1 ns slew, 10 fF             319 ps    218 ps      483 ps    332 ps
-setup, D rising                               -12.9 ps  163 ps      -20.7 ps  274 ps
-setup, D falling                              32.0 ps   147 ps      45.7 ps   245 ps
-hold, D rising                                77.0 ps   -22.7 ps    106 ps    -18.8 ps
-hold, D falling                               -7.03 ps  -40.2 ps    -8.98 ps  -50.0 ps
-energy per clock cycle, Q unchanged           76.8 fJ   22.5 fJ     62.7 fJ   18.3 fJ
-energy per clock cycle, Q toggling            149 fJ    54.2 fJ     121 fJ    43.9 fJ
-leakage, mean of four states                  911 pW    520 pW      4897 pW   2626 pW
-area                                          154 um2   52.6 um2    154 um2   52.6 um2
+CLK to Q rise                                 216 ps    202 ps      353 ps    310 ps
+CLK to Q fall                                 220 ps    197 ps      346 ps    309 ps
+setup, D rising                               206 ps    161 ps      341 ps    274 ps
+setup, D falling                              184 ps    147 ps      307 ps    245 ps
+hold, D rising                                -155 ps   -20.7 ps    -251 ps   -22.7 ps
+hold, D falling                               -109 ps   -36.3 ps    -173 ps   -48.0 ps
+energy per clock cycle, Q unchanged           74.3 fJ   23.0 fJ     60.6 fJ   18.7 fJ
+energy per clock cycle, Q toggling            168 fJ    54.9 fJ     138 fJ    44.5 fJ
+capacitance of D, CLK low and CLK high        2.49 fF   2.05 fF     2.42 fF   2.00 fF
+capacitance of D in the Liberty               2.49 fF   1.55 fF     2.42 fF   1.46 fF
+leakage, mean of four states                  1114 pW   520 pW      5896 pW   2626 pW
+area                                          169 um2   52.6 um2    169 um2   52.6 um2
 ============================================  ========  ==========  ========  ==========
 
-The cell is 1.30 to 1.80 times slower from CLK to Q than the kit's flip-flop over the report's points, and its clock energy is 3.4 times the kit's. Its setup is shorter than the kit's by 115 ps to 295 ps, and its hold for D rising after CLK is 100 ps to 125 ps longer, so a path that meets the kit's hold may not meet this cell's. One CLK to Q point and the setup of the kit's cell for D rising are checked against decks of their own in tests/test_compare_flipflop.py, and the energy against the 72 fJ that a stand-in of 50 fF switched capacitance draws per cycle.
+The cell is 1.07 to 1.14 times slower from CLK to Q than the kit's flip-flop at 50 ps and 10 fF, and 1.03 to 1.16 times over all the report's points. Its energy per clock cycle with D steady is 3.24 times the kit's at tt and 3.23 times at ss, and the capacitance of D in the Liberty is 1.60 and 1.65 times the kit's. The specification of the re-sizing asks for at most 1.2, 3.3 and 2 times, a hold of at most 20 ps and an area of at most 170.55 um2, and every figure meets it. The input stage delays D by three inverter stages, so the setup is 37 ps to 66 ps longer than the kit's and the hold 72 ps to 229 ps shorter. The clock network still switches about 23.7 fF of wire, the sum of the capacitors on CLK, cn and cp in the extracted netlist, against 28.6 fF before the re-sizing. One CLK to Q point and the setup of the kit's cell for D rising are checked against decks of their own in tests/test_compare_flipflop.py, the energy against the 72 fJ that a stand-in of 50 fF switched capacitance draws per cycle, and the capacitance of D against a stand-in whose D meets 20 fF through a switch only while CLK is low.
 
 The timing and power views of the cell are lib/tt/identicalvoter_tt.lib, lib/ss/identicalvoter_ss.lib and verilog/idv_dfftmr_1.v. identicalvoter/models/sequential.py characterises the cell on the netlist that `signoff extract` writes, and `make lib` runs it beside the voters. Its ff group stores D on the rising edge of CLK, and Q is IQ. Every run first writes the starting state with a CLK pulse of 20 ps edges and 0.6 ns high, before the edge that it measures. The tables of the cell are listed below.
 
@@ -224,39 +239,38 @@ internal power of D                 data slew                                   
 leakage                             state                                         CLK, D and Q at each level, eight states
 ==================================  ============================================  =====================================================
 
-The clock slews are 0.0186, 0.04, 0.09, 0.22, 0.35 and 0.5 ns, and the loads are the library's six from 1 fF to 300 fF. The constraint tables take data and clock slews of 0.0186 and 0.5 ns at a load of 4 fF. CLK and D both have a max_transition of 0.5 ns, so that no run needs a longer ramp. A clock edge that leaves Q unchanged draws its energy from CLK's groups when D&Q and when !D&!Q. An edge that toggles Q has its whole energy in Q's table, so the groups when D&!Q and when !D&Q carry zero rise power, as the kit's flip-flops do, and their fall power is that of the falling edge that opens the master to the other value. Leakage is the power that every source delivers after the state has stood for 4 us. Nodes that float behind an open clocked inverter settle slowly, and the state with CLK, D and Q low drew 4.1 nW after 20 ns, 0.98 nW after 1 us and 0.93 nW after 4 us at tt.
+The clock slews are 0.0186, 0.04, 0.09, 0.22, 0.35 and 0.5 ns, and the loads are the library's six from 1 fF to 300 fF. The constraint tables take data and clock slews of 0.0186 and 0.5 ns at a load of 4 fF. CLK and D both have a max_transition of 0.5 ns, so that no run needs a longer ramp. A clock edge that leaves Q unchanged draws its energy from CLK's groups when D&Q and when !D&!Q. An edge that toggles Q has its whole energy in Q's table, so the groups when D&!Q and when !D&Q carry zero rise power, as the kit's flip-flops do, and their fall power is that of the falling edge that opens the master to the other value. Leakage is the power that every source delivers after the state has stood for 4 us, because nodes that float behind an open clocked inverter settle slowly.
 
-Setup, hold and pulse width are found by bisection over fixed brackets, from -0.3 ns to 0.6 ns for setup, from -0.15 ns to 0.6 ns for hold and from 0.04 ns to 0.6 ns for pulse width, halved nine times to 2 ps. A point passes only when the master and slave storage nodes of all three copies hold the captured value at the end of the run, and each copy's slave output settles at most 1.1 times later than in the run at the top of the bracket, which is far from the window. A search whose top fails or whose bottom passes stops with an error. A setup is named by the D edge before CLK and a hold by the D edge after it. A pulse width is the greater of the widths that capture 0 and 1. The main figures are listed below, from `make lib` at commit 8f6996d.
+Setup, hold and pulse width are found by bisection over fixed brackets, from -0.3 ns to 0.7 ns for setup, from -0.45 ns to 0.55 ns for hold and from 0.04 ns to 0.6 ns for pulse width, halved nine times to 2 ps. In a hold run D takes the captured value 1.5 ns before CLK, so that both of its edges fit at the slowest data slew. A pulse width is searched with CLK edges of 50 ps, the slew at which signoff's arcs check judges the scalar, and a pulse narrower than its edges is cut where they meet. With edges of 0.0186 ns the least CLK high pulse came out at 75 ps at tt, and the arcs check found the cell failing at 80.48 ps with 50 ps edges. A point passes only when the master and slave storage nodes of all three copies hold the captured value at the end of the run, and each copy's slave output settles at most 1.1 times later than in the run at the top of the bracket, which is far from the window. A search whose top fails or whose bottom passes stops with an error. A setup is named by the D edge before CLK and a hold by the D edge after it. A pulse width is the greater of the widths that capture 0 and 1. The main figures are listed below, from `make lib` at commit 4908007.
 
 ============================================  ==========  ==========
 figure                                        tt          ss
 ============================================  ==========  ==========
-CLK to Q rise, 0.0186 ns slew, 4 fF           291.5 ps    472.3 ps
-CLK to Q fall, 0.0186 ns slew, 4 fF           267.6 ps    420.0 ps
-setup, D rising, 0.0186 ns slews              -11.7 ps    -15.2 ps
-setup, D falling, 0.0186 ns slews             23.4 ps     41.0 ps
-hold, D rising, 0.0186 ns slews               52.1 ps     87.3 ps
-hold, D falling, 0.0186 ns slews              -2.1 ps     -6.4 ps
-least CLK high pulse                          129.7 ps    217.2 ps
-least CLK low pulse                           112.2 ps    181.1 ps
-CLK capacitance                               11.4 fF     11.1 fF
-D capacitance, CLK high and CLK low           9.2, 23.7   9.4, 23.8
-                                              fF          fF
-leakage, mean of eight states                 976 pW      5282 pW
+CLK to Q rise, 0.0186 ns slew, 4 fF           183.8 ps    309.7 ps
+CLK to Q fall, 0.0186 ns slew, 4 fF           191.6 ps    309.3 ps
+setup, D rising, 0.0186 ns slews              205.9 ps    342.6 ps
+setup, D falling, 0.0186 ns slews             186.3 ps    309.4 ps
+hold, D rising, 0.0186 ns slews               -151.2 ps   -246.9 ps
+hold, D falling, 0.0186 ns slews              -106.3 ps   -170.7 ps
+least CLK high pulse                          93.6 ps     135.2 ps
+least CLK low pulse                           200.8 ps    332.0 ps
+CLK capacitance                               11.0 fF     10.8 fF
+D capacitance, CLK high and CLK low           2.49 fF     2.42 fF
+leakage, mean of eight states                 1187 pW     6345 pW
 ============================================  ==========  ==========
 
-D sees the three master switches and, while CLK is low, the storage capacitance of the three masters behind them, so its capacitance is about ten times the kit flip-flop's 1.5 fF. The constraints move strongly with the clock slew. At tt with a clock slew of 0.5 ns and a data slew of 0.0186 ns, the setup for D rising is -161 ps and the hold for D rising 194 ps. In `signoff run signoff/identicalvoter.toml --only models` at commit 8f6996d, the logic, liberty and arcs checks of idv_dfftmr_1 passed at tt and ss. For the setup of D rising at tt, for instance, the table gives -11.7 ps, and the arcs check found the cell working at -3.3 ps and disturbed at -39.8 ps. The characteriser's CLK to Q, setup, clock energy and leakage are checked on a one-copy stand-in, tests/cases/sequential_standin.spice, in tests/test_sequential.py, against a deck that measures CLK to Q with meas, three runs of a deck of its own around the setup, the 72 fJ that 50 fF of switched capacitance draws on each fall of CLK, and an operating point of the same state.
+In `signoff run signoff/identicalvoter.toml` at commit 4908007, the logic, liberty and arcs checks of idv_dfftmr_1 passed at tt and ss. The characteriser's CLK to Q, setup, clock energy and leakage are checked on a one-copy stand-in, tests/cases/sequential_standin.spice, which stores the inverse of D behind an input inverter as the cell's copies do, in tests/test_sequential.py, against a deck that measures CLK to Q with meas, three runs of a deck of its own around the setup, the 72 fJ that 50 fF of switched capacitance draws on each fall of CLK, and an operating point of the same state.
 
-The characterisation of the cell took the counts below at each corner, as `make lib` printed them at commit 8f6996d on eight cores. A session is one ngspice process and a run is one analysis.
+The characterisation of the cell took the counts below at each corner, as `make lib` printed them at commit 4908007 on eight cores. A session is one ngspice process and a run is one analysis.
 
 ======  ========  ====  ============
 corner  sessions  runs  core-minutes
 ======  ========  ====  ============
-tt      239       336   10.78
-ss      239       336   8.90
+tt      239       336   12.91
+ss      239       336   12.88
 ======  ========  ====  ============
 
-Section 10 of the architecture counts 1,050 runs and 35 core-minutes for the three flip-flops at both corners, or about 350 runs and 11.7 core-minutes for each. idv_dfftmr_1 alone takes 672 runs and 19.7 core-minutes. Its 20 searches of eleven runs at each corner take 440 of the runs, and the lever of section 10 that cuts each search to four steps is not taken.
+Section 10 of the architecture counts 1,050 runs and 35 core-minutes for the three flip-flops at both corners, or about 350 runs and 11.7 core-minutes for each. idv_dfftmr_1 alone takes 672 runs and 25.8 core-minutes. Its 20 searches of eleven runs at each corner take 440 of the runs, and the lever of section 10 that cuts each search to four steps is not taken.
 
 6. idv_tfilt_s_1
 ================
@@ -295,7 +309,7 @@ VDD    supply     1.2 V rail
 VSS    ground     0 V rail
 =====  =========  ==============================================
 
-The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report at commit fc5bae9, the same area as before the re-sizing. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2, which its LEF gives as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.512 ns rising and 0.490 ns falling at tt, and 0.821 ns and 0.783 ns at ss, from the Liberty of `make lib` at commit fc5bae9.
+The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report at commit fc5bae9, the same area as before the re-sizing. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2. Its LEF gives the Metal2 strap of X as part of the pin X and the rest of its Metal2 as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.512 ns rising and 0.490 ns falling at tt, and 0.821 ns and 0.783 ns at ss, from the Liberty of `make lib` at commit fc5bae9.
 
 The bench tfilt_s applies one pulse at a time to A with 20 ps edges, with 5 fF on X, to the netlist that `signoff extract` writes. A pulse's width is taken at half of vdd on A. Pulses of 0.9 and 1.1 times the stated width are applied in both polarities. blocked is 1 when no short pulse moves X by more than 10 % of vdd from its idle level, and passed is 1 when every long pulse moves X by more than 90 %. A bisection then finds for each polarity the least pulse that moves X across half of vdd, between a pulse of 20 ps and three times the stated width, to 1 ps. The bench is a command, identicalvoter/studies/filters.py, which writes its decks around benches/tfilt_s.sp because the search runs ngspice again for every pulse. The results of `make signoff` at commit fc5bae9 are listed below. A high pulse starts from A low, and a low pulse from A high.
 
@@ -336,7 +350,7 @@ filter                           idv_tfilt_s_1   1      filter_a to filter_x
 
 The platform's settings are kept, tracks and MATCH_CELL_FOOTPRINT included. block/config.mk sets only the design's files, the project's views, a core utilisation of 30 %, a placement density of 0.6 and the hook PRE_FLOORPLAN_TCL, block/dont_touch.tcl. The hook sets dont_touch on the filter and on the ring's stages and output nets, so that the ring bench finds the wires that each stage drives as routed. The flip-flops are left free, because clock tree synthesis must move their CLK pins. The clock chain_clk has a period of 5 ns in block/shuttle.sdc, and the voter and filter paths are bounded to 2 ns. Kit cells are added by the flow only for the clock tree, the ties, the port buffers and the fill.
 
-After the flow, identicalvoter/block/instances.py compares the project's instances of the synthesised netlist with those of the routed one, by instance name and master, and fails on any difference. identicalvoter/block/slack.py then times the routed netlist with OpenSTA, the kit's Liberty and the project's at each corner, with the routed parasitics. signoff's routed check runs the kit's DRC deck and LVS on the routed GDS. The results are listed below, from `make block` and `signoff run signoff/identicalvoter.toml --only routed,spec` at commit 71bac55.
+After the flow, identicalvoter/block/instances.py compares the project's instances of the synthesised netlist with those of the routed one, by instance name and master, and fails on any difference. block/early_drc.tcl then runs the flow's detailed routing again from its global route, with the flow's settings, to the end of its third pass, and writes the violations left at that point and the pin shapes of every idv_dfftmr_1. identicalvoter/block/early_drc.py fails if a violation names a register among its sources or lies within 0.5 um of one of its pin shapes on any layer. With the cell of commit 81e0be6, whose pads of D and CLK were obstructions, the flow's router left 82, 9 and 10 violations after its first three passes, and 9 of the last 10 lay at a register's pins. In `make block` at commit 4908007 it left 40, 7 and 0, so none lies at a register's pins. Both runs used the 32 registers of the block and the flow's own settings. tests/test_early_drc.py checks the judge with violations 0.49 um and 0.51 um from a pin and with a register named as a source. identicalvoter/block/slack.py then times the routed netlist with OpenSTA, the kit's Liberty and the project's at each corner, with the routed parasitics. signoff's routed check runs the kit's DRC deck and LVS on the routed GDS. The results are listed below, from `make block` and `signoff run signoff/identicalvoter.toml --only routed,spec` at commit 71bac55.
 
 =====================================  ===========================
 figure                                 value

@@ -151,7 +151,7 @@ G5. Metal2 of two nets could meet across a diagonal (fixed). The track model kep
 6. Review of the generator levers
 =================================
 
-The review of the flip-flop's input stage, the generator levers and the upset study, section 5 of the Design review of the architecture, found the cases F1 to F4. F2 and F3 concern the generator and are listed below with the fix that the generator now carries. F1 and F4 belong to the re-sizing of idv_dfftmr_1 and are not built yet.
+The review of the flip-flop's input stage, the generator levers and the upset study, section 5 of the Design review of the architecture, found the cases F1 to F4. F2 and F3 concern the generator and are listed below with the fix that the generator now carries. F1 and F4 belong to the re-sizing of idv_dfftmr_1, which section 7 gives.
 
 ====  ================================================  ================================================  ========================================
 case  failing case                                      fix                                               state
@@ -180,3 +180,52 @@ The counts excluded none of the failed orders of the four cells. On idv_maj3_1 t
 A count that left out a net whose two diffusions share one slot, where it has no contact and no wire, changed the placement of the voter slice of idv_dfftmr_1. Its taps then offered other band rows to the copy, and no order of the copy routed within 40. In the same working tree, routing the copy before the voter left the voter with no routed order within 40, with or without Metal2. The copy's routing thus depends on the band rows that the voter's taps happen to offer. The count keeps the shared net, and the pending row brief:generator:shared_slot_count records it.
 
 The Boolean encoding of commit 4fcbbea routes every cell again. It was taken out at commit a577953 because its routing of idv_tfilt_s_1 shortened the filter width at tt to 361.4 ps in the CI run of commit 485032f, under the lower limit of 360 ps with pulses of 0.9 times the stated 400 ps. The filter has since been re-sized so that its widths grow about 1.61 times from tt to ss, against 1.63 to 1.64 times before, and sit at least 25 ps inside their limits at both corners on the committed layout, as section 6 of the identicalvoter datasheet gives. Two placements of one earlier trial schematic gave tt widths 20 ps apart, so a change of routing can still take up most of that margin.
+
+7. Re-sizing of idv_dfftmr_1
+============================
+
+The first drawing of idv_dfftmr_1 fed D to the three master switches directly. ngspice runs made outside the project on the netlist that `signoff extract` wrote at commit b028d98, with 50 ps edges and 10 fF on Q, measured it against sg13g2_dfrbp_1 as listed below.
+
+=============================================  ===============  ==============  ==========
+figure at tt                                   idv_dfftmr_1     sg13g2_dfrbp_1  ratio
+=============================================  ===============  ==============  ==========
+CLK to Q, Q rising and falling                 323 and 284 ps   202 and 197 ps  1.60, 1.44
+capacitance of D, CLK low and CLK high         23.7 and 9.2 fF  1.7 fF          13.8, 5.4
+capacitance of CLK                             13.5 fF          3.8 fF          3.6
+energy per cycle at 500 MHz, D at 0            75.3 fJ          19.3 fJ         3.9
+hold, D rising after CLK                       +54 ps           -49 ps
+=============================================  ===============  ==============  ==========
+
+The three cases that the re-sizing answers are listed below, with the fix that the cell now carries and the test or run that covers each. The figures of the fixed cell are those of doc/reports/flipflop_vs_kit.md at commit 4908007, which section 5 of the identicalvoter datasheet gives.
+
+====  ================================================  ================================================  ========================================
+case  failing case                                      fix                                               state
+====  ================================================  ================================================  ========================================
+D1    D drove the three master switches and ran 40 um   D enters through a buffer of two small            covered by the flip-flop comparison at
+      along the band, so it loaded its driver with      inverters in its own slice, and only its output   tt and ss, where D is 2.49 fF and
+      23.7 fF while CLK was low and 9.2 fF while it     db runs on the band, to one input inverter in     2.42 fF in both clock phases, 1.60 and
+      was high, 14 and 5 times the kit's D, and its     each copy. The inverting voter drives Q itself,   1.65 times the Liberty D of
+      hold for D rising was 54 ps against the kit's     and the slave's forward inverter, the voter and   sg13g2_dfrbp_1, the hold is -109 ps
+      -49 ps.                                           the clock inverters were re-sized.                or less, and
+                                                                                                          CLK to Q at 50 ps and 10 fF is 1.07
+                                                                                                          to 1.14 times the kit's
+
+F1    While CLK is low the three master switches meet   Each copy takes db through an input inverter of   covered by identicalvoter/studies/
+      on the one D net. An 80 fC strike on x1_m 30 to   its own, so db meets only gates. The case         strikes.py, which `make compare` runs
+      150 ps before CLK rose pulled D from a real       strikes x1_m with 80 fC 100 ps before CLK         on the extracted netlist at tt and ss
+      driver, and all three masters captured it.        rises, with D and CLK from sg13g2_buf_1.          with D at 1 and 0, and by
+                                                                                                          tests/test_strikes.py, whose case on
+                                                                                                          the unbuffered schematic flips Q. The
+                                                                                                          strikes of the upset bench are not
+                                                                                                          built yet.
+
+F4    With D steady only CLK, cn and cp switch, and     The clock inverters, the switches that they       covered by the flip-flop comparison,
+      re-sizing the slave and the voter did not         drive and the keepers are at or near the least    where the energy per cycle with D
+      lower the energy of 75.3 fJ, 3.9 times the        contacted width, width was moved to the cp        steady is 74.3 fJ at tt and 60.6 fJ
+      kit's. About 24 fJ came from the clock wiring     inverter's PMOS for the falling edge of Q, and    at ss, 3.24 and 3.23 times the kit's.
+      and junctions.                                    the clock wire capacitance fell from 28.6 fF to
+                                                        23.7 fF in the new layout.
+====  ================================================  ================================================  ========================================
+
+The clock wire capacitance is the sum of the capacitors that touch CLK, cn and cp in the netlist that `signoff extract` wrote, before the change and at commit 4908007. The strike case held in all four runs at commit 4908007, and on the extracted netlist of commit 81e0be6 it failed in all four. The shuttle block's detailed router left 10 violations after its third pass with the cell of commit 81e0be6, 9 of them at a register's pins, and none with the re-sized cell, as section 7 of the identicalvoter datasheet gives.
+

@@ -4,7 +4,7 @@
 
 The triplicated flip-flop idv_dfftmr_1 is compared with the kit's flip-flop sg13g2_dfrbp_1, whose RESET_B is held high. Both sample D on the rising edge of CLK.
 
-This report was written by `python -m identicalvoter.studies.compare_flipflop --report doc/reports/flipflop_vs_kit.md` at commit 81e0be6 + changes. `make compare` extracts the netlists with `signoff extract` and then runs that command.
+This report was written by `python -m identicalvoter.studies.compare_flipflop --report doc/reports/flipflop_vs_kit.md` at commit 4908007. `make compare` extracts the netlists with `signoff extract` and then runs that command.
 
 ## 2. Benches
 
@@ -19,7 +19,7 @@ Every run first writes the starting state with a clock pulse of 20 ps edges. The
 
 Setup and hold are found at a data and clock slew of 0.05 ns and a load of 10 fF, by 9 halvings of the bracket from -300 ps to 700 ps. Setup is the least time from the 50 % point of D to that of CLK at which the new value is captured, and hold the least time from CLK to D's return to its old value at which it is still captured. A point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. sg13g2_dfrbp_1 has no copies, so it is judged at Q by the same rule.
 
-The energy per clock cycle is the energy that every source delivers, the supply, CLK and D, over a rising and a falling edge of CLK 1.5 ns apart. The window opens 0.5 ns before CLK rises. With Q unchanged D holds the stored value, and with Q toggling D moves to the other value as the window opens. The C V^2 that charges the load is left out, and each figure is the mean of both stored values. The capacitance of D is the charge that D draws on an edge of 0.05 ns, divided by the supply, with CLK held low after the state is written and with CLK held high after the edge. It is the mean of both D edges and both stored values, and the Liberty's figure of each cell is listed beside it. The leakage is the power that every source delivers, as the Liberty counts it, at the end of a run that holds each stored value for 4 us with CLK low and with CLK high, as the characterisation holds it, because nodes that float behind an open clocked inverter settle slowly. The area is the LEF width times the row height. The whole comparison took 264 ngspice runs, 11.5 core-minutes.
+The energy per clock cycle is the energy that every source delivers, the supply, CLK and D, over a rising and a falling edge of CLK 1.5 ns apart. The window opens 0.5 ns before CLK rises. With Q unchanged D holds the stored value, and with Q toggling D moves to the other value as the window opens. The C V^2 that charges the load is left out, and each figure is the mean of both stored values. The capacitance of D is the charge that D draws on an edge of 0.05 ns, divided by the supply, with CLK held low after the state is written and with CLK held high after the edge. It is the mean of both D edges and both stored values, and the Liberty's figure of each cell is listed beside it. The leakage is the power that every source delivers, as the Liberty counts it, at the end of a run that holds each stored value for 4 us with CLK low and with CLK high, as the characterisation holds it, because nodes that float behind an open clocked inverter settle slowly. The area is the LEF width times the row height. The whole comparison took 264 ngspice runs, 11.4 core-minutes.
 
 ## 3. Corner tt
 

@@ -9,7 +9,7 @@ The voters idv_maj3_1 and idv_mai3_1 are compared with the composites that build
 | idv_maj3_1 | Y = majority(A, B, C) | Y = sg13g2_nand2_1(sg13g2_nand2_1(A, B), sg13g2_o21ai_1(A1 = A, A2 = B, B1 = C)) |
 | idv_mai3_1 | Y = not majority(A, B, C) | sg13g2_a21o_1 (A1 = B, A2 = C, B1 = A) driving B1 of sg13g2_o21ai_1 (A1 = B, A2 = C) |
 
-This report was written by `python -m identicalvoter.studies.compare --report doc/reports/voters_vs_kit.md` at commit 81e0be6 + changes. `make compare` extracts the netlists with `signoff extract` and then runs that command.
+This report was written by `python -m identicalvoter.studies.compare --report doc/reports/voters_vs_kit.md` at commit 4908007. `make compare` extracts the netlists with `signoff extract` and then runs that command.
 
 ## 2. Benches
 
