@@ -56,13 +56,14 @@ def test_strike_current_integrates_to_its_charge():
 # review F1: the strike on x1_m pulls the shared D, and the other copies capture it.
 def test_strike_reaches_the_other_copies_through_a_shared_d(corners, pdk_root, tmp_path):
     outcome = strikes.run_case(CASES / "dfftmr_unbuffered.spice", corners["tt"], 1, tmp_path, pdk_root,
-                               flat=False, cell="dfftmr_unbuffered")
+                               flat=False, cell="dfftmr_unbuffered", sense=True)
     assert not outcome.holds
     assert {"q", "x2_m", "x3_m"} <= set(outcome.flipped)
 
 
 # The cell's own schematic, whose copies each take D through an inverter of their own,
-# keeps the other copies and Q through the same strike, for both values of D.
+# keeps the other copies and Q through the same strike, for both values of D, while
+# the strike moves x1_m itself past half of vdd, as the judge demands.
 @pytest.mark.parametrize("value", [1, 0])
 def test_strike_stays_in_its_copy_behind_the_input_stage(corners, pdk_root, tmp_path, value):
     outcome = strikes.run_case(ROOT / "cells" / "idv_dfftmr_1.spice", corners["tt"], value, tmp_path, pdk_root,
@@ -73,7 +74,7 @@ def test_strike_stays_in_its_copy_behind_the_input_stage(corners, pdk_root, tmp_
 # Without the strike the same run holds, so the case above fails by the strike alone.
 def test_unbuffered_register_holds_without_a_strike(corners, pdk_root, tmp_path):
     outcome = strikes.run_case(CASES / "dfftmr_unbuffered.spice", corners["tt"], 1, tmp_path, pdk_root,
-                               flat=False, cell="dfftmr_unbuffered", strike=False)
+                               flat=False, cell="dfftmr_unbuffered", strike=False, sense=True)
     assert outcome.holds
 
 
@@ -91,12 +92,13 @@ def test_garbled_waveform_fails(tmp_path):
 # Judgement
 # ------------------------------------------------------------------
 
-def held_waves(dip, node="x2_s"):
+def held_waves(dip, node="x2_s", struck=1.2):
     time    = np.linspace(0, strikes.STOP, 901)
     high    = np.full_like(time, 1.2)
-    vectors = {"q": high.copy(), "d": high.copy(), "x2_m": np.zeros_like(time), "x2_s": np.zeros_like(time),
-               "x3_m": np.zeros_like(time), "x3_s": np.zeros_like(time)}
+    vectors = {"q": high.copy(), "d": high.copy(), "x1_m": np.zeros_like(time), "x2_m": np.zeros_like(time),
+               "x2_s": np.zeros_like(time), "x3_m": np.zeros_like(time), "x3_s": np.zeros_like(time)}
     after   = time > strikes.SECOND_EDGE - strikes.BEFORE + 20e-12
+    vectors["x1_m"][after & (time < strikes.SECOND_EDGE)] = struck
     if vectors[node][0] > 0.6:
         vectors[node][after] = 1.2 - dip
     else:
@@ -110,6 +112,14 @@ def held_waves(dip, node="x2_s"):
 def test_node_just_past_half_of_vdd_flips(node):
     assert strikes.judge(held_waves(0.61, node), "tt", 1, True, 1.2).flipped == (node,)
     assert strikes.judge(held_waves(0.59, node), "tt", 1, True, 1.2).holds
+
+
+# A strike that leaves x1_m short of half of vdd, by its sense or its charge, has
+# tested nothing, and the case fails.
+def test_strike_that_misses_its_own_node_fails():
+    strikes.judge(held_waves(0.0, struck=0.61), "tt", 1, True, 1.2)
+    with pytest.raises(strikes.StrikeError, match="does not move x1_m"):
+        strikes.judge(held_waves(0.0, struck=0.59), "tt", 1, True, 1.2)
 
 
 def test_q_away_from_the_written_value_fails():

@@ -23,16 +23,15 @@ class Drawing:
     wires:  dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
-        region = self.shapes.setdefault(layer, db.Region())
-        region.insert(db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU),
-                             round(max(x1, x2) / DBU), round(max(y1, y2) / DBU)))
+        shape = db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU),
+                       round(max(x1, x2) / DBU), round(max(y1, y2) / DBU))
+        self.shapes.setdefault(layer, db.Region()).insert(shape)
+        return shape
 
     # a Metal2 or Metal3 wire of a known net, kept by net for the LEF's pins
     def wire(self, layer, net, x1, y1, x2, y2):
-        self.box(f"{layer}.drawing", x1, y1, x2, y2)
-        self.wires.setdefault(net, {}).setdefault(layer, db.Region()).insert(
-            db.Box(round(min(x1, x2) / DBU), round(min(y1, y2) / DBU),
-                   round(max(x1, x2) / DBU), round(max(y1, y2) / DBU)))
+        shape = self.box(f"{layer}.drawing", x1, y1, x2, y2)
+        self.wires.setdefault(net, {}).setdefault(layer, db.Region()).insert(shape)
 
     def merged(self, layer):
         return self.shapes.get(layer, db.Region()).merged()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from identicalvoter.models import spice
-from identicalvoter.models.capture import level_of
+from identicalvoter.models.capture import STORAGE, level_of
 from identicalvoter.studies.reports import CompareError, chosen_corners, pdk_folder
 
 LIMITS    = Path("signoff/identicalvoter.limits.toml")
@@ -26,8 +26,10 @@ TAU_FALL = 100e-12
 
 # The charge and time of the shared-input case of design review F1, where 80 fC on
 # x1_m 100 ps before CLK rose flipped Q at tt when D drove the three master switches.
-CHARGE = 80e-15
-BEFORE = 100e-12
+# The library's copies store the inverse of D on m, as capture.STORAGE gives.
+CHARGE       = 80e-15
+BEFORE       = 100e-12
+MASTER_SENSE = dict(STORAGE)["m"]
 
 # Clock and data timing. The first edge writes D into every copy, CLK falls so that
 # every master follows D, and the strike comes just before the second edge.
@@ -77,13 +79,16 @@ def watched(flat):
     return [name for copy in (2, 3) for name in (f"x{copy}{join}m", f"x{copy}_s")]
 
 
-def deck(netlist, kit_cells, corner, pdk_root, value, flat, strike=True, cell=CELL):
+# The strike pushes x1_m towards the rail of the value that it does not hold, which
+# is D itself or its inverse by the master's sense.
+def deck(netlist, kit_cells, corner, pdk_root, value, flat, strike=True, cell=CELL, sense=MASTER_SENSE):
     vdd   = corner.vdd
     level = vdd * value
+    held  = value if sense else 1 - value
     join  = "_" if flat else "."
     clock = [(0, 0), (FIRST_EDGE - EDGE / 2, 0), (FIRST_EDGE + EDGE / 2, vdd), (FALLS - EDGE / 2, vdd),
              (FALLS + EDGE / 2, 0), (SECOND_EDGE - EDGE / 2, 0), (SECOND_EDGE + EDGE / 2, vdd)]
-    nodes = watched(flat)
+    nodes = [f"x1{join}m", *watched(flat)]
     body  = [
         f".include {Path(netlist).resolve()}",
         f".include {Path(pdk_root) / kit_cells}",
@@ -98,7 +103,7 @@ def deck(netlist, kit_cells, corner, pdk_root, value, flat, strike=True, cell=CE
         spice.transient_options(vdd),
     ]
     if strike:
-        body.append(Strike(f"xdut.x1{join}m", CHARGE, SECOND_EDGE - BEFORE, value).line())
+        body.append(Strike(f"xdut.x1{join}m", CHARGE, SECOND_EDGE - BEFORE, held).line())
     control = ["set wr_singlescale", "set wr_vecnames", f"tran {TIME_STEP:.6g} {STOP:.12g}",
                "let q = v(q)", "let d = v(d)",
                *(f"let {node.replace('.', '_')} = v(xdut.{node})" for node in nodes),
@@ -119,33 +124,39 @@ class Outcome:
 
 # Q must hold the value written, and every watched node the level it had before the
 # strike, from the strike to the end of the run. The buffered D must hold its level.
-def judge(waves, corner, value, flat, vdd):
+# A strike that does not move x1_m itself past half of vdd proves nothing, so it
+# fails the case.
+def judge(waves, corner, value, flat, vdd, strike=True):
     names = ["q", *(node.replace(".", "_") for node in watched(flat))]
     start = SECOND_EDGE - BEFORE
     after = waves.time >= start
     if level_of(float(waves["d"][-1]), vdd) != value:
         raise StrikeError(f"D is at {waves['d'][-1]:.4g} V at {corner}, not {value}")
     flipped = []
-    for name in names:
+    for name in ["x1_m", *names]:
         before = level_of(float(np.interp(start, waves.time, waves[name])), vdd)
         if before is None or (name == "q" and before != value):
             raise StrikeError(f"{name} does not hold its value at {corner} before the strike")
         trace = waves[name][after]
         wrong = trace < vdd / 2 if before else trace > vdd / 2
-        if wrong.any():
+        if name == "x1_m":
+            if strike and not wrong.any():
+                raise StrikeError(f"the strike does not move x1_m past half of vdd at {corner}")
+        elif wrong.any():
             flipped.append(name)
     return Outcome(corner, value, tuple(flipped))
 
 
-def run_case(netlist, corner, value, folder, pdk_root, flat=True, kit_cells=KIT_CELLS, strike=True, cell=CELL):
+def run_case(netlist, corner, value, folder, pdk_root, flat=True, kit_cells=KIT_CELLS, strike=True, cell=CELL,
+             sense=MASTER_SENSE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, pdk_root)
     (folder / "strike.txt").unlink(missing_ok=True)
-    spice.run(deck(netlist, kit_cells, corner, pdk_root, value, flat, strike, cell), folder, "strike")
-    names = ["q", "d", *(node.replace(".", "_") for node in watched(flat))]
+    spice.run(deck(netlist, kit_cells, corner, pdk_root, value, flat, strike, cell, sense), folder, "strike")
+    names = ["q", "d", "x1_m", *(node.replace(".", "_") for node in watched(flat))]
     waves = spice.read_waves(folder / "strike.txt", names, STOP)
-    return judge(waves, corner.name, value, flat, corner.vdd)
+    return judge(waves, corner.name, value, flat, corner.vdd, strike)
 
 
 # ------------------------------------------------------------------
