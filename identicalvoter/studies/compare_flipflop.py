@@ -362,12 +362,9 @@ def capacitances(job, run, vdd):
             raise spice.MeasurementError(f"CLK is at {waves['clk'][-1]:.4g} V, not {level}")
         half = ramp(CONSTRAINT_SLEW) / 2
         for start, end, rising in ((moved - half, back - half, bool(other)), (back - half, stop, bool(stored))):
-            charge = spice.charge(waves, "data_current", start, end)
-            farads = charge / vdd if rising else -charge / vdd
-            if farads <= 0:
-                raise spice.MeasurementError(f"D {'rising' if rising else 'falling'} with CLK at {level} "
-                                             "draws no charge")
-            found[level, rising] = farads
+            what   = f"D {'rising' if rising else 'falling'} with CLK at {level}"
+            found[level, rising] = sequential.capacitance(spice.charge(waves, "data_current", start, end), rising,
+                                                          vdd, what)
     return found
 
 
