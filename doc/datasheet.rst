@@ -200,7 +200,7 @@ The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2
 
 The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit d5840c0 measured 4.410 um, between x1_s and x2_m of the abutting copies x1 and x2, against 2.480 um before the input stage was added. The copies are not mirrored, so the clock inverters of x2 face the slave of x1. A scratch build of the same schematic with no edge group at all measured 0.240 um, between x1_s and x2_s, so the clock inverters' edge column is what keeps the copies apart. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
-A strike on a master node while CLK is low must not reach the other copies through the shared input (finding F1 of the Design review of the architecture). identicalvoter/studies/strikes.py injects a double-exponential current of 80 fC, with time constants of 10 ps and 100 ps, into x1_m 100 ps before CLK rises, towards the rail of the value that x1_m does not hold. D and CLK reach the cell through sg13g2_buf_1, so the buffer's own drive is what holds db, and Q carries 10 fF. The case passes when Q keeps the value written and x2_m, x2_s, x3_m and x3_s keep their levels from the strike to 1.5 ns after the edge, and it fails if the strike does not move x1_m itself past half of vdd. `make compare` runs it on the netlist that `signoff extract` writes, at tt and ss with D at 1 and at 0, and fails on any flip. At commit d5840c0 all four runs held. On the extracted netlist of commit 81e0be6, whose D drove the three master switches, the same case failed in all four runs. With D at 1 it flipped Q, x2_m, x2_s, x3_m and x3_s at both corners, and with D at 0 it flipped x2_m and x3_m at tt and all five at ss. tests/test_strikes.py checks the strike's charge against the step that it gives a 10 fF capacitor, 0.5 V for 5 fC in both senses, and runs the case on the schematic of that earlier cell, tests/cases/dfftmr_unbuffered.spice, where Q, x2_m and x3_m flip, and on this cell's schematic, where nothing flips.
+A strike on a master node while CLK is low must not reach the other copies through the shared input (finding F1 of the Design review of the architecture). identicalvoter/studies/strikes.py injects a double-exponential current of 80 fC, with time constants of 10 ps and 100 ps, into x1_m 100 ps before CLK rises, towards the rail of the value that x1_m does not hold. D and CLK reach the cell through sg13g2_buf_1, so the buffer's own drive is what holds db, and Q carries 10 fF. The case passes when Q keeps the value written and x2_m, x2_s, x3_m and x3_s keep their levels from the strike to 1.5 ns after the edge, and it fails if the strike does not move x1_m itself past half of vdd. `make compare` runs it on the netlist that `signoff extract` writes, at tt and ss with D at 1 and at 0, and fails on any flip. In the run of .ci/run on a clean clone of commit 9d871bd all four runs held. The case of commit d5840c0 pushed x1_m towards the level that it already held, because it took the sense of D for that of m, so its four passing runs proved nothing. The judge now fails a strike that leaves x1_m short of half of vdd. On the extracted netlist of commit 81e0be6, whose D drove the three master switches, the same case failed in all four runs. With D at 1 it flipped Q, x2_m, x2_s, x3_m and x3_s at both corners, and with D at 0 it flipped x2_m and x3_m at tt and all five at ss. tests/test_strikes.py checks the strike's charge against the step that it gives a 10 fF capacitor, 0.5 V for 5 fC in both senses, and runs the case on the schematic of that earlier cell, tests/cases/dfftmr_unbuffered.spice, where Q, x2_m and x3_m flip, and on this cell's schematic, where nothing flips.
 
 The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The capacitance of D is the charge that D draws on an edge of 50 ps, divided by the supply, with CLK held low and with CLK held high. The main figures are listed below, at a clock and data slew of 50 ps and a load of 10 fF, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit 4908007, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 

@@ -227,5 +227,5 @@ F4    With D steady only CLK, cn and cp switch, and     The clock inverters, the
                                                         23.7 fF in the new layout.
 ====  ================================================  ================================================  ========================================
 
-The clock wire capacitance is the sum of the capacitors that touch CLK, cn and cp in the netlist that `signoff extract` wrote, before the change and at commit 4908007. The strike case held in all four runs at commit 4908007, and on the extracted netlist of commit 81e0be6 it failed in all four. The shuttle block's detailed router left 10 violations after its third pass with the cell of commit 81e0be6, 9 of them at a register's pins, and none with the re-sized cell, as section 7 of the identicalvoter datasheet gives.
+The clock wire capacitance is the sum of the capacitors that touch CLK, cn and cp in the netlist that `signoff extract` wrote, before the change and at commit 4908007. The strike case held in all four runs of .ci/run on a clean clone of commit 9d871bd, and on the extracted netlist of commit 81e0be6 it failed in all four. The shuttle block's detailed router left 10 violations after its third pass with the cell of commit 81e0be6, 9 of them at a register's pins, and none with the re-sized cell, as section 7 of the identicalvoter datasheet gives.
 
