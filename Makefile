@@ -85,7 +85,8 @@ block: $(STAMP)
 	$(STEP) early-drc bash -c 'EARLY_ODB=$(BLOCK_RESULTS)/5_1_grt.odb EARLY_REPORT=$(BLOCK_EARLY)/drc.rpt \
 	    EARLY_PINS=$(BLOCK_EARLY)/pins.txt EARLY_MASTERS="$(REGISTERS)" \
 	    openroad -threads $$(nproc) -exit block/early_drc.tcl > $(BLOCK_EARLY)/openroad.log'
-	$(STEP) early-pins $(PYTHON) -m identicalvoter.block.early_drc $(BLOCK_EARLY)/drc.rpt $(BLOCK_EARLY)/pins.txt
+	$(STEP) early-pins $(PYTHON) -m identicalvoter.block.early_drc $(BLOCK_EARLY)/drc.rpt $(BLOCK_EARLY)/pins.txt \
+	    --flow-log $(BLOCK_WORK)/logs/ihp-sg13g2/shuttle/base/5_2_route.log --early-log $(BLOCK_EARLY)/openroad.log
 
 # ------------------------------------------------------------------
 # Python environment

@@ -2,10 +2,11 @@
 # early_drc.tcl    detailed routing stopped after its third pass
 # ------------------------------------------------------------------
 
-# The flow's own detailed routing of the shuttle block runs again from its global
-# route, with the flow's arguments, and stops after the iterations 0 to 2. The pass
-# counts are the flow's, so the violations left are those that the flow's router
-# had left at that point. The pin shapes of every register are written beside them.
+# The detailed routing of the shuttle block runs again from the flow's global route,
+# with the router's settings that the flow leaves at their defaults, and stops after
+# the iterations 0 to 2. identicalvoter/block/early_drc.py judges the violations left
+# only when these passes left as many as the flow's own. The pin shapes of every
+# register are written beside them.
 
 read_db $::env(EARLY_ODB)
 set block [ord::get_db_block]

@@ -350,7 +350,7 @@ filter                           idv_tfilt_s_1   1      filter_a to filter_x
 
 The platform's settings are kept, tracks and MATCH_CELL_FOOTPRINT included. block/config.mk sets only the design's files, the project's views, a core utilisation of 30 %, a placement density of 0.6 and the hook PRE_FLOORPLAN_TCL, block/dont_touch.tcl. The hook sets dont_touch on the filter and on the ring's stages and output nets, so that the ring bench finds the wires that each stage drives as routed. The flip-flops are left free, because clock tree synthesis must move their CLK pins. The clock chain_clk has a period of 5 ns in block/shuttle.sdc, and the voter and filter paths are bounded to 2 ns. Kit cells are added by the flow only for the clock tree, the ties, the port buffers and the fill.
 
-After the flow, identicalvoter/block/instances.py compares the project's instances of the synthesised netlist with those of the routed one, by instance name and master, and fails on any difference. block/early_drc.tcl then runs the flow's detailed routing again from its global route, with the flow's settings, to the end of its third pass, and writes the violations left at that point and the pin shapes of every idv_dfftmr_1. identicalvoter/block/early_drc.py fails if a violation names a register among its sources or lies within 0.5 um of one of its pin shapes on any layer. With the cell of commit 81e0be6, whose pads of D and CLK were obstructions, the flow's router left 82, 9 and 10 violations after its first three passes, and 9 of the last 10 lay at a register's pins. In `make block` at commit 4908007 it left 40, 7 and 0, so none lies at a register's pins. Both runs used the 32 registers of the block and the flow's own settings. tests/test_early_drc.py checks the judge with violations 0.49 um and 0.51 um from a pin and with a register named as a source. identicalvoter/block/slack.py then times the routed netlist with OpenSTA, the kit's Liberty and the project's at each corner, with the routed parasitics. signoff's routed check runs the kit's DRC deck and LVS on the routed GDS. The results are listed below, from `make block` and `signoff run signoff/identicalvoter.toml --only routed,spec` at commit 71bac55.
+After the flow, identicalvoter/block/instances.py compares the project's instances of the synthesised netlist with those of the routed one, by instance name and master, and fails on any difference. block/early_drc.tcl then runs the flow's detailed routing again from its global route, with the flow's settings, to the end of its third pass, and writes the violations left at that point and the pin shapes of every idv_dfftmr_1. identicalvoter/block/early_drc.py first compares the violations that the rerun left after each of its three passes with those of the flow's own log, and fails if they differ, since the report would then belong to another routing. It then fails if a violation names a register among its sources or lies within 0.5 um of one of its pin shapes on any layer. With the cell of commit 81e0be6, whose pads of D and CLK were obstructions, the flow's router left 82, 9 and 10 violations after its first three passes, and 9 of the last 10 lay at a register's pins. In `make block` at commit 4908007 it left 40, 7 and 0, so none lies at a register's pins. Both runs used the 32 registers of the block and the flow's own settings. tests/test_early_drc.py checks the judge with violations 0.49 um and 0.51 um from a pin, with a register named as a source, and with a rerun whose second pass differs from the flow's in either order. identicalvoter/block/slack.py then times the routed netlist with OpenSTA, the kit's Liberty and the project's at each corner, with the routed parasitics. signoff's routed check runs the kit's DRC deck and LVS on the routed GDS. The results are listed below, from `make block` and `signoff run signoff/identicalvoter.toml --only routed,spec` at commit 71bac55.
 
 =====================================  ===========================
 figure                                 value

@@ -12,8 +12,12 @@ from pathlib import Path
 # the pin: a via's landing and its space to the next wire fit inside it.
 REACH = 0.5
 
+# The rerun is judged only if its passes left as many violations as the flow's own.
+PASSES = 3
+
 TYPE   = re.compile(r"^violation type:\s*(?P<kind>.+?)\s*$")
 SOURCE = re.compile(r"^\s*srcs:\s*(?P<sources>.*?)\s*$")
+COUNT  = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (?P<count>\d+)\.\s*$", re.MULTILINE)
 BOUNDS = re.compile(r"^\s*bbox\s*=\s*\(\s*(?P<x1>[-\d.]+),\s*(?P<y1>[-\d.]+)\s*\)\s*-\s*"
                     r"\(\s*(?P<x2>[-\d.]+),\s*(?P<y2>[-\d.]+)\s*\)\s*on Layer\s+(?P<layer>\S+)\s*$")
 
@@ -82,6 +86,26 @@ def read_report(path):
     return found
 
 
+# violations after each of the first passes that a detailed-routing log reports
+def pass_counts(path, passes=PASSES):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise EarlyError(f"{path}: cannot be read: {error}") from None
+    counts = [int(found["count"]) for found in COUNT.finditer(text)]
+    if len(counts) < passes:
+        raise EarlyError(f"{path} reports {len(counts)} passes, not {passes}")
+    return counts[:passes]
+
+
+# The rerun stands for the flow's routing only while both took the same passes.
+def same_passes(flow_log, early_log, passes=PASSES):
+    flow, early = pass_counts(flow_log, passes), pass_counts(early_log, passes)
+    if flow != early:
+        raise EarlyError(f"the rerun left {early} violations after its passes, the flow {flow}")
+    return flow
+
+
 # ------------------------------------------------------------------
 # Judgement
 # ------------------------------------------------------------------
@@ -113,8 +137,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="identicalvoter.block.early_drc")
     parser.add_argument("report")
     parser.add_argument("pins")
+    parser.add_argument("--flow-log", required=True)
+    parser.add_argument("--early-log", required=True)
     arguments = parser.parse_args(arguments)
     try:
+        counts     = same_passes(arguments.flow_log, arguments.early_log)
         violations = read_report(arguments.report)
         shapes     = read_pins(arguments.pins)
     except EarlyError as error:
@@ -123,7 +150,7 @@ def main(arguments=None):
     found = at_pins(violations, shapes)
     registers = len({shape.owner for shape in shapes})
     print(f"{len(violations)} violations after the third pass, {len(found)} of them at the pins of "
-          f"{registers} registers")
+          f"{registers} registers; the flow and the rerun left {', '.join(map(str, counts))} after their passes")
     for violation, owners in found:
         x1, y1, x2, y2 = violation.box
         print(f"  {violation.kind} on {violation.layer} at ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}), "
