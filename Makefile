@@ -35,6 +35,7 @@ REGISTERS     := idv_dfftmr_1
 COMPARE_CELLS   := idv_maj3_1 idv_mai3_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1 idv_dfftmr_1 sg13g2_dfrbp_1
 COMPARE_REPORT  := doc/reports/voters_vs_kit.md
 FLIPFLOP_REPORT := doc/reports/flipflop_vs_kit.md
+UPSET_REPORT    := doc/reports/upsets_dfftmr.md
 
 export STEP_TIMES := build/steps.txt
 
@@ -114,14 +115,18 @@ unit: $(STAMP)
 # Sign-off
 # ------------------------------------------------------------------
 
-# Only PASS and OPEN are accepted. Any other last line, or none, fails the target.
+# Only PASS and OPEN are accepted. Any other last line, or none, fails the target. The
+# upset report is written from the results that the bench upset_dfftmr leaves in the
+# sign-off's folder, and a report that cannot be written fails the target too.
 signoff:
 	mkdir -p $(dir $(SIGNOFF_LOG))
+	rm -f $(UPSET_REPORT)
 	$(STEP) signoff bash -o pipefail -c 'signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)' || status=$$?; \
 	verdict=$$(tail -n 1 $(SIGNOFF_LOG)); \
 	echo "verdict: $$verdict"; \
+	$(STEP) upset-report $(PYTHON) -m identicalvoter.studies.upsets report --report $(UPSET_REPORT) || report=$$?; \
 	case "$$verdict" in \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $${status:-0} ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$(( $${status:-0} | $${report:-0} )) ;; \
 	    *)                               exit 1 ;; \
 	esac
 
@@ -141,7 +146,6 @@ compare-netlists: $(STAMP)
 compare-reports: $(STAMP)
 	$(STEP) compare $(PYTHON) -m identicalvoter.studies.compare --report $(COMPARE_REPORT)
 	$(STEP) compare-flipflop $(PYTHON) -m identicalvoter.studies.compare_flipflop --report $(FLIPFLOP_REPORT)
-	$(STEP) strikes $(PYTHON) -m identicalvoter.studies.strikes
 
 # ------------------------------------------------------------------
 # Generator benchmark
@@ -184,6 +188,9 @@ test:
 	    fi; \
 	    echo; \
 	done; \
+	echo "upset study, from $(UPSET_REPORT)"; \
+	cat $(UPSET_REPORT) 2> /dev/null || echo "upset-report wrote no report"; \
+	echo; \
 	echo "step times"; \
 	cat $(STEP_TIMES) 2> /dev/null || echo "no step ran"; \
 	exit $${status:-0}

@@ -50,15 +50,13 @@ R7         The plan claimed that the block's tracks  minor     The platform's st
            pitch of 0.42 um meets a pin in one                                                             signoff's routed check.
            placement of seven.
 
-R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        partly: the build report
-           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a       of idv_dfftmr_1 measures
-           apart.                                    row       another copy.                               layout in tests/cases.              3.270 um from its GDS
-                                                                                                                                               at commit 1254208, and
-                                                                                                                                               tests/test_spacing.py
-                                                                                                                                               checks the measurement
-                                                                                                                                               on hand-worked layouts,
-                                                                                                                                               the upset bench is not
-                                                                                                                                               built yet
+R8         Slice order alone could leave the         minor,    CP-SAT places each copy's clock inverters   copy_spacing_um of the upset        covered by the bench
+           storage diffusions of two copies 0.21 um  stretch   and input switch at the sides that face     bench, checked once against a       upset_dfftmr, which
+           apart.                                    row       another copy.                               layout in tests/cases.              measures the spacing on
+                                                                                                                                               the cell's GDS at each
+                                                                                                                                               corner, and by
+                                                                                                                                               tests/test_spacing.py on
+                                                                                                                                               hand-worked layouts
 
 R9         Icarus Verilog ignores specify blocks by  minor     The test is compiled with -gspecify,        The fault specify_delay_changed.    not built yet
            default, so a model with wrong delays               samples Q at Liberty times and has a
@@ -112,14 +110,15 @@ U2    Generating the ten cells and the rebuilds under   Each distinct slice is s
                                                         across a column second, so that fewer orders      every solve that each report gives
                                                         fail before one routes.
 
-U3    With clock slews up to 2.507 ns, the flip-flop    The CLK max_transition is 0.5 ns with the clock   not built yet, the flip-flops are not
-      characterisation and upset runs take CI to 80 to  slew indices ending there, every run writes the   characterised
-      90 minutes on two cores.                          starting state with fast edges, and the budget
-                                                        is corrected from measured runs.
+U3    With clock slews up to 2.507 ns, the flip-flop    The CLK max_transition is 0.5 ns with the clock   partly: the characterisation of
+      characterisation and upset runs take CI to 80 to  slew indices ending there, every run writes the   idv_dfftmr_1 and the bench
+      90 minutes on two cores.                          starting state with fast edges, and the budget    upset_dfftmr print their runs and
+                                                        is corrected from measured runs.                  core-minutes, and the budget is not
+                                                                                                          corrected from them yet
 
-U4    signoff runs each corner in its own folder and    Each corner searches the critical charge on its   not built yet, the upset benches are not
-      empties it first, so an ss critical-charge        own, in five steps on a logarithmic scale from    written
-      search that starts from the tt result has no      1 to 100 fC.
+U4    signoff runs each corner in its own folder and    Each corner searches the critical charge on its   covered by the bench upset_dfftmr,
+      empties it first, so an ss critical-charge        own, in five steps on a logarithmic scale from    whose searches at each corner start
+      search that starts from the tt result has no      1 to 100 fC.                                      from 1 fC and 100 fC
       bracket or a stale one.
 ====  ================================================  ================================================  ========================================
 
@@ -210,14 +209,13 @@ D1    D drove the three master switches and ran 40 um   D enters through a buffe
                                                                                                           CLK to Q at 50 ps and 10 fF is 1.07
                                                                                                           to 1.14 times the kit's
 
-F1    While CLK is low the three master switches meet   Each copy takes db through an input inverter of   covered by identicalvoter/studies/
-      on the one D net. An 80 fC strike on x1_m 30 to   its own, so db meets only gates. The case         strikes.py, which `make compare` runs
-      150 ps before CLK rose pulled D from a real       strikes x1_m with 80 fC 100 ps before CLK         on the extracted netlist at tt and ss
-      driver, and all three masters captured it.        rises, with D and CLK from sg13g2_buf_1.          with D at 1 and 0, and by
-                                                                                                          tests/test_strikes.py, whose case on
-                                                                                                          the unbuffered schematic flips Q. The
-                                                                                                          strikes of the upset bench are not
-                                                                                                          built yet.
+F1    While CLK is low the three master switches meet   Each copy takes db through an input inverter of   covered by the bench upset_dfftmr,
+      on the one D net. An 80 fC strike on x1_m 30 to   its own, so db meets only gates. The upset bench  whose spec row upset_dfftmr_single
+      150 ps before CLK rose pulled D from a real       strikes every master node in the last 300 ps of   counts the strikes on the masters
+      driver, and all three masters captured it.        CLK low, with D and CLK from sg13g2_buf_1.        while CLK is low at tt and ss, and by
+                                                                                                          tests/test_upsets.py, whose strike on
+                                                                                                          the unbuffered schematic of
+                                                                                                          tests/cases flips Q
 
 F4    With D steady only CLK, cn and cp switch, and     The clock inverters, the switches that they       covered by the flip-flop comparison,
       re-sizing the slave and the voter did not         drive and the keepers are at or near the least    where the energy per cycle with D
@@ -227,5 +225,5 @@ F4    With D steady only CLK, cn and cp switch, and     The clock inverters, the
                                                         23.7 fF in the new layout.
 ====  ================================================  ================================================  ========================================
 
-The clock wire capacitance is the sum of the capacitors that touch CLK, cn and cp in the netlist that `signoff extract` wrote, before the change and at commit 4908007. The strike case held in all four runs of .ci/run on a clean clone of commit 9d871bd, and on the extracted netlist of commit 81e0be6 it failed in all four. The shuttle block's detailed router left 10 violations after its third pass with the cell of commit 81e0be6, 9 of them at a register's pins, and none with the re-sized cell, as section 7 of the identicalvoter datasheet gives.
+The clock wire capacitance is the sum of the capacitors that touch CLK, cn and cp in the netlist that `signoff extract` wrote, before the change and at commit 4908007. Before the upset bench was written, a case of 80 fC on x1_m 100 ps before CLK rose held in all four runs of .ci/run on a clean clone of commit 9d871bd, and failed in all four on the extracted netlist of commit 81e0be6. The upset bench replaced it. The shuttle block's detailed router left 10 violations after its third pass with the cell of commit 81e0be6, 9 of them at a register's pins, and none with the re-sized cell, as section 7 of the identicalvoter datasheet gives.
 

@@ -68,6 +68,7 @@ PLAN = (
     fault("ring_delay_halved"),
     fault("delay_line_bypassed"),
     fault("specify_delay_changed"),
+    fault("voter_input_shorted"),
 
     Item("next", "scan_variants"),
     Item("next", "enable_variants"),

@@ -19,7 +19,7 @@ The Liberty and Verilog views are built by `make lib`, which is run after `make`
 
 The shuttle test block, block/shuttle.v, is placed and routed by `make block`, which `make test` runs after `make lib` and before the sign-off. It runs OpenROAD-flow-scripts from FLOW_HOME, which defaults to /opt/orfs/flow, into build/block. It then compares the project's instances of the synthesised and the routed netlists and prints the worst setup and hold slack at each corner. Last, it runs the flow's detailed routing again to the end of its third pass and fails if any violation left at that point lies at a register's pins. The sign-off's routed check and its ring bench read the routed block.
 
-The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. It then strikes a master node of idv_dfftmr_1 before a clock edge and fails if the strike reaches another copy or Q. The test prints both reports.
+The voters are compared with the kit's own way of building their functions by `make compare`, which `make test` runs beside the sign-off. It writes doc/reports/voters_vs_kit.md. The same target compares idv_dfftmr_1 with the kit's flip-flop sg13g2_dfrbp_1 and writes doc/reports/flipflop_vs_kit.md. The test prints both reports.
 
 ## 3. Tools
 
@@ -40,3 +40,5 @@ The Python packages (ortools, z3-solver, klayout, liberty-parser and pytest) are
 ## 4. Sign-off
 
 The library is signed off only when the last line of signoff's output is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in signoff/pending as open. `make test` accepts it while the first release is being built, but the library is not signed off. SIGNOFF FAIL and SIGNOFF ERROR fail `make test`.
+
+`make signoff` runs the sign-off and then writes doc/reports/upsets_dfftmr.md from the results that the bench upset_dfftmr leaves in the sign-off's folder. The bench strikes every storage node of idv_dfftmr_1 on its extracted netlist, and the report gives each node's critical charge and the single and double strikes at each corner. `make test` prints the report.
