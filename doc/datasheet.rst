@@ -198,9 +198,28 @@ ss        3          0            0            0
 
 The fault d_cut_one_copy, tests/faults/d_cut_one_copy.patch, leaves out the Via2 that joins the band track of the buffered D, db, to the tap of copy x3. It is planted in the recipe, cells/idv_dfftmr_1.py, so the schematic is untouched and the layout is generated again. The input inverter of x3 then takes its gate from an open net. In the same run, following was 2 at both corners. x3 missed 34 of its 64 judgements at tt and at ss, and x1 and x2 missed none, so spec:copies_dfftmr catches the fault.
 
-The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit d5840c0 measured 4.410 um, between x1_s and x2_m of the abutting copies x1 and x2, against 2.480 um before the input stage was added. The copies are not mirrored, so the clock inverters of x2 face the slave of x1. A scratch build of the same schematic with no edge group at all measured 0.240 um, between x1_s and x2_s, so the clock inverters' edge column is what keeps the copies apart. The upset bench will print the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
+The copy spacing is the least distance between the diffusions of storage nodes of two different copies, which the specification asks to be at least 2 um as a stretch row. identicalvoter/layout/spacing.py measures it from the GDS. klayout.db extracts the connectivity of the source and drain diffusion, GatPoly, Metal1, Metal2 and Metal3 through their contacts and vias, each storage label names the net under it, and the Euclidean distance is taken between the diffusions of every pair of storage nets of different copies. The storage nodes are those that the recipe names in LABELS, and a missing label fails the build. The build of idv_dfftmr_1 at commit d5840c0 measured 4.410 um, between x1_s and x2_m of the abutting copies x1 and x2, against 2.480 um before the input stage was added. The copies are not mirrored, so the clock inverters of x2 face the slave of x1. A scratch build of the same schematic with no edge group at all measured 0.240 um, between x1_s and x2_s, so the clock inverters' edge column is what keeps the copies apart. The upset bench prints the same figure as copy_spacing_um. tests/test_spacing.py compares the measurement with distances worked out on small layouts, one of them 1.999 um.
 
-A strike on a master node while CLK is low must not reach the other copies through the shared input (finding F1 of the Design review of the architecture). identicalvoter/studies/strikes.py injects a double-exponential current of 80 fC, with time constants of 10 ps and 100 ps, into x1_m 100 ps before CLK rises, towards the rail of the value that x1_m does not hold. D and CLK reach the cell through sg13g2_buf_1, so the buffer's own drive is what holds db, and Q carries 10 fF. The case passes when Q keeps the value written and x2_m, x2_s, x3_m and x3_s keep their levels from the strike to 1.5 ns after the edge, and it fails if the strike does not move x1_m itself past half of vdd. `make compare` runs it on the netlist that `signoff extract` writes, at tt and ss with D at 1 and at 0, and fails on any flip. In the run of .ci/run on a clean clone of commit 9d871bd all four runs held. The case of commit d5840c0 pushed x1_m towards the level that it already held, because it took the sense of D for that of m, so its four passing runs proved nothing. The judge now fails a strike that leaves x1_m short of half of vdd. On the extracted netlist of commit 81e0be6, whose D drove the three master switches, the same case failed in all four runs. With D at 1 it flipped Q, x2_m, x2_s, x3_m and x3_s at both corners, and with D at 0 it flipped x2_m and x3_m at tt and all five at ss. tests/test_strikes.py checks the strike's charge against the step that it gives a 10 fF capacitor, 0.5 V for 5 fC in both senses, and runs the case on the schematic of that earlier cell, tests/cases/dfftmr_unbuffered.spice, where Q, x2_m and x3_m flip, and on this cell's schematic, where nothing flips.
+The register's purpose is to survive a particle strike, which the upset bench upset_dfftmr shows on the netlist that `signoff extract` writes, at tt and ss. It is identicalvoter/studies/upsets.py, which signoff's spec check runs as a command. A strike is the current I(t) = Q (exp(-t/tau_f) - exp(-t/tau_r)) / (tau_f - tau_r), with tau_r = 10 ps and tau_f = 100 ps, drawn from a node at 1 into VSS or driven from VDD into a node at 0. D and CLK reach the cell through sg13g2_buf_1, D from a steady source and CLK from one with 20 ps edges, and Q carries 10 fF. Each run starts every storage node and Q at the value that D writes, writes it again with a rising CLK edge, and checks that every node holds its value 10 ps before the strike. A struck node is upset when its copy's slave output is not within 10 % of vdd of the value clocked in at the next rising edge of CLK.
+
+The critical charge of each of the twelve nodes is searched while its latch holds, 250 ps after the CLK source starts the edge that closes the latch, with D at 1 and at 0. Five halvings of the range from 1 fC to 100 fC on a logarithmic scale resolve it to a factor of 1.155, at each corner on its own. A node that holds at 100 fC, or is upset at 1 fC, is struck once more at that end and reported so, with no critical charge. Each search halves its bracket inside one ngspice session by the level that meas reads, and the bench replays every step from the waveforms and fails when a charge differs from the one that its own judge gives. `qcrit_min_fc` is the greatest charge at which the weakest node held. Every node is then struck at twice the greatest charge that upset a node at the corner, once while its latch holds and once 150 ps and once 50 ps before the CLK source starts the edge that closes its open latch, each with D at 1 and at 0. The strikes on the masters while CLK is low are the case of finding F1 of the Design review of the architecture, and both open-latch strikes lie inside the last 300 ps of the phase at the cell's CLK pin, which the bench checks in every run. `single_q_flips` counts the 72 single strikes after which Q crosses half of vdd. The same strike on the same node of two copies at once, for every pair of copies, every node and both values of D, gives 24 double strikes, and `double_q_flips` counts those that change Q. The bench also prints `copy_spacing_um`, measured on the cell's GDS as above. The results are listed below, from `signoff run signoff/identicalvoter.toml` at commit 8a25882, and doc/reports/upsets_dfftmr.md gives every node.
+
+============================================  ================  ================  =====================
+figure                                        tt                ss                specification
+============================================  ================  ================  =====================
+least charge at which a node held             13.3 fC           5.62 fC           at least 5 fC, stretch
+least charge that upset a node                15.4 fC           6.49 fC
+greatest charge that upset a node             56.2 fC           48.7 fC
+charge of the single and double strikes       112 fC            97.4 fC
+single strikes that changed Q                 0 of 72           0 of 72           none
+double strikes that changed Q                 24 of 24          24 of 24          at least 1
+copy spacing                                  4.410 um          4.410 um          at least 2 um, stretch
+runs and ngspice core-minutes                 216, 1.84         216, 1.75
+============================================  ================  ================  =====================
+
+The weakest nodes are m and sb of every copy. Each is held only through a keeper inverter and a feedback switch of the least contacted width while its latch holds, and at tt either stored value held up to 13.3 fC. At ss sb storing 1 is the weakest, at 5.62 fC held and 6.49 fC upset, so the stretch row upset_dfftmr_qcrit is met with 12 % in hand. mb and s, the outputs of the forward inverters, held 27.4 fC to 48.7 fC. Every double strike changed Q, as the specification expects of two upset copies, and these strikes are failures of the register. A master struck while CLK is low upset its own copy in 18 of 24 strikes at both corners, and no strike reached another copy or Q.
+
+The fault voter_input_shorted, tests/faults/voter_input_shorted.patch, takes the output of copy x1 on the gates of the voter's second input as well as on those of its first, so that copy x2 drives nothing, and the layout is generated again. In the same run of commit 8a25882 the faults check rebuilt and extracted the cell and found 23 single strikes at tt and 18 at ss that changed Q, so spec:upset_dfftmr_single catches it. tests/test_upsets.py checks the strike against the step of 0.4 V that 4 fC gives a lone 10 fF capacitor in both senses, and the search against a 100 fF node with no path back, which by hand leaves its band at 12 fC. It also runs the search on nodes that hold at 100 fC and that are upset at 1 fC, and strikes x1_m with 112.5 fC 50 ps before the CLK source rises on two schematics. On the earlier register of tests/cases/dfftmr_unbuffered.spice, whose D drove the three master switches, Q flips, and on this cell's schematic it does not. The same search of x1_m on the schematic takes the same decisions under the bench's ngspice options, trtol of 7 and a largest step of 20 ps, as under the arcs decks' trtol of 0.15 and 5 ps.
 
 The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The capacitance of D is the charge that D draws on an edge of 50 ps, divided by the supply, with CLK held low and with CLK held high. The main figures are listed below, at a clock and data slew of 50 ps and a load of 10 fF, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit 4908007, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 

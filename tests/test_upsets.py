@@ -386,7 +386,7 @@ def test_report_names_the_least_critical_charge(tmp_path):
         (folder / upsets.RESULTS).write_text(json.dumps(record))
     corners = [upsets.read_results(tmp_path / "results", corner) for corner in ("tt", "ss")]
     text    = upsets.render(corners, "report", "abc1234")
-    assert "At tt the least critical charge is 13.3 fC, at x2_sb with D = 1, x2_sb with D = 0. It meets" in text
+    assert "At tt the least critical charge is 13.3 fC, at x2_sb, storing either value. It meets" in text
     assert "At ss the least critical charge is 5.6 fC" in text
-    assert "0 of 72 single strikes changed Q" in text and "24 of 24 double strikes changed Q" in text
+    assert "0 of 72 single strikes changed Q" in text and "were 24 of 24 at tt and 24 of 24 at ss" in text
     assert "4.410 um, between x1_s and x2_m" in text

@@ -779,9 +779,35 @@ def single_rows(results):
     return rows
 
 
-def double_rows(results):
-    return [[" and ".join(entry["nodes"]), str(entry["d"]), "yes" if entry["q_flip"] else "no"]
-            for entry in results["doubles"]]
+# Entries named by node and stored value, with the nodes of equal stored values joined
+def node_names(entries):
+    stored = {}
+    for entry in entries:
+        node = next(node for node in storage_nodes() if node.label == entry["node"])
+        stored.setdefault(node.held(entry["d"]), []).append(node.label)
+    groups = {value: sorted(set(labels)) for value, labels in stored.items()}
+    if len(groups) == 2 and groups[0] == groups[1]:
+        return f"{join_words(groups[1])}, storing either value"
+    return " and at ".join(f"{join_words(labels)} storing {value}" for value, labels in sorted(groups.items(),
+                                                                                               reverse=True))
+
+
+def join_words(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+# One row for each pair of struck nodes, with Q's change for each corner and value of D
+def double_rows(corners):
+    rows = {}
+    for results in corners:
+        for entry in results["doubles"]:
+            rows.setdefault(" and ".join(entry["nodes"]), {})[(results["corner"], entry["d"])] = entry["q_flip"]
+    keys = [(results["corner"], d) for results in corners for d in (1, 0)]
+    for pair, found in rows.items():
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise UpsetError(f"the double strike on {pair} has no result at {missing[0][0]} with D = {missing[0][1]}")
+    return [[pair, *("yes" if found[key] else "no" for key in keys)] for pair, found in rows.items()]
 
 
 def render(corners, command, commit):
@@ -806,7 +832,7 @@ def render(corners, command, commit):
         f"Each node is struck while its latch holds, {HOLD_DELAY * 1e12:g} ps after the CLK source starts the "
         "edge that closes the latch, rising for the master and falling for the slave. "
         "A node is upset when its copy's slave output is not within "
-        f"{HELD:.0%} of vdd of the value clocked in at the next rising edge of CLK. The critical charge is found "
+        f"{HELD * 100:g} % of vdd of the value clocked in at the next rising edge of CLK. The critical charge is found "
         f"by {STEPS} halvings of the range from {LEAST_FC:g} fC to {GREATEST_FC:g} fC on a logarithmic scale, at "
         "each corner on its own. Each entry gives the greatest charge at which the node held and the least at "
         "which it was upset, in femtocoulombs, for both values that the node stores.",
@@ -817,12 +843,12 @@ def render(corners, command, commit):
         lines += [f"The critical charges at {results['corner']} are listed below.", ""]
         lines += markdown_table(["node", "latch", "stores 1", "stores 0"], critical_rows(results))
         lines.append("")
+        names = node_names(entries)
         if least is None:
-            names = ", ".join(f"{entry['node']} with D = {entry['d']}" for entry in entries)
-            lines += [f"At {results['corner']} {names} upset at {LEAST_FC:g} fC, the least charge of the search, "
-                      "so the least critical charge is not known. The stretch row upset_dfftmr_qcrit is missed.", ""]
+            lines += [f"At {results['corner']} the node {names} was upset at {LEAST_FC:g} fC, the least charge of "
+                      "the search, so the least critical charge is not known. The stretch row upset_dfftmr_qcrit "
+                      "is missed.", ""]
         else:
-            names   = ", ".join(f"{entry['node']} with D = {entry['d']}" for entry in entries)
             verdict = ("meets" if least >= QCRIT_LEAST_FC else "misses")
             lines += [f"At {results['corner']} the least critical charge is {least:.3g} fC, at {names}. It "
                       f"{verdict} the stretch row upset_dfftmr_qcrit, which asks for {QCRIT_LEAST_FC:g} fC.", ""]
@@ -830,13 +856,12 @@ def render(corners, command, commit):
     lines += [
         "## 3. Single strikes",
         "",
-        "Every node is struck once while its latch holds, as above, and "
-        f"{len(OPEN_LEADS)} times while its latch is open, "
+        "Every node is struck once while its latch holds, as above, and once at each of "
         + " and ".join(f"{lead * 1e12:g} ps" for lead in OPEN_LEADS)
-        + " before the CLK source starts the edge that closes it, which lies inside the last "
-        f"{OPEN_WINDOW * 1e12:g} ps of the phase at the cell's CLK pin. The masters are struck so while CLK is low, "
-        "where an ideal source on D would hide a strike that reaches the other copies through the shared input "
-        "(design review F1). Each strike carries twice the greatest charge that upset a node at that corner, "
+        + " before the CLK source starts the edge that closes its open latch. At the cell's CLK pin both lie "
+        f"inside the last {OPEN_WINDOW * 1e12:g} ps of the phase, which the bench checks in every run. The masters "
+        "are struck so while CLK is low, where an ideal source on D would hide a strike that reaches the other "
+        "copies through the shared input (finding F1 of the Design review of the architecture). Each strike carries twice the greatest charge that upset a node at that corner, "
         "with D at 1 and at 0. Q changes when it crosses half of vdd after the strike, and a copy is upset when "
         "its slave output is wrong at the next rising edge, or after it for a master struck while CLK is low.",
         "",
@@ -858,12 +883,13 @@ def render(corners, command, commit):
         "asks to be shown at least once.",
         "",
     ]
-    for results in corners:
-        total = sum(entry["q_flip"] for entry in results["doubles"])
-        lines += [f"At {results['corner']} {total} of {len(results['doubles'])} double strikes changed Q. They "
-                  "are listed below.", ""]
-        lines += markdown_table(["struck nodes", "D", "Q changed"], double_rows(results))
-        lines.append("")
+    totals = [f"{sum(entry['q_flip'] for entry in results['doubles'])} of {len(results['doubles'])} at "
+              f"{results['corner']}" for results in corners]
+    lines += [f"The double strikes that changed Q were {join_words(totals)}. Each pair of struck nodes is listed "
+              "below with the change of Q at each corner and value of D.", ""]
+    lines += markdown_table(["struck nodes", *(f"{results['corner']}, D = {d}" for results in corners for d in (1, 0))],
+                            double_rows(corners))
+    lines.append("")
 
     spacing_found = corners[0]["spacing"]
     verdict = "meets" if spacing_found["um"] >= SPACING_LEAST_UM else "misses"
