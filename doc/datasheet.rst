@@ -219,7 +219,7 @@ runs and ngspice core-minutes                 216, 1.84         216, 1.75
 
 The weakest nodes are m and sb of every copy. Each is held only through a keeper inverter and a feedback switch of the least contacted width while its latch holds, and at tt either stored value held up to 13.3 fC. At ss sb storing 1 is the weakest, at 5.62 fC held and 6.49 fC upset, so the stretch row upset_dfftmr_qcrit is met with 12 % in hand. mb and s, the outputs of the forward inverters, held 27.4 fC to 48.7 fC. Every double strike changed Q, as the specification expects of two upset copies, and these strikes are failures of the register. A master struck while CLK is low upset its own copy in 18 of 24 strikes at both corners, and no strike reached another copy or Q.
 
-The fault voter_input_shorted, tests/faults/voter_input_shorted.patch, takes the output of copy x1 on the gates of the voter's second input as well as on those of its first, so that copy x2 drives nothing, and the layout is generated again. In the same run of commit 8a25882 the faults check rebuilt and extracted the cell and found 23 single strikes at tt and 18 at ss that changed Q, so spec:upset_dfftmr_single catches it. tests/test_upsets.py checks the strike against the step of 0.4 V that 4 fC gives a lone 10 fF capacitor in both senses, and the search against a 100 fF node with no path back, which by hand leaves its band at 12 fC. It also runs the search on nodes that hold at 100 fC and that are upset at 1 fC, and strikes x1_m with 112.5 fC 50 ps before the CLK source rises on two schematics. On the earlier register of tests/cases/dfftmr_unbuffered.spice, whose D drove the three master switches, Q flips, and on this cell's schematic it does not. The same search of x1_m on the schematic takes the same decisions under the bench's ngspice options, trtol of 7 and a largest step of 20 ps, as under the arcs decks' trtol of 0.15 and 5 ps.
+The fault voter_input_shorted, tests/faults/voter_input_shorted.patch, takes the output of copy x1 on the gates of the voter's second input as well as on those of its first, so that copy x2 drives nothing, and the layout is generated again. In the same run of commit 8a25882 the faults check rebuilt and extracted the cell and found 23 single strikes at tt and 18 at ss that changed Q, so spec:upset_dfftmr_single catches it. tests/test_upsets.py checks the strike against the step of 0.4 V that 4 fC gives a lone 10 fF capacitor in both senses, and the search against a 100 fF node with no path back, which leaves its band once it has lost 0.12 V, or Q = C V = 12 fC. It also runs the search on nodes that hold at 100 fC and that are upset at 1 fC, and strikes x1_m with 112.5 fC 50 ps before the CLK source rises on two schematics. On the earlier register of tests/cases/dfftmr_unbuffered.spice, whose D drove the three master switches, Q flips, and on this cell's schematic it does not. The same search of x1_m on the schematic takes the same decisions under the bench's ngspice options, trtol of 7 and a largest step of 20 ps, as under the arcs decks' trtol of 0.15 and 5 ps.
 
 The cell is compared with the kit's flip-flop sg13g2_dfrbp_1, with its RESET_B held high, by identicalvoter/studies/compare_flipflop.py, which `make compare` runs on the netlists that `signoff extract` writes. Setup and hold are searched by bisection to 2 ps, and a point passes for idv_dfftmr_1 only when the master and slave storage nodes of all three copies hold the new value and each copy's slave output settles at most 1.1 times later than with D far from the edge. The rule is identicalvoter/models/capture.py. A setup is named by the D edge before CLK and a hold by the D edge after it, as in the Liberty. The capacitance of D is the charge that D draws on an edge of 50 ps, divided by the supply, with CLK held low and with CLK held high. The main figures are listed below, at a clock and data slew of 50 ps and a load of 10 fF, from doc/reports/flipflop_vs_kit.md, written by `python -m identicalvoter.studies.compare_flipflop` at commit 4908007, which gives the other slews and loads and the method. Leakage is read after each state has stood for 4 us, as in the Liberty.
 

@@ -85,8 +85,8 @@ def toy_search(corners, pdk_root, folder, capacitance, resistance):
 
 
 # A 100 fF node with no path back to vdd leaves the band of 10 % of vdd once it has
-# lost 0.12 V, which is 12 fC by hand. The search brackets that charge to a factor of
-# 1.155.
+# lost 0.12 V, which is Q = C V = 12 fC. The search brackets that charge to a factor
+# of 1.155.
 def test_search_brackets_the_charge_of_a_hand_calculation(corners, pdk_root, tmp_path):
     critical = toy_search(corners, pdk_root, tmp_path, "100f", "1e15")
     assert critical.outcome == "bracketed"
