@@ -217,7 +217,7 @@ copy spacing                                  4.410 um          4.410 um        
 runs and ngspice core-minutes                 216, 1.84         216, 1.75
 ============================================  ================  ================  =====================
 
-The weakest nodes are m and sb of every copy. Each is held only through a keeper inverter and a feedback switch of the least contacted width while its latch holds, and at tt either stored value held up to 13.3 fC. At ss sb storing 1 is the weakest, at 5.62 fC held and 6.49 fC upset, so the stretch row upset_dfftmr_qcrit is met with 12 % in hand. mb and s, the outputs of the forward inverters, held 27.4 fC to 48.7 fC. Every double strike changed Q, as the specification expects of two upset copies, and these strikes are failures of the register. A master struck while CLK is low upset its own copy in 18 of 24 strikes at both corners, and no strike reached another copy or Q.
+The weakest nodes are m and sb of every copy. Each is held only through a keeper inverter and a feedback switch of the least contacted width while its latch holds, and at tt either stored value held up to 13.3 fC. At ss sb storing 1 is the weakest, at 5.62 fC held and 6.49 fC upset, so the stretch row upset_dfftmr_qcrit is met with 12 % in hand. mb and s, the outputs of the forward inverters, held 27.4 fC to 48.7 fC. Every double strike changed Q, as the specification expects of two upset copies, and these strikes are failures of the register. A master struck while CLK is low upset its own copy in 18 of 24 strikes at both corners, and no strike reached another copy or Q. The strikes are on the copies' storage nodes. A strike on the shared input buffer shortly before the capture edge acts as a glitch on D and is captured by all three copies, as a glitch from the driving logic is.
 
 The fault voter_input_shorted, tests/faults/voter_input_shorted.patch, takes the output of copy x1 on the gates of the voter's second input as well as on those of its first, so that copy x2 drives nothing, and the layout is generated again. In the same run of commit 8a25882 the faults check rebuilt and extracted the cell and found 23 single strikes at tt and 18 at ss that changed Q, so spec:upset_dfftmr_single catches it. tests/test_upsets.py checks the strike against the step of 0.4 V that 4 fC gives a lone 10 fF capacitor in both senses, and the search against a 100 fF node with no path back, which leaves its band once it has lost 0.12 V, or Q = C V = 12 fC. It also runs the search on nodes that hold at 100 fC and that are upset at 1 fC, and strikes x1_m with 112.5 fC 50 ps before the CLK source rises on two schematics. On the earlier register of tests/cases/dfftmr_unbuffered.spice, whose D drove the three master switches, Q flips, and on this cell's schematic it does not. The same search of x1_m on the schematic takes the same decisions under the bench's ngspice options, trtol of 7 and a largest step of 20 ps, as under the arcs decks' trtol of 0.15 and 5 ps.
 
@@ -294,7 +294,7 @@ Section 10 of the architecture counts 1,050 runs and 35 core-minutes for the thr
 6. idv_tfilt_s_1
 ================
 
-idv_tfilt_s_1 is the short transient filter. It passes a level on A to X only when the level has held for longer than the stated width, so that a glitch on a reset or asynchronous line does not reach the logic behind it. An input inverter makes ab from A, and a delay line of four inverters makes abd, a delayed copy of ab. The guard stage is a stack of two NMOS and a stack of two PMOS. ab gates the devices at the rails and abd the devices next to the guard node g, so g changes only when ab and abd agree. A weak PMOS keeper, gated by the buffered node gb, holds g high while the guard is off, as the level restorer of section 10.5.2 of the textbook chapter on digital CMOS logic circuits does. Two inverters buffer g to X. A pulse on A that is shorter than the delay of the line has ended before abd follows it, so the two inputs of the guard never agree on the new level and X does not move. The schematic is cells/idv_tfilt_s_1.spice and the behavioural model, a buffer, is cells/idv_tfilt_s_1.v.
+idv_tfilt_s_1 is the short transient filter. It removes a single pulse on A that is shorter than the stated width, so that a glitch on a reset or asynchronous line does not reach the logic behind it. An input inverter makes ab from A, and a delay line of four inverters makes abd, a delayed copy of ab. The guard stage is a stack of two NMOS and a stack of two PMOS. ab gates the devices at the rails and abd the devices next to the guard node g, so g changes only when ab and abd agree. A weak PMOS keeper, gated by the buffered node gb, holds g high while the guard is off, as the level restorer of section 10.5.2 of the textbook chapter on digital CMOS logic circuits does. Two inverters buffer g to X. A pulse on A that is shorter than the delay of the line has ended before abd follows it, so the two inputs of the guard never agree on the new level and X does not move. A burst of such pulses whose gaps are short against the width is not removed, because the delay line does not pass the gaps, and it reaches X as one level. The schematic is cells/idv_tfilt_s_1.spice and the behavioural model, a buffer, is cells/idv_tfilt_s_1.v.
 
 The devices are listed below. All of them are sg13_lv_nmos and sg13_lv_pmos of 0.13 um length, and the cell has 29 transistors. A stack is given as the number of devices in series and the width of each. The gate-capacitance loads are NMOS whose source and drain are on VSS.
 
@@ -319,14 +319,14 @@ The keeper is sized by the rule of section 10.5.2, which keeps the k of the weak
 
 The pins are listed below, with the capacitance of A from the Liberty of `make lib` at commit fc5bae9.
 
-=====  =========  ==============================================
+=====  =========  =========================================================================
 pin    direction  function
-=====  =========  ==============================================
+=====  =========  =========================================================================
 A      input      input, 3.1 fF at tt
-X      output     A, with pulses shorter than the stated width removed
+X      output     A, with a single pulse shorter than the stated width removed, at 5 fF on X
 VDD    supply     1.2 V rail
 VSS    ground     0 V rail
-=====  =========  ==============================================
+=====  =========  =========================================================================
 
 The cell is 15.84 um wide, 33 sites, for an area of 59.875 um2, from its build report at commit fc5bae9, the same area as before the re-sizing. Its delay line is routed with the Metal2 band of section 4, so the cell has Metal2. Its LEF gives the Metal2 strap of X as part of the pin X and the rest of its Metal2 as an obstruction. The A to X delay at an input slew of 0.0186 ns and a load of 4 fF is 0.512 ns rising and 0.490 ns falling at tt, and 0.821 ns and 0.783 ns at ss, from the Liberty of `make lib` at commit fc5bae9.
 
@@ -339,7 +339,7 @@ tt      400 ps       360 ps to 440 ps     1        1       385.6 ps            3
 ss      600 ps       540 ps to 660 ps     1        1       621.0 ps            623.6 ps
 ======  ===========  ===================  =======  ======  ==================  ==================
 
-The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 25.6 ps, or 7.1 %, for the high pulse at tt. The smallest margin to an upper limit is 36.4 ps, or 5.5 %, for the low pulse at ss. The ratio of the ss width to the tt width is 1.610 for the high pulse and 1.603 for the low pulse.
+The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 25.6 ps, or 7.1 %, for the high pulse at tt. The smallest margin to an upper limit is 36.4 ps, or 5.5 %, for the low pulse at ss. The ratio of the ss width to the tt width is 1.610 for the high pulse and 1.603 for the low pulse. The stated widths hold with 5 fF on X. A heavier load lengthens the least pulse that reaches X, and at the Liberty's max_capacitance of 300 fF a pulse of 1.1 times the stated width does not move X across half of vdd, so a large net is driven from X through a buffer.
 
 The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 145.9 ps and 137.8 ps at tt and 239.5 ps and 221.2 ps at ss, so spec:tfilt_s_blocked catches it.
 
