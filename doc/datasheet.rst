@@ -339,7 +339,7 @@ tt      400 ps       360 ps to 440 ps     1        1       385.6 ps            3
 ss      600 ps       540 ps to 660 ps     1        1       621.0 ps            623.6 ps
 ======  ===========  ===================  =======  ======  ==================  ==================
 
-The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 25.6 ps, or 7.1 %, for the high pulse at tt. The smallest margin to an upper limit is 36.4 ps, or 5.5 %, for the low pulse at ss. The ratio of the ss width to the tt width is 1.610 for the high pulse and 1.603 for the low pulse. The stated widths hold with 5 fF on X. A heavier load lengthens the least pulse that reaches X, and at the Liberty's max_capacitance of 300 fF a pulse of 1.1 times the stated width does not move X across half of vdd, so a large net is driven from X through a buffer.
+The limits are 0.9 and 1.1 times the stated width, between which the measured width must lie. The smallest margin to a lower limit is 25.6 ps, or 7.1 %, for the high pulse at tt. The smallest margin to an upper limit is 36.4 ps, or 5.5 %, for the low pulse at ss. The ratio of the ss width to the tt width is 1.610 for the high pulse and 1.603 for the low pulse. The stated widths hold with 5 fF on X. A heavier load lengthens the least pulse that reaches X. In scratch runs on the netlist that `signoff extract` wrote at commit f2dc869, whose decks are not kept, a pulse of 1.1 times the stated width did not move X across half of vdd with 200 fF or with the Liberty's max_capacitance of 300 fF, at tt and ss. A large net is therefore driven from X through a buffer.
 
 The fault delay_line_bypassed, tests/faults/delay_line_bypassed.patch, gates the guard's inner devices by ab instead of abd, and the layout is generated again from that schematic. In the same run it made blocked 0 at both corners, and the bench found widths of 145.9 ps and 137.8 ps at tt and 239.5 ps and 221.2 ps at ss, so spec:tfilt_s_blocked catches it.
 
